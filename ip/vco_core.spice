@@ -1,0 +1,40 @@
+* vco_core: the drawn core of athermaltune. Complementary cross-coupled LVT pair, self-switched PMOS tail,
+* EN footer under the NMOS sources, IMOS varactors (varactor.spice) and the 3-bit MIM bank (cap_bank.spice).
+* The tank inductor (tank_inductor.spice) is outside the core, between TANKP and TANKN.
+*
+* Self-switched tail (the specification's technique): XMTAIL's gate is AC-coupled to TANKN by XCC and
+* biased from VBP through XRB, so the tail conducts strongly while TANKN is low and drops to weak inversion
+* while TANKN is high. At rest its current is 13 x VBP's 100 uA where the stack leaves it headroom.
+* Probe: the tail's drain current is @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8[id] in a bench whose macro
+* is x1 (one copy of m = 13: multiply by 13).
+* EN switches only the footer XMF: the tail gate stays at VBP, so no charge moves through XRB at enable
+* (review R5).
+.include varactor.spice
+.include cap_bank.spice
+.subckt vco_core VDD VSS EN VBP VTUNE BAND2 BAND1 BAND0 TANKP TANKN
+* NMOS pair: nfet_01v8_lvt W 15 L 0.15 (W/L 100); LVT for headroom at ss_cold (review R3)
+XMN1 TANKP TANKN NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMN2 TANKN TANKP NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* PMOS pair: pfet_01v8_lvt W 87.5 L 0.35 (W/L 250 = 2.5 x the NMOS); L 0.35 is the LVT PMOS's shortest bin;
+* body on its own source node PS (own n-well) so the stack loses no threshold to body effect
+XMP1 TANKP TANKN PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as=2.54 pd=18.08 ps=18.08
+XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as=2.54 pd=18.08 ps=18.08
+* self-switched PMOS tail: 13 copies of VBP's diode (3/0.35): 1.3 mA at rest, about twice that running
+* (review R4); L 0.35 keeps its gate capacitance (about 0.13 pF) small beside Cc
+XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Cc: 0.25 pF (11 x 11 um) from TANKN: the gate follows about 0.65 of TANKN's swing
+XCC TANKN TG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Rb: 20 kohm from VBP (0.35 x 21 um): 56 x the tank's single-ended 0.35 kohm (>= 10 x, review R5);
+* 3 Rb (Cc + Cg) = 3 x 20k x 0.38 pF = 23 ns
+XRB VBP TG VSS sky130_fd_pr__res_high_po w=0.35 l=21
+* EN footer: nfet_01v8_lvt W 100 L 0.15, about 15 ohm on: 40 mV at 2.5 mA
+XMF NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tuning and band
+XVAR TANKP TANKN VTUNE VDD VSS varactor
+XBANK TANKP TANKN BAND2 BAND1 BAND0 VBP VSS cap_bank
+* estimated wire loads (schematic only; dropped once the core is drawn and extracted): 15 fF on each tank
+* node for the pair's cross-connection and the bank's and varactors' feeds, 5 fF on the tail gate
+CWP TANKP VSS 15f
+CWN TANKN VSS 15f
+CWG TG VSS 5f
+.ends vco_core
