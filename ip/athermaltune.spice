@@ -22,6 +22,6 @@ xind TANKP TANKN tank_inductor
 * output buffer, AC-coupled from the tank
 xbuf VDD VSS EN VBN TANKP TANKN OUTP OUTN vco_buffer
 * self-biased inverter from TANKP into the divider
-xdinv VDD VSS EN TANKP DCLK div_inv
+xdinv VDD VSS EN TANKP TANKN DCLK div_inv
 xdiv VDD VSS EN DCLK DIV16 tspc_div16
 .ends athermaltune

@@ -1,4 +1,4 @@
-* stub
-.subckt div_inv VDD VSS EN TANKP DCLK
+* stub (replaced by the divider's first cut)
+.subckt div_inv VDD VSS EN TANKP TANKN DCLK
 R1 VDD VSS 1meg
 .ends
