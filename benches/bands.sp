@@ -1,14 +1,40 @@
-bands
+bands: the macro without its logic; one transient at VTUNE 0.3 V and one at 1.5 V, each stepping BAND 0 to 7
+* Prints (benches/bands.py): f_low_ghz, f_high_ghz, overlap_pct and each band's edges; settle_ns (review R7).
+* Schedule: EN rises at 2 ns; code 0 holds to 60 ns (start-up), then codes 1 to 7 for 45 ns each.
 .include ip/athermaltune.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-Vd vdd 0 {vdd}
-x1 vdd 0 vdd ib vt 0 0 0 op on d16 athermaltune
-x2 vdd vdd 0 0 vdd vdd nn sky130_fd_sc_hd__inv_1
-Ii ib 0 20u
-Vt vt 0 0.9
+.param tzero=60n tcode=45n
+Vdd vdd 0 {vdd}
+* IBIAS: the chip reference's 20 uA sink with 1 Mohm in parallel
+Iib ib 0 20u
+Rib ib 0 1meg
+* VTUNE from a loop filter's output: 2 kohm with 20 pF at the pin
+Vtune vts 0 0.3
+Rtune vts vt 2k
+Ctune vt 0 20p
+* EN and BAND: 100 ps edges through 50 ohm
+Ven ens 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+Ren ens en 50
+Vb0 b0s 0 pulse(0 {vdd} {tzero} 100p 100p {tcode-100p} {2*tcode})
+Vb1 b1s 0 pulse(0 {vdd} {tzero+tcode} 100p 100p {2*tcode-100p} {4*tcode})
+Vb2 b2s 0 pulse(0 {vdd} {tzero+3*tcode} 100p 100p {4*tcode-100p} {8*tcode})
+Rb0 b0s b0 50
+Rb1 b1s b1 50
+Rb2 b2s b2 50
+x1 vdd 0 en ib vt b2 b1 b0 op on d16 athermaltune
+Cop op 0 100f
+Con on 0 100f
+* thermal noise of the tank as a seeded current (no .ic, no kick): 1.1 uA rms on a 10 ps grid is the
+* white density of the tank's 0.35 kohm single-ended loss resistance (about 7 pA/rtHz) over 50 GHz
+Inz x1.tankp x1.tankn trrandom(2 10p 0 1.1u 0)
 .control
-op
-print v(x1.vbp) v(nn)
-echo "f_low_ghz = 1.9"
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
+tran 2p 375n 0 2p
+wrdata bands_vt0p3.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
+alter vtune dc = 1.5
+tran 2p 375n 0 2p
+wrdata bands_vt1p5.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
 .endc
 .end

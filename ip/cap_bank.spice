@@ -5,12 +5,13 @@
 * tank swing about VBP, so no device sees more than about 1.6 V (a bias at VDD would put 2.3 V across the
 * off switch's gate oxide at full swing). The inverters that make that bias run from VBP.
 .subckt bank_unit TANKP TANKN BIT BITB VSS
-* 150 fF a side (8.5 x 8.5 um): 75 fF differential a unit at tt
-XCP TANKP SP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCN TANKN SN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* switch: 16 um at L 0.15 gives about 30 ohm on, so the unit's Q at 2.5 GHz is above 25
-XMS SP BIT SN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drain and source bias: 20 kohm each (0.35 x 21 um); 3RC = 3 x 20k x 0.17 pF = 10 ns
+* 200 fF a side (9.8 x 9.8 um): about 83 fF differential a unit at tt with the switch's own
+* capacitance, which keeps the bottom band's step above 45 MHz
+XCP TANKP SP sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCN TANKN SN sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+* switch: 19 um at L 0.15 gives about 25 ohm on, so the unit's Q at 2.5 GHz is above 25
+XMS SP BIT SN VSS sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 m=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
+* drain and source bias: 20 kohm each (0.35 x 21 um); 3RC = 3 x 20k x 0.2 pF = 12 ns
 XRP SP BITB VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRN SN BITB VSS sky130_fd_pr__res_high_po w=0.35 l=21
 .ends bank_unit

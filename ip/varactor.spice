@@ -7,15 +7,19 @@
 * 0.6 V common mode it would sit near 1.55 V). The tank's common mode no longer biases the varactor, which
 * removes the largest pushing path. Capacitance rises with VTUNE (Vgs more negative: stronger inversion).
 .subckt varactor TANKP TANKN VTUNE VDD VSS
-* coupling: 1.82 pF each side (30 x 30 um), 3 x the 32 varactors' maximum (about 0.6 pF)
-XCCP TANKP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCCN TANKN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* gate bias to VSS: 4 kohm (0.35 x 4.1 um of res_high_po); 3RC = 3 x 4k x (1.82 + 0.6) pF = 29 ns;
-* loads the tank single-ended by about 4k / 0.56 = 7 kohm, 20 x the tank's 0.35 kohm
-XRGP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-XRGN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-* varactors: 32 x 5/0.5 um a side; L 0.5 keeps the channel's series resistance low (Q) while the
-* overlap share of the capacitance (the part that does not tune) stays small
-XMVP VTUNE GP VTUNE VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMVN VTUNE GN VTUNE VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* coupling: 1.6 pF each side (28 x 28 um), 2 x the 43 varactors' maximum (about 0.8 pF): a larger ratio
+* would keep more of the varactor's range but, with the 30 ns settling budget below, would need a smaller
+* bias resistor, which loads the tank harder
+XCCP TANKP GP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCCN TANKN GN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* gate bias to VSS: 4.2 kohm (0.35 x 4.4 um of res_high_po); 3RC = 3 x 4.2k x (1.6 + 0.8) pF = 30 ns;
+* seen from the tank through the coupling divider it loads each node by 4.2k x (2.4/1.6)^2 = 9.5 kohm,
+* 27 x the tank's single-ended 0.35 kohm
+XRGP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRGN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+* varactors: 43 x 5/0.5 um a side, sized for a large-signal delta-C of about 0.22 pF differential over
+* 0.3 to 1.5 V (1.7 x or more the bank unit at ss_cold); L 0.5 keeps the channel's series resistance low
+* (Q) while the overlap share of the capacitance (the part that does not tune) stays small
+XMVP VTUNE GP VTUNE VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=43 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMVN VTUNE GN VTUNE VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=43 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends varactor

@@ -16,8 +16,8 @@ XMP1 VBN IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MN1: 5 x MN0, pulls 100 uA through the VBP diode
 XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MP2: the VBP diode at 100 uA; same W and L per copy as the tail (vco_core XMTAIL, 3/0.35, m 13), so the
-* tail's rest current is 13 x 100 uA where the stack leaves it headroom
+* MP2: the VBP diode at 100 uA; same W and L per copy as the tail (vco_core XMTAIL, 3/0.35, m 16), so the
+* tail's rest current is 16 x 100 uA where the stack leaves it headroom
 XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * reservoir: 3.2 pF MIM (40 x 40 um), 10 x the tail gate's Cc + Cg
 XCR VBP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40

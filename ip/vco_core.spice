@@ -4,29 +4,38 @@
 *
 * Self-switched tail (the specification's technique): XMTAIL's gate is AC-coupled to TANKN by XCC and
 * biased from VBP through XRB, so the tail conducts strongly while TANKN is low and drops to weak inversion
-* while TANKN is high. At rest its current is 13 x VBP's 100 uA where the stack leaves it headroom.
+* while TANKN is high. At rest its current is 16 x VBP's 100 uA where the stack leaves it headroom.
 * Probe: the tail's drain current is @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8[id] in a bench whose macro
-* is x1 (one copy of m = 13: multiply by 13).
+* is x1 (one copy of m = 16: multiply by 16).
 * EN switches only the footer XMF: the tail gate stays at VBP, so no charge moves through XRB at enable
 * (review R5).
 .include varactor.spice
 .include cap_bank.spice
 .subckt vco_core VDD VSS EN VBP VTUNE BAND2 BAND1 BAND0 TANKP TANKN
-* NMOS pair: nfet_01v8_lvt W 15 L 0.15 (W/L 100); LVT for headroom at ss_cold (review R3)
-XMN1 TANKP TANKN NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XMN2 TANKN TANKP NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
-* PMOS pair: pfet_01v8_lvt W 87.5 L 0.35 (W/L 250 = 2.5 x the NMOS); L 0.35 is the LVT PMOS's shortest bin;
+* NMOS pair: nfet_01v8_lvt W 22.5 L 0.15 (W/L 150); LVT for headroom at ss_cold (review R3); wide enough
+* that the pair commutates the tail current fully at 0.4 V a side in the lowest band
+XMN1 TANKP TANKN NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=3 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMN2 TANKN TANKP NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=3 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* PMOS pair: pfet_01v8_lvt W 131 L 0.35 (W/L 375 = 2.5 x the NMOS); L 0.35 is the LVT PMOS's shortest bin;
 * body on its own source node PS (own n-well) so the stack loses no threshold to body effect
-XMP1 TANKP TANKN PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as=2.54 pd=18.08 ps=18.08
-XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as=2.54 pd=18.08 ps=18.08
-* self-switched PMOS tail: 13 copies of VBP's diode (3/0.35): 1.3 mA at rest, about twice that running
-* (review R4); L 0.35 keeps its gate capacitance (about 0.13 pF) small beside Cc
-XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP1 TANKP TANKN PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=15 ad=2.54 as=2.54 pd=18.08 ps=18.08
+XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=15 ad=2.54 as=2.54 pd=18.08 ps=18.08
+* self-switched PMOS tail: 16 copies of VBP's diode (3/0.35): 1.6 mA at rest, about 3 mA running
+* (review R4; the 2.5 mA running budget gives too little swing in the lowest band: docs/design-notes.md); L 0.35 keeps its gate capacitance (about 0.13 pF) small beside Cc
+XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Cc: 0.25 pF (11 x 11 um) from TANKN: the gate follows about 0.65 of TANKN's swing
 XCC TANKN TG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * Rb: 20 kohm from VBP (0.35 x 21 um): 56 x the tank's single-ended 0.35 kohm (>= 10 x, review R5);
 * 3 Rb (Cc + Cg) = 3 x 20k x 0.38 pF = 23 ns
 XRB VBP TG VSS sky130_fd_pr__res_high_po w=0.35 l=21
+* balance: a copy of the tail's gate load on TANKP (Cc into a dummy tail gate, biased from VBP, its
+* channel inverted like the tail's), so both tank nodes carry the same capacitance and swing alike
+XCCD TANKP TGD sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XRBD VBP TGD VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fixed tank capacitance: 0.19 pF differential (9.7 x 9.7 um MIM across the tank) brings the top band
+* (code 0, VTUNE 0.3 V) down to about 2.7 GHz at tt, so that the high-MIM corner still reaches 2.5 GHz
+XCFIX TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 * EN footer: nfet_01v8_lvt W 100 L 0.15, about 15 ohm on: 40 mV at 2.5 mA
 XMF NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tuning and band
@@ -37,4 +46,5 @@ XBANK TANKP TANKN BAND2 BAND1 BAND0 VBP VSS cap_bank
 CWP TANKP VSS 15f
 CWN TANKN VSS 15f
 CWG TG VSS 5f
+CWGD TGD VSS 5f
 .ends vco_core
