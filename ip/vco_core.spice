@@ -5,8 +5,8 @@
 * Self-switched tail (the specification's technique): XMTAIL's gate is AC-coupled to TANKN by XCC and
 * biased from VBP through XRB, so the tail conducts strongly while TANKN is low and drops to weak inversion
 * while TANKN is high. At rest its current is 16 x VBP's 100 uA where the stack leaves it headroom.
-* Probe: the tail's drain current is @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8[id] in a bench whose macro
-* is x1 (one copy of m = 16: multiply by 16).
+* Probe: the tail's drain current is @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] in a bench whose
+* macro is x1 (the value covers all m copies).
 * EN switches only the footer XMF: the tail gate stays at VBP, so no charge moves through XRB at enable
 * (review R5).
 .include varactor.spice

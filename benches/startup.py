@@ -1,0 +1,159 @@
+"""Post script of the startup bench: enable to 90% of the final tank amplitude, worst code.
+
+Reads startup_code0.txt and startup_code7.txt, written by benches/startup.sp in $SIGNOFF_DIR (or the folder
+given as the first argument): one transient per code, EN rising at about 5 ns. Every time it uses comes
+from the record: EN's 50% crossing (half of the recorded v(vdd)) and the record's end.
+
+For each code:
+  final   the differential tank amplitude (TANKP - TANKN, half its cycles' mean peak-to-peak) over the
+          record's last 20 ns; each tank node's own amplitude over the same stretch must be >= 0.4 V peak
+          and the differential one >= 0.8 V peak, and the stretch's two 10 ns halves must agree within 3%
+          (settled). Otherwise the core did not start, or has not settled: no t90 figure, exit 1 (review
+          R8: a dead core's "final amplitude" is the injected noise).
+  t90     from EN's 50% crossing to the first time |TANKP - TANKN| reaches 90% of the final amplitude.
+  rest    the tail's average current from 0.5 ns after EN until the tank passes 10% of its final swing
+          (at most 1.5 ns after EN): the stack's current before the oscillation has grown (review R3).
+  droop   VBP's mean over the 2 ns before EN less its lowest value after EN (review R5).
+Figures: t90_ns (largest of the codes), rest_ma (smallest: the stack's headroom is the question),
+vbp_droop_mv (largest).
+"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from waves import WaveError, column, crossings, mean_over, print_figure, read_table  # noqa: E402
+from swing import cycle_pp  # noqa: E402
+
+RECORDS = {0: "startup_code0.txt", 7: "startup_code7.txt"}
+FINAL = 20e-9          # the final stretch: the record's last 20 ns
+FLAT = 0.03            # its two halves agree within 3%
+LEAST_SIDE = 0.4       # V peak on each tank node
+LEAST_DIFF = 0.8       # V peak differential
+LEVEL = 0.9            # t90's share of the final amplitude
+BEFORE = 2e-9          # VBP's reference: the 2 ns before EN
+REST_DELAY = 0.5e-9
+REST_SPAN = 1.5e-9
+REST_LEAST = 0.2e-9
+GROWN = 0.10
+
+
+def amplitude(t, v, t_start, t_stop):
+    """Half the mean peak-to-peak of v's cycles between t_start and t_stop."""
+    return cycle_pp(t, v, t_start, t_stop) / 2
+
+
+def final_amplitude(t, tankp, tankn, code):
+    """The differential final amplitude, after the R8 checks; a WaveError where the core is dead or
+    unsettled."""
+    a, b = t[-1] - FINAL, t[-1]
+    middle = (a + b) / 2
+    diff = tankp - tankn
+    try:
+        sides = {"TANKP": amplitude(t, tankp, a, b), "TANKN": amplitude(t, tankn, a, b)}
+        whole = amplitude(t, diff, a, b)
+        first = amplitude(t, diff, a, middle)
+        second = amplitude(t, diff, middle, b)
+    except WaveError as error:
+        raise WaveError(f"code {code}: no oscillation over the last {FINAL * 1e9:g} ns ({error})") from None
+    for side, value in sides.items():
+        if value < LEAST_SIDE:
+            raise WaveError(f"code {code}: {side} swings {value:.3g} V peak over the last "
+                            f"{FINAL * 1e9:g} ns, under the {LEAST_SIDE} V that the start-up row needs (review R8)")
+    if whole < LEAST_DIFF:
+        raise WaveError(f"code {code}: the tank swings {whole:.3g} V peak differential, under {LEAST_DIFF} V")
+    if abs(second - first) > FLAT * max(first, second):
+        raise WaveError(f"code {code}: amplitude not settled ({first:.4g} then {second:.4g} V peak in the "
+                        f"last {FINAL * 1e9:g} ns' halves)")
+    return whole
+
+
+def measure_record(table, code):
+    t = column(table, "time")
+    vdd = column(table, "v(vdd)")
+    half = float(np.median(vdd)) / 2
+    if not half > 0:
+        raise WaveError(f"code {code}: v(vdd) is not positive")
+    hits = crossings(t, column(table, "v(en)"), half, "rise")
+    if len(hits) == 0:
+        raise WaveError(f"code {code}: no rising edge of EN in the record")
+    t_en = float(hits[0])
+    if t_en - BEFORE < t[0]:
+        raise WaveError(f"code {code}: EN rises {t_en * 1e9:.3g} ns into the record, before {BEFORE * 1e9:g} ns")
+    if t[-1] - FINAL <= t_en:
+        raise WaveError(f"code {code}: the final stretch starts before EN")
+    tankp, tankn = column(table, "v(x1.tankp)"), column(table, "v(x1.tankn)")
+    final = final_amplitude(t, tankp, tankn, code)
+    diff = np.abs(tankp - tankn)
+    after = t >= t_en
+    # t90: the first time |diff| reaches LEVEL x final after EN, interpolated
+    hit = np.nonzero(after & (diff >= LEVEL * final))[0]
+    if len(hit) == 0:
+        raise WaveError(f"code {code}: the tank never reaches {LEVEL:.0%} of its final amplitude")
+    i = hit[0]
+    if i > 0 and diff[i - 1] < LEVEL * final and t[i - 1] >= t_en:
+        t90 = t[i - 1] + (t[i] - t[i - 1]) * (LEVEL * final - diff[i - 1]) / (diff[i] - diff[i - 1])
+    else:
+        t90 = t[i]
+    # rest current before the oscillation has grown
+    itail = column(table, "itail")
+    grown = np.nonzero(after & (diff > GROWN * final))[0]
+    t_grown = float(t[grown[0]]) if len(grown) else t_en + REST_SPAN
+    rest_stop = min(t_en + REST_SPAN, t_grown)
+    if rest_stop - (t_en + REST_DELAY) < REST_LEAST:
+        raise WaveError(f"code {code}: the oscillation grew {(t_grown - t_en) * 1e9:.3g} ns after EN, "
+                        f"leaving no rest window")
+    rest = mean_over(t, itail, t_en + REST_DELAY, rest_stop)
+    # VBP droop
+    vbp = column(table, "v(x1.vbp)")
+    before = mean_over(t, vbp, t_en - BEFORE, t_en)
+    droop = before - float(np.min(vbp[after]))
+    return {"t90": float(t90 - t_en), "final": final, "rest": rest, "droop": droop}
+
+
+def worst(values, pick):
+    """(key, value) of the largest (pick=max) or smallest (pick=min) of {key: value}."""
+    if not values:
+        raise WaveError("no codes to pick from")
+    key = pick(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("startup.py: no record folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(folder)
+    results, failures = {}, []
+    for code, name in RECORDS.items():
+        try:
+            results[code] = measure_record(read_table(folder / name), code)
+        except WaveError as error:
+            failures.append(str(error))
+    for code, r in results.items():
+        print(f"# code {code}: t90 {r['t90'] * 1e9:.3f} ns, final {r['final']:.4f} V peak differential, "
+              f"rest {r['rest'] * 1e3:.3f} mA, VBP droop {r['droop'] * 1e3:.1f} mV")
+    if failures:
+        for failure in failures:
+            print(f"startup.py: {failure}", file=sys.stderr)
+        print("startup.py: no t90_ns figure", file=sys.stderr)
+        return 1
+    try:
+        code, value = worst({c: r["t90"] for c, r in results.items()}, max)
+        print(f"# slowest start: code {code}")
+        print_figure("t90_ns", value * 1e9)
+        code, value = worst({c: r["rest"] for c, r in results.items()}, min)
+        print_figure("rest_ma", value * 1e3)
+        code, value = worst({c: r["droop"] for c, r in results.items()}, max)
+        print_figure("vbp_droop_mv", value * 1e3)
+    except WaveError as error:
+        print(f"startup.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

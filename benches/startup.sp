@@ -1,0 +1,54 @@
+startup: enable to 90% of the final tank amplitude at codes 0 and 7; rest current; VBP droop
+* The macro with the architecture's bench loads, VTUNE at 0.9 V (the middle of the tuning range, where the
+* calibration runs). Two transients of 120 ns, each enabling the macro at 5 ns (100 ps edge through
+* 50 ohm): the first at BAND = 0, the second at BAND = 7 (the BAND sources are altered between them).
+* startup.py prints t90_ns (worst code), only if each code's final amplitude is >= 0.4 V peak on each tank
+* node and settled (review R8); rest_ma, the stack's current before the oscillation has grown (R3); and
+* vbp_droop_mv, VBP's largest drop after EN (R5).
+.include ip/athermaltune.spice
+
+Vd vdd 0 {vdd}
+x1 vdd 0 en ib vt b2 b1 b0 op on d16 athermaltune
+* IBIAS: the chip reference's 20 uA sink with its 1 Mohm output resistance
+Iib ib 0 20u
+Rib ib 0 1meg
+* VTUNE: the loop filter's output, through 2 kohm with 20 pF at the pin
+Vtune vtsrc 0 0.9
+Rtune vtsrc vt 2k
+Ctune vt 0 20p
+* EN: 100 ps edge at 5 ns through 50 ohm
+Ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
+Ren ensrc en 50
+* BAND[2:0]: static through 50 ohm; code 0 in the first run, code 7 (code7 = 1) in the second
+.param code7=0
+Vb2 b2src 0 {vdd*code7}
+Vb1 b1src 0 {vdd*code7}
+Vb0 b0src 0 {vdd*code7}
+Rb2 b2src b2 50
+Rb1 b1src b1 50
+Rb0 b0src b0 50
+* outputs: the next stage's 100 fF a side
+Cop op 0 100f
+Con on 0 100f
+* start-up: a seeded Gaussian current into the tank, 1 uA rms with a new value every 10 ps (the bench
+* convention's stand-in for the tank's thermal noise; ngspice's devices are silent in transient)
+Inz x1.tankp x1.tankn trrandom(2 10p 0 1u 0)
+
+.save v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp)
+.save @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 2p 120n 0 2p
+let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata startup_code0.txt v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp) itail
+alterparam code7=1
+reset
+tran 2p 120n 0 2p
+let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata startup_code7.txt v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp) itail
+.endc
+.end

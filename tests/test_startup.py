@@ -1,0 +1,122 @@
+"""Short tests of benches/startup.py on synthetic records with known answers.
+
+The tank's differential envelope is a logistic growth from noise, A / (1 + 999 exp(-(t - t_en) / tau)):
+it reaches 90% of A at t_en + tau ln(9 x 999) = t_en + 9.104 tau, and |TANKP - TANKN| = envelope x |sin|
+first reaches 0.9 A within half a period after that.
+"""
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "startup.py"
+CASES = ROOT / "tests" / "cases"
+
+NAMES = ["time", "v(en)", "v(vdd)", "v(b2)", "v(x1.tankp)", "v(x1.tankn)", "v(x1.vbp)", "itail"]
+T_EN, T_END, STEP, F = 5e-9, 120e-9, 5e-12, 2.4e9
+
+
+def record(path, tau, amp=1.2, side_ratio=1.0, dead=False, slow_end=False, droop=0.1, rest=1.5e-3):
+    """A startup record: EN at 5 ns; differential amplitude `amp` (V peak) split between the nodes as
+    side_ratio : 1; `dead` keeps only 1 mV of noise; `slow_end` keeps the envelope rising 10% over the
+    last 20 ns; VBP drops by `droop` 3 ns after EN; the tail carries `rest` from EN on."""
+    t = np.arange(0, T_END + STEP / 2, STEP)
+    x = np.clip(t - T_EN, 0, None)
+    if dead:
+        diff = 1e-3 * np.random.default_rng(1).standard_normal(len(t))
+    else:
+        env = amp / (1 + 999 * np.exp(-x / tau)) * (t >= T_EN)
+        if slow_end:
+            env = env * (0.8 + 0.2 * (t / T_END) ** 4)
+        diff = env * np.sin(2 * np.pi * F * t)
+    p = side_ratio / (1 + side_ratio)
+    vbp = 0.82 - droop * np.exp(-((t - T_EN - 3e-9) / 1e-9) ** 2)
+    cols = {
+        "time": t,
+        "v(en)": np.where(t >= T_EN, 1.8, 0.0),
+        "v(vdd)": np.full_like(t, 1.8),
+        "v(b2)": np.zeros_like(t),
+        "v(x1.tankp)": 0.8 + p * diff,
+        "v(x1.tankn)": 0.8 - (1 - p) * diff,
+        "v(x1.vbp)": vbp,
+        "itail": np.where(t >= T_EN, rest, 0.0),
+    }
+    np.savetxt(path, np.column_stack([cols[n] for n in NAMES]), fmt="%.9e", header=" ".join(NAMES),
+               comments=" ")
+
+
+def run(folder):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def closed_form_ns(tau):
+    return tau * math.log(9 * 999) * 1e9
+
+
+def test_known_t90_and_side_figures(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    record(tmp_path / "startup_code7.txt", 1e-9, droop=0.05, rest=1.2e-3)
+    code, fig, err = run(tmp_path)
+    assert code == 0, err
+    assert closed_form_ns(1e-9) <= fig["t90_ns"] <= closed_form_ns(1e-9) + 0.5 / F * 1e9 + 0.01
+    assert fig["rest_ma"] == pytest.approx(1.2, rel=0.01)         # the smaller of the two codes
+    assert fig["vbp_droop_mv"] == pytest.approx(100, rel=0.02)    # the larger
+
+
+@pytest.mark.parametrize("slow", ["startup_code0.txt", "startup_code7.txt"])
+def test_worst_code_in_both_orders(tmp_path, slow):
+    for name in ("startup_code0.txt", "startup_code7.txt"):
+        record(tmp_path / name, 2e-9 if name == slow else 1e-9)
+    code, fig, err = run(tmp_path)
+    assert code == 0, err
+    assert closed_form_ns(2e-9) <= fig["t90_ns"] <= closed_form_ns(2e-9) + 0.5 / F * 1e9 + 0.01
+
+
+def test_dead_core_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    record(tmp_path / "startup_code7.txt", 1e-9, dead=True)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "t90_ns" not in fig
+    assert "code 7" in err
+
+
+def test_small_side_fails(tmp_path):
+    # 0.9 V peak differential, but TANKN swings only 0.3 V of it
+    record(tmp_path / "startup_code0.txt", 1e-9, amp=0.9, side_ratio=2.0)
+    record(tmp_path / "startup_code7.txt", 1e-9)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "t90_ns" not in fig
+    assert "TANKN" in err
+
+
+def test_unsettled_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9, slow_end=True)
+    record(tmp_path / "startup_code7.txt", 1e-9)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "t90_ns" not in fig
+    assert "not settled" in err
+
+
+def test_missing_record_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and not fig
+    assert "no such record" in err
+
+
+def test_garbled_record_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    (tmp_path / "startup_code7.txt").write_text((CASES / "startup_garbled.txt").read_text())
+    code, fig, err = run(tmp_path)
+    assert code != 0 and not fig
+    assert "fields where the header names" in err
