@@ -1,5 +1,5 @@
 pnoise: a Leeson estimate of phase noise at 1 MHz from 2.4 GHz, from .noise, AC and a transient
-* ngspice has no periodic noise analysis: this is an estimate, and says so. The band is code 1 at
+* ngspice has no periodic noise analysis: this is an estimate, and says so. The band is code 2 at
 * VTUNE 0.9 V, the code nearest 2.4 GHz at typical. Three analyses of the same macro:
 *  1. transient (EN rises at 2 ns): carrier frequency f0 and differential amplitude A
 *  2. AC at the DC point, where EN is still low and the pair is off: the tank's parallel loss Rp near f0
@@ -17,14 +17,14 @@ Rib ib 0 1meg
 Vtune vts 0 0.9
 Rtune vts vt 2k
 Ctune vt 0 20p
-* EN: 100 ps edges through 50 ohm; BAND code 1, static through 50 ohm
+* EN: 100 ps edges through 50 ohm; BAND code 2, static through 50 ohm
 Ven ens enh pulse(0 {vdd} 2n 100p 100p 1 2)
 * EN's hold source: 0 V for the transient and AC; raised to the supply for .noise
 Venh enh 0 0
 Ren ens en 50
-Vb0 b0s 0 {vdd}
+Vb0 b0s 0 0
 Rb0 b0s b0 50
-Vb1 b1s 0 0
+Vb1 b1s 0 {vdd}
 Rb1 b1s b1 50
 Vb2 b2s 0 0
 Rb2 b2s b2 50
@@ -40,17 +40,23 @@ Inz x1.tankp x1.tankn trrandom(2 10p 0 1.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1.tankp) v(x1.tankn) v(vdd)
-tran 2p 100n 0 2p
-wrdata pnoise_tran.txt v(x1.tankp) v(x1.tankn)
-let vsupply = v(vdd)[0]
+* DC point with EN low: the supply's value, then the tank's loss with the pair off
+op
+let vsupply = v(vdd)
+set vs = "$&vsupply"
 ac lin 41 2.0e9 3.0e9
 let zr = real(v(x1.tankp) - v(x1.tankn))
 let zi = imag(v(x1.tankp) - v(x1.tankn))
 wrdata pnoise_ac.txt zr zi
-alter venh dc = $&vsupply
+* EN held high: every device's noise at the tank, referred to Iac
+alter venh dc = $vs
 noise v(x1.tankp, x1.tankn) iac lin 41 2.0e9 3.0e9
 setplot noise1
 wrdata pnoise_noise.txt inoise_spectrum
+* EN back to its edge at 2 ns: the oscillator's carrier and amplitude
+alter venh dc = 0
+save v(x1.tankp) v(x1.tankn)
+tran 2p 100n 0 2p
+wrdata pnoise_tran.txt v(x1.tankp) v(x1.tankn)
 .endc
 .end

@@ -11,7 +11,8 @@ For each code:
           (settled). Otherwise the core did not start, or has not settled: no t90 figure, exit 1 (review
           R8: a dead core's "final amplitude" is the injected noise).
   t90     from EN's 50% crossing to the first time |TANKP - TANKN| reaches 90% of the final amplitude.
-  rest    the tail's average current from 0.5 ns after EN until the tank passes 10% of its final swing
+  rest    the tail's average current in startup_rest.txt (1.5 ns with EN held high from the DC point: the
+          enabled core at rest), from 0.2 ns until the tank passes 10% of the smaller final swing
           (at most 1.5 ns after EN): the stack's current before the oscillation has grown (review R3).
   droop   VBP's mean over the 2 ns before EN less its lowest value after EN (review R5).
 Figures: t90_ns (largest of the codes), rest_ma (smallest: the stack's headroom is the question),
@@ -25,7 +26,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from waves import WaveError, column, crossings, mean_over, print_figure, read_table  # noqa: E402
-from swing import cycle_pp  # noqa: E402
+from swing import cycle_pp, rest_current  # noqa: E402
 
 RECORDS = {0: "startup_code0.txt", 7: "startup_code7.txt"}
 FINAL = 20e-9          # the final stretch: the record's last 20 ns
@@ -34,9 +35,7 @@ LEAST_SIDE = 0.4       # V peak on each tank node
 LEAST_DIFF = 0.8       # V peak differential
 LEVEL = 0.9            # t90's share of the final amplitude
 BEFORE = 2e-9          # VBP's reference: the 2 ns before EN
-REST_DELAY = 0.5e-9
-REST_SPAN = 1.5e-9
-REST_LEAST = 0.2e-9
+REST_RECORD = "startup_rest.txt"
 GROWN = 0.10
 
 
@@ -97,20 +96,11 @@ def measure_record(table, code):
         t90 = t[i - 1] + (t[i] - t[i - 1]) * (LEVEL * final - diff[i - 1]) / (diff[i] - diff[i - 1])
     else:
         t90 = t[i]
-    # rest current before the oscillation has grown
-    itail = column(table, "itail")
-    grown = np.nonzero(after & (diff > GROWN * final))[0]
-    t_grown = float(t[grown[0]]) if len(grown) else t_en + REST_SPAN
-    rest_stop = min(t_en + REST_SPAN, t_grown)
-    if rest_stop - (t_en + REST_DELAY) < REST_LEAST:
-        raise WaveError(f"code {code}: the oscillation grew {(t_grown - t_en) * 1e9:.3g} ns after EN, "
-                        f"leaving no rest window")
-    rest = mean_over(t, itail, t_en + REST_DELAY, rest_stop)
     # VBP droop
     vbp = column(table, "v(x1.vbp)")
     before = mean_over(t, vbp, t_en - BEFORE, t_en)
     droop = before - float(np.min(vbp[after]))
-    return {"t90": float(t90 - t_en), "final": final, "rest": rest, "droop": droop}
+    return {"t90": float(t90 - t_en), "final": final, "droop": droop}
 
 
 def worst(values, pick):
@@ -135,7 +125,12 @@ def main(argv):
             failures.append(str(error))
     for code, r in results.items():
         print(f"# code {code}: t90 {r['t90'] * 1e9:.3f} ns, final {r['final']:.4f} V peak differential, "
-              f"rest {r['rest'] * 1e3:.3f} mA, VBP droop {r['droop'] * 1e3:.1f} mV")
+              f"VBP droop {r['droop'] * 1e3:.1f} mV")
+    if not failures:
+        try:
+            rest = rest_current(read_table(folder / REST_RECORD), 2 * min(r["final"] for r in results.values()))
+        except WaveError as error:
+            failures.append(str(error))
     if failures:
         for failure in failures:
             print(f"startup.py: {failure}", file=sys.stderr)
@@ -145,8 +140,7 @@ def main(argv):
         code, value = worst({c: r["t90"] for c, r in results.items()}, max)
         print(f"# slowest start: code {code}")
         print_figure("t90_ns", value * 1e9)
-        code, value = worst({c: r["rest"] for c, r in results.items()}, min)
-        print_figure("rest_ma", value * 1e3)
+        print_figure("rest_ma", rest * 1e3)
         code, value = worst({c: r["droop"] for c, r in results.items()}, max)
         print_figure("vbp_droop_mv", value * 1e3)
     except WaveError as error:

@@ -17,7 +17,9 @@ Vtune vtsrc 0 0.9
 Rtune vtsrc vt 2k
 Ctune vt 0 20p
 * EN: 100 ps edge at 5 ns through 50 ohm
-Ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
+Ven ensrc enh pwl(0 0 5n 0 5.1n {vdd})
+* EN's hold source: 0 V, but the supply's value in the short rest run that opens the control section
+Venh enh 0 0
 Ren ensrc en 50
 * BAND[2:0]: static through 50 ohm; code 0 in the first run, code 7 (code7 = 1) in the second
 .param code7=0
@@ -42,6 +44,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* rest (review R3): EN held high from the DC point, which is the enabled core at rest; the tail's current
+* in the first 1.5 ns, before the seeded noise has grown a swing (the EN edge itself kicks the tank, whose
+* nodes sit at VDD while EN is low, so no rest window follows it)
+op
+let vsupply = v(vdd)
+set vs = "$&vsupply"
+alter venh dc = $vs
+tran 2p 1.5n 0 2p
+let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata startup_rest.txt v(en) v(x1.tankp) v(x1.tankn) itail
+alter venh dc = 0
 tran 2p 120n 0 2p
 let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata startup_code0.txt v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp) itail

@@ -2,15 +2,16 @@
 
 Reads the two records that benches/swing.sp writes in $SIGNOFF_DIR (or the folder given as the first
 argument): swing_vt03.txt and swing_vt15.txt, one transient per VTUNE end, each holding BAND = 0 and then
-stepping to BAND = 7. Every time it uses comes from the record itself: EN's and BAND2's 50% crossings
+stepping to BAND = 7; and swing_rest.txt, 1.5 ns with EN held high from the DC point (the core at rest). Every time it uses comes from the record itself: EN's and BAND2's 50% crossings
 (half of the recorded v(vdd)) and the record's end.
 
 Figures:
   vpp_mv        smallest differential peak-to-peak at OUTP - OUTN over the four cases, each the mean of its
                 cycles' peak-to-peak over the case's last 20 ns
   tail_run_ma   largest average tail current over the four cases' windows (review R4)
-  tail_rest_ma  the tail's average current from 0.5 ns after EN until the tank's differential swing passes
-                10% of its code-0 amplitude (at most 1.5 ns after EN), worst (largest) of the two records
+  tail_rest_ma  the tail's average current in the rest record, from 0.2 ns until the tank's differential
+                swing passes 10% of the smaller code-0 swing of the two records; fails if that leaves
+                under 0.5 ns
   pair_*, var_*, bank_sw_* the largest magnitude of each terminal voltage over both records: the pair
                 (XMN1/XMN2 and XMP1/XMP2 from the tank nodes, NS and PS), a varactor (gate GP against VTUNE
                 and against its body at VDD), and a bank off switch (unit XU20, while BAND = 0)
@@ -27,13 +28,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from waves import WaveError, column, crossings, frequency, mean_over, print_figure, read_table  # noqa: E402
 
 RECORDS = {"vt03": "swing_vt03.txt", "vt15": "swing_vt15.txt"}
+REST_RECORD = "swing_rest.txt"   # EN high from the DC point: the core at rest, before the noise grows
 WINDOW = 20e-9          # each case's measured stretch: its last 20 ns
 EDGE_GUARD = 0.5e-9     # the code-0 window ends this long before BAND's edge
 SETTLE_TOL = 0.05       # the window's two halves may differ by 5% in swing
 LEAST_SETTLE = 30e-9    # the code-0 window starts at least this long after EN
-REST_DELAY = 0.5e-9     # the rest window opens this long after EN (the footer's edge)
-REST_SPAN = 1.5e-9      # and closes at most this long after EN
-REST_LEAST = 0.2e-9     # a rest window shorter than this is no measurement
+REST_START = 0.2e-9     # the rest window opens this long after the DC point
+REST_LEAST = 0.5e-9     # a rest window shorter than this is no measurement
 GROWN = 0.10            # the oscillation has grown once the tank passes 10% of its code-0 swing
 
 
@@ -106,16 +107,7 @@ def measure_record(table, label):
     if not result["freq"][7] < result["freq"][0]:
         raise WaveError(f"{label}: code 7 ({result['freq'][7] / 1e9:.4g} GHz) is not below code 0 "
                         f"({result['freq'][0] / 1e9:.4g} GHz): BAND did not step")
-    # rest current: from the footer's edge until the oscillation has grown
-    tank_pp0 = cycle_pp(t, tank, *windows[0])
-    after = t >= t_en
-    grown = np.nonzero(after & (np.abs(tank) > GROWN * tank_pp0 / 2))[0]
-    t_grown = float(t[grown[0]]) if len(grown) else t_en + REST_SPAN
-    rest_stop = min(t_en + REST_SPAN, t_grown)
-    if rest_stop - (t_en + REST_DELAY) < REST_LEAST:
-        raise WaveError(f"{label}: the oscillation grew {(t_grown - t_en) * 1e9:.3g} ns after EN, "
-                        f"leaving no rest window")
-    result["tail_rest"] = mean_over(t, itail, t_en + REST_DELAY, rest_stop)
+    result["tank_pp0"] = cycle_pp(t, tank, *windows[0])
     # peak device voltages
     tp, tn = column(table, "v(x1.tankp)"), column(table, "v(x1.tankn)")
     ns, ps = column(table, "v(x1.xcore.ns)"), column(table, "v(x1.xcore.ps)")
@@ -155,12 +147,31 @@ def largest(values):
     return case, values[case]
 
 
+def rest_current(table, tank_pp0):
+    """The tail's average current in the rest record (EN high from the DC point), from REST_START until
+    the tank's swing passes GROWN of tank_pp0 (the code-0 swing, peak to peak)."""
+    t = column(table, "time")
+    en = column(table, "v(en)")
+    tank = column(table, "v(x1.tankp)") - column(table, "v(x1.tankn)")
+    itail = column(table, "itail")
+    if np.max(en) < 0.9 or np.min(en) < 0.9 * np.max(en):
+        raise WaveError("rest record: EN is not held high from the DC point")
+    inside = t >= REST_START
+    grown = np.nonzero(inside & (np.abs(tank) > GROWN * tank_pp0 / 2))[0]
+    stop = float(t[grown[0]]) if len(grown) else float(t[-1])
+    if stop - REST_START < REST_LEAST:
+        raise WaveError(f"rest record: the swing grew {stop * 1e9:.3g} ns after the DC point, "
+                        f"leaving no rest window")
+    return mean_over(t, itail, REST_START, stop)
+
+
 def measure(folder):
     folder = pathlib.Path(folder)
     results = {label: measure_record(read_table(folder / name), label) for label, name in RECORDS.items()}
     vpp = {f"{label} code {code}": v for label, r in results.items() for code, v in r["vpp"].items()}
     run = {f"{label} code {code}": v for label, r in results.items() for code, v in r["tail_run"].items()}
-    rest = {label: r["tail_rest"] for label, r in results.items()}
+    rest = {"rest": rest_current(read_table(folder / REST_RECORD),
+                                 min(r["tank_pp0"] for r in results.values()))}
     peaks = {}
     for r in results.values():
         for name, value in r["peaks"].items():

@@ -19,7 +19,9 @@ Vtune vtsrc 0 0.3
 Rtune vtsrc vt 2k
 Ctune vt 0 20p
 * EN: 100 ps edge at 2 ns through 50 ohm
-Ven ensrc 0 pwl(0 0 2n 0 2.1n {vdd})
+Ven ensrc enh pwl(0 0 2n 0 2.1n {vdd})
+* EN's hold source: 0 V, but the supply's value in the short rest run that opens the control section
+Venh enh 0 0
 Ren ensrc en 50
 * BAND[2:0]: code 0, then code 7 at 75 ns, 100 ps edges through 50 ohm
 Vb2 b2src 0 pwl(0 0 75n 0 75.1n {vdd})
@@ -44,6 +46,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* rest (review R4): EN held high from the DC point, which is the enabled core at rest; the tail's current
+* in the first 1.5 ns, before the seeded noise has grown a swing (the EN edge itself kicks the tank, whose
+* nodes sit at VDD while EN is low, so no rest window follows it)
+op
+let vsupply = v(vdd)
+set vs = "$&vsupply"
+alter venh dc = $vs
+tran 2p 1.5n 0 2p
+let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata swing_rest.txt v(en) v(x1.tankp) v(x1.tankn) itail
+alter venh dc = 0
 tran 2p 150n 0 2p
 let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata swing_vt03.txt v(op) v(on) v(en) v(vdd) v(vt) v(b2) v(x1.tankp) v(x1.tankn) v(x1.xcore.ns) v(x1.xcore.ps) v(x1.xcore.xvar.gp) v(x1.xcore.xbank.xu20.sp) v(x1.xcore.xbank.xu20.sn) itail

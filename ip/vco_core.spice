@@ -4,7 +4,8 @@
 *
 * Self-switched tail (the specification's technique): XMTAIL's gate is AC-coupled to TANKN by XCC and
 * biased from VBP through XRB, so the tail conducts strongly while TANKN is low and drops to weak inversion
-* while TANKN is high. At rest its current is 16 x VBP's 100 uA where the stack leaves it headroom.
+* while TANKN is high. At rest its current is 32 x VBP's 100 uA where the stack leaves it headroom (at tt
+* it settles near 2.5 mA running; at ss_cold the stack, not the ratio, sets it near 1.9 mA).
 * Probe: the tail's drain current is @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] in a bench whose
 * macro is x1 (the value covers all m copies).
 * EN switches only the footer XMF: the tail gate stays at VBP, so no charge moves through XRB at enable
@@ -20,22 +21,27 @@ XMN2 TANKN TANKP NS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 m=3 ad=2.18 as=
 * body on its own source node PS (own n-well) so the stack loses no threshold to body effect
 XMP1 TANKP TANKN PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=15 ad=2.54 as=2.54 pd=18.08 ps=18.08
 XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=15 ad=2.54 as=2.54 pd=18.08 ps=18.08
-* self-switched PMOS tail: 16 copies of VBP's diode (3/0.35): 1.6 mA at rest, about 3 mA running
-* (review R4; the 2.5 mA running budget gives too little swing in the lowest band: docs/design-notes.md); L 0.35 keeps its gate capacitance (about 0.13 pF) small beside Cc
-XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Cc: 0.25 pF (11 x 11 um) from TANKN: the gate follows about 0.65 of TANKN's swing
+* self-switched PMOS tail: 32 copies of VBP's diode (3/0.35). At ss_cold (1.62 V, -40 C) the stack leaves
+* the tail only about 0.3 V of Vsd, where 16 copies (triode, L 0.35's output conductance) ran 1.0 mA and
+* left 0.28 V a side in code 7; 32 copies carry 1.9 mA there at the same Vsd (0.49 V a side), and at tt
+* run 2.5 mA (review R4 budget) since the swing, not the ratio, then limits them. L 0.35 keeps the gate
+* capacitance near Cc (about 0.3 pF, estimated from 32 x 3 x 0.35 um of gate at about 8 fF/um2 and overlap)
+XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Cc: 0.25 pF (11 x 11 um) from TANKN: the gate follows about 0.45 of TANKN's swing (estimated: Cc over Cc + Cg)
+* (a larger Cc adds tank capacitance and running current for little more swing at ss_cold)
 XCC TANKN TG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Rb: 20 kohm from VBP (0.35 x 21 um): 56 x the tank's single-ended 0.35 kohm (>= 10 x, review R5);
-* 3 Rb (Cc + Cg) = 3 x 20k x 0.38 pF = 23 ns
-XRB VBP TG VSS sky130_fd_pr__res_high_po w=0.35 l=21
+* Rb: 17 kohm from VBP (0.35 x 17.85 um): 49 x the tank's single-ended 0.35 kohm (>= 10 x, review R5);
+* 3 Rb (Cc + Cg) = 3 x 17k x 0.58 pF = 30 ns (the 30 ns bias-settling budget)
+XRB VBP TG VSS sky130_fd_pr__res_high_po w=0.35 l=17.85
 * balance: a copy of the tail's gate load on TANKP (Cc into a dummy tail gate, biased from VBP, its
 * channel inverted like the tail's), so both tank nodes carry the same capacitance and swing alike
 XCCD TANKP TGD sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XRBD VBP TGD VSS sky130_fd_pr__res_high_po w=0.35 l=21
-XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* fixed tank capacitance: 0.19 pF differential (9.7 x 9.7 um MIM across the tank) brings the top band
-* (code 0, VTUNE 0.3 V) down to about 2.7 GHz at tt, so that the high-MIM corner still reaches 2.5 GHz
-XCFIX TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XRBD VBP TGD VSS sky130_fd_pr__res_high_po w=0.35 l=17.85
+XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fixed tank capacitance: 0.15 pF differential (8.5 x 8.5 um MIM across the tank) brings the top band
+* (code 0, VTUNE 0.3 V) down to about 2.8 GHz at tt, so that the high-MIM corner still reaches 2.55 GHz;
+* 0.04 pF less than with the 16-copy tail, whose gate capacitance behind Cc (each side) was half as large
+XCFIX TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * EN footer: nfet_01v8_lvt W 100 L 0.15, about 15 ohm on: 40 mV at 2.5 mA
 XMF NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tuning and band

@@ -11,6 +11,7 @@ import sys
 
 import numpy as np
 import pytest
+from test_swing import rest_record  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "startup.py"
@@ -47,7 +48,8 @@ def record(path, tau, amp=1.2, side_ratio=1.0, dead=False, slow_end=False, droop
     }
     np.savetxt(path, np.column_stack([cols[n] for n in NAMES]), fmt="%.9e", header=" ".join(NAMES),
                comments=" ")
-
+    # the rest record that the deck writes before the EN edge (EN high from the DC point)
+    rest_record(pathlib.Path(path).parent / "startup_rest.txt", rest=rest)
 
 def run(folder):
     done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
@@ -69,7 +71,7 @@ def test_known_t90_and_side_figures(tmp_path):
     code, fig, err = run(tmp_path)
     assert code == 0, err
     assert closed_form_ns(1e-9) <= fig["t90_ns"] <= closed_form_ns(1e-9) + 0.5 / F * 1e9 + 0.01
-    assert fig["rest_ma"] == pytest.approx(1.2, rel=0.01)         # the smaller of the two codes
+    assert fig["rest_ma"] == pytest.approx(1.2, rel=0.01)         # the rest record, written last
     assert fig["vbp_droop_mv"] == pytest.approx(100, rel=0.02)    # the larger
 
 
@@ -120,3 +122,19 @@ def test_garbled_record_fails(tmp_path):
     code, fig, err = run(tmp_path)
     assert code != 0 and not fig
     assert "fields where the header names" in err
+
+
+def test_rest_window_lost_to_early_growth_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    record(tmp_path / "startup_code7.txt", 1e-9)
+    rest_record(tmp_path / "startup_rest.txt", grow_at=0.4e-9)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "no rest window" in err and "t90_ns" not in fig
+
+
+def test_missing_rest_record_fails(tmp_path):
+    record(tmp_path / "startup_code0.txt", 1e-9)
+    record(tmp_path / "startup_code7.txt", 1e-9)
+    (tmp_path / "startup_rest.txt").unlink()
+    code, fig, err = run(tmp_path)
+    assert code != 0 and not fig

@@ -63,9 +63,22 @@ def run(folder):
     return done.returncode, figures, done.stderr
 
 
-def write(folder, lo, hi):
+def rest_record(path, rest=1.8e-3, grow_at=None, en=1.8):
+    """The rest record: 1.5 ns with EN held at `en`, the tail at `rest`, the tank a 1 mV noise-like
+    swing that jumps to 0.6 V a side at `grow_at` (an oscillation grown too early)."""
+    t = np.arange(0, 1.5e-9 + STEP / 2, STEP)
+    tank = 1e-3 * np.sin(2 * np.pi * 2.5e9 * t)
+    if grow_at is not None:
+        tank = np.where(t >= grow_at, 0.6 * np.sign(np.sin(2 * np.pi * 2.5e9 * t) + 1e-9), tank)
+    cols = [t, np.full_like(t, en), 0.8 + tank, 0.8 - tank, np.full_like(t, rest)]
+    names = ["time", "v(en)", "v(x1.tankp)", "v(x1.tankn)", "itail"]
+    np.savetxt(path, np.column_stack(cols), fmt="%.9e", header=" ".join(names), comments=" ")
+
+
+def write(folder, lo, hi, **rest):
     record(folder / "swing_vt03.txt", *lo)
     record(folder / "swing_vt15.txt", *hi, vt=1.5)
+    rest_record(folder / "swing_rest.txt", **rest)
 
 
 def test_known_swing_and_currents(tmp_path):
@@ -135,3 +148,29 @@ def test_no_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_rest_current_known_and_factor_two(tmp_path):
+    write(tmp_path, (0.30, 0.20), (0.25, 0.15), rest=0.9e-3)
+    code, fig, err = run(tmp_path)
+    assert code == 0, err
+    assert fig["tail_rest_ma"] == pytest.approx(0.9, rel=0.01)
+
+
+def test_rest_window_lost_to_early_growth_fails(tmp_path):
+    write(tmp_path, (0.30, 0.20), (0.25, 0.15), grow_at=0.4e-9)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "no rest window" in err and not fig
+
+
+def test_rest_record_with_en_low_fails(tmp_path):
+    write(tmp_path, (0.30, 0.20), (0.25, 0.15), en=0.0)
+    code, fig, err = run(tmp_path)
+    assert code != 0 and "EN is not held high" in err
+
+
+def test_missing_rest_record_fails(tmp_path):
+    write(tmp_path, (0.30, 0.20), (0.25, 0.15))
+    (tmp_path / "swing_rest.txt").unlink()
+    code, fig, err = run(tmp_path)
+    assert code != 0 and not fig
