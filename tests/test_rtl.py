@@ -1,0 +1,68 @@
+"""The calibration logic's own Icarus check: tests/rtl/tb_athermaltune_cal.sv around rtl/athermaltune_cal.sv.
+
+The bench prints `failures = N` and `unknown_outputs = N`; both must be 0. A missing iverilog or vvp, a
+compile error, a crash or a bench that never prints its counts fails here. Three edited copies of the logic
+(the compare made strict, the compare inverted, the force rule dropped) must each make the bench fail, so
+that a bench which checks nothing can't pass.
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "athermaltune_cal.sv"
+BENCH = ROOT / "tests" / "rtl" / "tb_athermaltune_cal.sv"
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on the PATH: the logic's check can't run, and that is a failure")
+    return path
+
+
+def run_bench(rtl, folder):
+    """Compile and run the bench on one copy of the logic; return (failures, unknown_outputs, log)."""
+    vvp_file = folder / "tb.vvp"
+    compiled = subprocess.run([_tool("iverilog"), "-g2012", "-s", "tb_athermaltune_cal", "-o", str(vvp_file),
+                               str(rtl), str(BENCH)], capture_output=True, text=True, timeout=120)
+    if compiled.returncode != 0:
+        pytest.fail(f"iverilog failed ({compiled.returncode}):\n{compiled.stdout}{compiled.stderr}")
+    ran = subprocess.run([_tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True, timeout=300,
+                         cwd=folder)
+    log = ran.stdout + ran.stderr
+    if ran.returncode != 0:
+        pytest.fail(f"vvp exited with {ran.returncode}:\n{log[-3000:]}")
+    counts = {}
+    for name in ("failures", "unknown_outputs"):
+        found = re.findall(rf"(?m)^{name} = (\d+)\s*$", ran.stdout)
+        if len(found) != 1:
+            pytest.fail(f"the bench printed {len(found)} lines '{name} = N', where one is needed:\n{log[-3000:]}")
+        counts[name] = int(found[0])
+    return counts["failures"], counts["unknown_outputs"], log
+
+
+def test_logic_passes_its_bench(tmp_path):
+    failures, unknown, log = run_bench(RTL, tmp_path)
+    assert "TIMEOUT" not in log, log[-3000:]
+    assert failures == 0, log[-3000:]
+    assert unknown == 0, log[-3000:]
+    checks = re.search(r"(?m)^checks = (\d+)", log)
+    assert checks and int(checks[1]) > 500, "the bench made fewer checks than it was written to make"
+
+
+@pytest.mark.parametrize("edit", [
+    ("keep = (count >= target)", "keep = (count > target)"),          # review R10's rejected rule
+    ("keep = (count >= target)", "keep = (count < target)"),          # the compare inverted
+    ("if (!done_r && !force_s) begin", "if (!done_r) begin"),         # a search while force_band is high
+])
+def test_bench_catches_an_edited_logic(tmp_path, edit):
+    text = RTL.read_text()
+    assert text.count(edit[0]) == 1, f"the logic no longer holds {edit[0]!r}: update this test"
+    copy = tmp_path / "athermaltune_cal.sv"
+    copy.write_text(text.replace(edit[0], edit[1]))
+    failures, _, _ = run_bench(copy, tmp_path)
+    assert failures > 0, f"the bench passed a logic with {edit[1]!r}"
