@@ -54,15 +54,15 @@ def test_logic_passes_its_bench(tmp_path):
     assert checks and int(checks[1]) > 500, "the bench made fewer checks than it was written to make"
 
 
-@pytest.mark.parametrize("edit", [
-    ("keep = (count >= target)", "keep = (count > target)"),          # review R10's rejected rule
-    ("keep = (count >= target)", "keep = (count < target)"),          # the compare inverted
-    ("if (!done_r && !force_s) begin", "if (!done_r) begin"),         # a search while force_band is high
-])
-def test_bench_catches_an_edited_logic(tmp_path, edit):
-    text = RTL.read_text()
-    assert text.count(edit[0]) == 1, f"the logic no longer holds {edit[0]!r}: update this test"
-    copy = tmp_path / "athermaltune_cal.sv"
-    copy.write_text(text.replace(edit[0], edit[1]))
-    failures, _, _ = run_bench(copy, tmp_path)
-    assert failures > 0, f"the bench passed a logic with {edit[1]!r}"
+@pytest.mark.parametrize("fault", ["logic_strict_compare", "logic_inverted_compare", "logic_force_search"])
+def test_bench_catches_a_planted_fault(tmp_path, fault):
+    """Each deliberate test bug in tests/faults/ is applied to a copy of the logic; the bench must fail."""
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / RTL.name)
+    patched = subprocess.run([_tool("patch"), "-p1", "-d", str(copy), "-i",
+                              str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                             capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, f"the fault no longer applies: update it\n{patched.stdout}{patched.stderr}"
+    failures, _, _ = run_bench(copy / "rtl" / RTL.name, tmp_path)
+    assert failures > 0, f"the bench passed the logic with {fault}"
