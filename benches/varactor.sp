@@ -1,0 +1,51 @@
+varactor: the varactor block's large-signal capacitance against VTUNE (eq. 6), review R1
+* The varactor (ip/varactor.spice: coupling MIMs, gate bias, pfet_01v8 pairs) between two tank nodes
+* driven differentially by the tank's swing: 0.5 V peak a side at 2.3 GHz about a 0.7 V common mode,
+* each side through 1 ohm (the current sense). One transient a VTUNE value; the gates' bias settles for
+* 40 ns (3RC = 30 ns) and the last 4 ns are measured. benches/varactor.py forms eq. 6 of the topology's
+* reference, C_avg = rms(i) / rms(dv/dt), for the differential capacitance, and prints it at each VTUNE.
+.include ip/athermaltune.spice
+Vdd vdd 0 {vdd}
+Vtune vt 0 0.3
+Vp sp 0 sin(0.7 0.5 2.3g 0 0 0)
+Vn sn 0 sin(0.7 -0.5 2.3g 0 0 0)
+Rp sp tp 1
+Rn sn tn 1
+xvar tp tn vt vdd 0 varactor
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) i(vp)
+alter vtune dc = 0.3
+tran 1p 44n 40n 1p
+let vd = v(tp) - v(tn)
+let ip = -i(vp)
+let vtr = v(tp) * 0 + 0.3
+wrdata varactor_0.txt vd ip vtr
+alter vtune dc = 0.6
+tran 1p 44n 40n 1p
+let vd = v(tp) - v(tn)
+let ip = -i(vp)
+let vtr = v(tp) * 0 + 0.6
+wrdata varactor_1.txt vd ip vtr
+alter vtune dc = 0.9
+tran 1p 44n 40n 1p
+let vd = v(tp) - v(tn)
+let ip = -i(vp)
+let vtr = v(tp) * 0 + 0.9
+wrdata varactor_2.txt vd ip vtr
+alter vtune dc = 1.2
+tran 1p 44n 40n 1p
+let vd = v(tp) - v(tn)
+let ip = -i(vp)
+let vtr = v(tp) * 0 + 1.2
+wrdata varactor_3.txt vd ip vtr
+alter vtune dc = 1.5
+tran 1p 44n 40n 1p
+let vd = v(tp) - v(tn)
+let ip = -i(vp)
+let vtr = v(tp) * 0 + 1.5
+wrdata varactor_4.txt vd ip vtr
+.endc
+.end
