@@ -1,0 +1,81 @@
+# athermaltune: design notes
+
+Each design failure met while building the IP, with its cause and its fix. Figures are schematic
+simulations; each names its bench and corner (runs of `signoff sim`, or `signoff run` in CI).
+
+## Core and tank
+
+- **First core far too high and too weak** (bands bench, tt): 4.1 GHz and 0.2 V peak a side. Cause:
+  about 0.3 pF of tank capacitance where the plan needs 0.72 to 1.43 pF, and a standard-threshold tail
+  starved by the stack. Fix: LVT tail and VBP diode; varactor to 43 devices a side; bank unit to
+  9.8 x 9.8 um a side; a fixed 0.19 pF MIM (XCFIX) across the tank. Bands then 1.88 to 2.78 GHz at tt.
+- **Fixed capacitance from MIM spreads with the MIM corners.** The pair's and the varactor's own
+  capacitance were about 0.3 pF short of what the top band needs, and the rest had to come from MIM,
+  which moves +13.8 % / -12.9 % between cap corners: the top band at tt is therefore set near 2.78 GHz,
+  so that the high-MIM corner keeps 2.5 GHz.
+- **Varactor bias resistor loaded the tank** (bands, tt): with a coupling capacitor of 3 x the varactor's
+  maximum, the 30 ns settling budget forced a 3.1 kohm gate resistor, which loads each tank node directly.
+  Fix: coupling of 2 x the maximum (1.6 pF) and 4.2 kohm, seen by the tank as about 9.5 kohm; the
+  varactor's range shrinks a little, and overlap is still 56 % at tt.
+- **Swing in the lowest band below 0.4 V a side with the tail at 1.3 mA** (bands, tt: 0.30 to 0.35 V at
+  code 7). Cause: the inductor's parallel resistance falls as f^2 (about 460 ohm differential at 1.88 GHz
+  against 1 kohm at 2.7 GHz) and the pair commutates only about half of the ideal 4/pi x I. Fix: tail to
+  16 copies of the VBP diode and the pair to 22.5 / 131 um: 0.41 to 0.48 V a side at tt; the macro's
+  supply current was then 3.2 to 3.4 mA at tt (bands), inside the 9 mA limit. (The pair went back to
+  15 / 87.5 um for pushing, below, with the tail at 40 copies.)
+- **Swing at ss_cold in the lowest band 0.28 V a side** (scratch block transients of code 7 at VTUNE 0.3,
+  0.9 and 1.5 V, 50 ns after EN, ss_cold). Cause: the stack leaves the 16-copy tail only about 0.3 V of
+  Vsd at 1.62 V and -40 C, where the L 0.35 device is in triode and ran about 1.0 mA. Tried: the pair 1.5 x
+  wider (0.35 V a side, more capacitance) and the VBP diode doubled with the tail (0.33 V). Fix: tail and
+  its dummy to 32 copies (1:32 to VBP's 100 uA), Rb to 17 kohm (3 Rb (Cc + Cg) still 30 ns), VBP's
+  reservoir to 5.6 pF: at least 0.49 V a side at every corner in those runs (later 40 copies, below).
+- **The tail's running current is below its rest current** (scratch runs, tt: about 2.1 to 2.5 mA running
+  against 3.1 mA at rest), not about twice it as the plan expected (review R4): the gate's swing through
+  Cc drives the tail into weak inversion for half of each cycle while the stack, not the mirror ratio,
+  sets the rest current.
+- **No rest window after the EN edge**: with EN low the PMOS pair holds both tank nodes at VDD, so the
+  footer's edge drops them by about 1 V and the oscillation grows within a nanosecond; the swing bench's
+  rest-current window vanished at ff_hot. Fix: the swing and startup benches take the rest current from
+  a 1.5 ns run with EN held high from the DC point (the enabled core at rest) before the EN-edge runs.
+- **Tank amplitudes unequal** (bands, tt): TANKP swings 4 to 16 % more than TANKN, most in the lowest
+  band. The tail's gate is fed from TANKN alone, so the tail's current has a component at the carrier
+  that the two sides share unequally. A dummy of the tail's gate load on TANKP (XCCD, XMTD) balances the
+  capacitance; the 5 % budget is still missed in code 7 (TANKN 7 to 12 % below TANKP at every corner, in
+  scratch runs of the 32-copy tail). A tail split in two halves, one gate coupled to each tank node,
+  balanced the sides within 0.3 % in the same runs; it departs from the specification's tail coupled to
+  one tank node, so it is not taken.
+
+## Self-biased inverter and divider
+
+- **First inverter too weak at ss_cold**: with pfet_01v8 2/0.15 over nfet_01v8_lvt 1/0.15, X1 swung only
+  0.28 to 1.06 V, DCLK 0.77 to 1.55 V, and the divider stopped. Fix: both devices LVT (n 2/0.15,
+  p 4/0.35), footer 6 um.
+- **Divider miscounted at 3.4 GHz at ss_cold** (106 MHz instead of 212.5 MHz, DCLK peaking at 1.46 V).
+  Fix: second inverter from 1/2 um to 1.5/3 um; correct to 3.4 GHz.
+- **Dummy load on TANKN did not match**: a bare 2 x 2 um MIM gave 9.2 fF with no loss against TANKP's
+  10.65 fF with 45 uS. Fix: a 2.24 um MIM in series with res_high_po 0.35 x 0.6 um: 10.65 fF with 43 uS.
+
+## Buffer
+
+- **Buffer sinks on VBN moved VBP at enable**: their channel charge moved VBN by about 90 mV for tens of
+  ns, and VBP by about 170 mV. Fix: a local mirror chain, so VBN carries only two copies' gates and
+  settles within about 1 ns.
+
+## Supply pushing at ss_cold (row pushing, limit 250 MHz/V)
+
+- **Attempt 1, the design as it stands** (pushing bench, full `signoff run` on the schematic): 103 MHz/V
+  at tt, 35 MHz/V at ff_hot, 426 MHz/V at ss_cold, all in code 0. At ss_cold the tail sits in triode, so
+  the swing follows the supply: 1.22 to 1.64 V peak differential from 1.71 to 1.89 V (34 %, against 13 %
+  at tt), and the frequency falls 77 MHz with it: about 35 fF more effective capacitance at the larger
+  swing. The varactor's well at VDD gives about 0.25 x the tuning gain, about 100 MHz/V, at every corner.
+- **Attempt 2, varactor coupling 1.0 pF instead of 1.6 pF** (22 x 22 um, gate resistor 5.5 kohm; pushing
+  at ss_cold by `signoff sim`, scratch copy of ip/): 438 MHz/V. A smaller share of the varactor in the
+  tank did not help: the varactor is not the swing-to-frequency path. The pair's capacitance is: the
+  PMOS pair's gates (131 x 0.35 um each) spend more of each cycle in triode at the larger swing, where
+  their gate-drain capacitance, counted four times by the cross-connection, grows.
+- **Attempt 3, the pair back to W 15 / 87.5 um** (NMOS W/L 100, PMOS 2.5 x; XCFIX to 11 x 11 um to keep
+  the bands; scratch runs by `signoff sim`): 229 MHz/V at ss_cold, met, but the lowest band's swing at
+  ss_cold fell to 0.395 V on TANKP (startup bench: no figure, under the 0.4 V that review R8 asks).
+- **Attempt 4, as attempt 3 with the tail at 40 copies** (Rb 16 kohm, VBP reservoir 6.3 pF): 202 MHz/V at
+  ss_cold and 0.43 to 0.45 V a side in code 7 at ss_cold (t90 11.8 ns). Taken; every corner's figures
+  are in README.md.
