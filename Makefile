@@ -10,7 +10,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= bands
 C ?= tt
 
-.PHONY: top test pytest signoff bench pending clean
+.PHONY: top test pytest signoff bench pending clean varactor
 
 top:
 	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=41
@@ -39,3 +39,8 @@ bench:
 
 clean:
 	rm -rf build
+
+# Review R1: the varactor's large-signal capacitance (eq. 6) against VTUNE, at tt and ss_cold
+varactor:
+	signoff sim signoff/athermaltune.toml varactor --corner tt --out build/signoff/varactor_tt
+	signoff sim signoff/athermaltune.toml varactor --corner ss_cold --out build/signoff/varactor_ss_cold

@@ -11,10 +11,11 @@ C1. Bank switches overstressed while off
    that the plan allows across a 1.8 V device. The bank's bias inverters run from VBP (about 0.8 V), so
    an off switch's drain and source ride the swing about VBP (ip/cap_bank.spice). The swing bench prints
    the off switch's peak voltages (bank_sw_vds_v, bank_sw_vgs_v, bank_sw_vgd_v) over its records from
-   before EN rises, the rising edge included: 1.76, 1.85 and 1.87 V at ff_hot (1.98 V supply), under
+   before EN rises, the rising edge included: 1.76 V (drain-source), 1.87 V (gate-source) and 1.87 V (gate-drain) at ff_hot (1.98 V supply; CI run), under
    1.98 V. Not covered: EN falling, when the tank's common mode returns to VDD (no bench has that edge
    yet: signoff/pending, key c1_en_falling). Found on the way: the varactors' gate-to-channel voltage
-   reaches 2.55 V at ff_hot (swing, var_vgs_v), above 1.98 V (signoff/pending, key varactor_oxide).
+   reaches 2.49 V at ff_hot (swing, var_vgs_v), above 1.98 V (signoff/pending, key varactor_oxide), and
+   the pair's NMOS drain-source peaks at 1.97 V at ff_hot, at the edge of the limit.
 
 C2. Calibration assumes VTUNE at 0.9 V
    The search compares counts taken at whatever VTUNE the pin holds; with the loop closed, VTUNE may sit

@@ -5,6 +5,8 @@
 * Ports: VDD VSS supplies; EN enable (1.8 V CMOS); IBIAS 20 uA drawn out of the pin; VTUNE 0.3 to 1.5 V
 * (frequency falls as it rises); BAND2 BAND1 BAND0 bank code (0 highest band, 7 lowest); OUTP OUTN buffer
 * outputs (100 fF each); DIV16 the VCO divided by 16 (1.8 V CMOS).
+* Calibration contract: the band search (rtl/athermaltune_cal.sv) compares frequencies at whatever VTUNE
+* holds, so the PLL's loop is open and VTUNE is held at 0.9 V, settled, from before EN rises until DONE.
 .include vco_bias.spice
 .include vco_core.spice
 .include tank_inductor.spice

@@ -27,10 +27,43 @@ SystemVerilog binary search (rtl/athermaltune_cal.sv) picks the band at start-up
 
 ## Results
 
-Schematic simulations (no block is drawn yet), from `signoff run signoff/athermaltune.toml` as CI runs it
-(RUN_ID); each figure names its bench and corner. The limit is the specification's.
+Schematic simulations (no block is drawn yet, so every figure is from the schematic), from `signoff run
+signoff/athermaltune.toml` as `.ci/run` runs it on a clean clone (the run of 2026-12-24 on the design as
+committed here; its spec/values.csv made this table through docs/values_table.py). Each figure is the
+worst of its corner over its `at` points (targets 41 and 49) or mismatch samples (8, at tt); the bench
+named last made it. "not run": the row holds at tt alone; "not built": its bench does not exist yet.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| band_low | <= 2 GHz | 1.848 | 1.792 | 1.915 | bands |
+| band_high | >= 2.5 GHz | 2.772 | 2.784 | 2.809 | bands |
+| band_overlap | >= 30 % | 55.75 | 53.11 | 59.05 | bands |
+| band_overlap_mismatch | >= 30 % | 58.61 | not run | not run | overlap_mm |
+| function_typ | <= 1  | 0 | not run | not run | top |
+| function | <= 1  | 0 | 0 | 1 | top |
+| calibration_time | <= 1.5 us | 1.347 | 1.347 | 1.347 | top |
+| supply_current | <= 9 mA | 3.985 | not run | not run | top |
+| startup_time | <= 50 ns | 7.002 | 11.79 | 5.732 | startup |
+| divider_startup | <= 100 ns | 15.35 | 21.32 | 13.72 | divstart |
+| inverter_loop_margin | >= 45 deg | 76.8 | 61.96 | 85.42 | divloop |
+| buffer_swing | >= 400 mV | 1272 | 866.8 | 1473 | swing |
+| pushing | <= 250 MHz/V | 39.17 | 201.5 | 4.08 | pushing |
+| model_agreement | <= 2 % | not built | not built | not built | model |
+| logic_bench | <= 0  | not built | not run | not run | logic |
+| logic_reset | <= 0  | not built | not run | not run | logic |
+| flow_setup_slack | >= 0 ns | not built | not run | not run | flow |
+| flow_hold_slack | >= 0 ns | not built | not run | not run | flow |
+| flow_violations | <= 0  | not built | not run | not run | flow |
+| phase_noise (stretch) | <= -115 dBc/Hz | -122.9 | -122.1 | -122.8 | pnoise |
+| ripple_spur (stretch) | <= -30 dBc | not built | not built | not built | model |
+
+Also printed by those runs (not rows): the band table of bands at each corner (1.79 to 2.81 GHz over all
+bands and corners), band-step settling within 1 MHz of 17 to 28 ns (bands, settle_ns), the tail's
+running and rest currents (swing: 2.38 and 2.12 mA at tt, 1.68 and 0.82 mA at ss_cold), VBP's droop at
+enable (startup: 96 mV at tt, 157 mV at ff_hot), and the varactor's large-signal range by eq. 6
+(varactor bench, `signoff sim`: 200 fF differential at tt, 207 fF at ss_cold). The phase-noise figure
+is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. CI's wall time: 1269 s for
+`signoff run` (the spec check 1080 s, the planted faults 189 s) and 37 s of pytest, on 8 cores, in that run.
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that
 list. Design failures met on the way are in docs/design-notes.md; the review findings and the test or

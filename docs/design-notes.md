@@ -55,6 +55,26 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **Dummy load on TANKN did not match**: a bare 2 x 2 um MIM gave 9.2 fF with no loss against TANKP's
   10.65 fF with 45 uS. Fix: a 2.24 um MIM in series with res_high_po 0.35 x 0.6 um: 10.65 fF with 43 uS.
 
+## Whole-circuit bench and logic
+
+- **ngspice stopped at 967 ns of the top bench** ("timestep too small"): a 10 ps point of the seeded noise
+  source fell a rounding error from a clock edge. Fix: the noise grid starts at 3.7 ps, and the bridge
+  and d_cosim delays lie off that grid (13.3, 53.7 and 97.3 ps). The same stop at 1.66 us came from two
+  BAND_IN pulse edges a rounding error apart; they are staggered by 1.3 and 6.1 ps.
+- **top.py refused a run** because done at 1.367 us left under 100 ns of supply current before forcing.
+  Fix: forcing starts at 1.50 us and the run ends at 1.91 us.
+- **`force` is a reserved word of Verilog**: the logic's port is force_band.
+- **Icarus 13's $isunknown on a concatenation returned 1 for known values**: the logic's test checks for
+  X with a reduction XOR compared by `===` to 1'bx.
+
+## Planted faults
+
+- **The Rb-to-VDD fault is no catch for signoff's fault check**: the core never starts, and the startup
+  bench refuses a figure by design (review R8), which the check counts as an error, not a fail (CI run:
+  "no item of spec:startup_time went from pass to fail"). Every measurement here refuses a dead core, so
+  no row can turn it into a failing figure. It stays a [[fault]] with a 'tool:' row in signoff/pending,
+  and tests/test_fault_rb.py applies it to a copy and requires the startup bench's refusal.
+
 ## Buffer
 
 - **Buffer sinks on VBN moved VBP at enable**: their channel charge moved VBN by about 90 mV for tens of
