@@ -62,8 +62,9 @@ bands and corners), band-step settling within 1 MHz of 17 to 28 ns (bands, settl
 running and rest currents (swing: 2.38 and 2.12 mA at tt, 1.68 and 0.82 mA at ss_cold), VBP's droop at
 enable (startup: 96 mV at tt, 157 mV at ff_hot), and the varactor's large-signal range by eq. 6
 (varactor bench, `signoff sim`: 200 fF differential at tt, 207 fF at ss_cold). The phase-noise figure
-is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. CI's wall time: 1269 s for
-`signoff run` (the spec check 1080 s, the planted faults 189 s) and 37 s of pytest, on 8 cores, in that run.
+is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. CI's wall time in the
+last run on a clean clone: 1578 s in all on 8 cores, of which `signoff run` took 1445 s (the spec check
+1226 s, the planted faults 218 s) and pytest 132 s; the figures of that run equal the table's.
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that
 list. Design failures met on the way are in docs/design-notes.md; the review findings and the test or

@@ -15,5 +15,5 @@ as .ci/run runs it, at tt, ss_cold and ff_hot, on the schematic; figures and the
 | R6 | A planted MSB fault can't fail overlap; overlap must be signed | overlap_pct is negative where a higher code sits higher (benches/bands.py); tests/test_bands.py has the swapped-band case; the [[fault]] "bit 1 from 1 unit" (tests/faults/bank_bit1_one_unit.patch) | test passes; the fault fails band_overlap_mismatch in CI |
 | R7 | One settle period lets a half-switched bank bit into the count | bands prints settle_ns (BAND edge to within 1 MHz); the logic waits 2 periods a trial | printed in CI: 28 ns at tt, 17 ns at ss_cold, 22 ns at ff_hot, inside the 40 ns of 2 periods |
 | R8 | Start-up measurement passes a dead core | startup prints t90_ns only if the final amplitude is >= 0.4 V a side and settled; tests/test_startup.py has the dead-core trace; tests/test_fault_rb.py applies the Rb-to-VDD fault to a copy and requires startup's refusal | tests pass; signoff's [[fault]] check can't count a refusal as a catch (pending row athermaltune:faults:rb_to_vdd, 'tool:') |
-| R9 | CI time | .ci/run prints each configuration's wall time (make signoff) | printed: 1269 s for `signoff run` on 8 cores (README) |
+| R9 | CI time | .ci/run prints each configuration's wall time (make signoff) | printed: 1445 s for `signoff run`, 1578 s for all of CI, on 8 cores (README) |
 | R10 | keep-if-count > target aims one count high | the logic keeps a bit if count >= target (rtl/athermaltune_cal.sv); tests/faults/logic_strict_compare.patch is caught by the logic's test; function_typ and function at targets 41 and 49 | met in CI: cal_error_bands 0 at tt, 0 at ss_cold, 1 at ff_hot |
