@@ -46,10 +46,4 @@ XMF NS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd
 * tuning and band
 XVAR TANKP TANKN VTUNE VDD VSS varactor
 XBANK TANKP TANKN BAND2 BAND1 BAND0 VBP VSS cap_bank
-* estimated wire loads (schematic only; dropped once the core is drawn and extracted): 15 fF on each tank
-* node for the pair's cross-connection and the bank's and varactors' feeds, 5 fF on the tail gate
-CWP TANKP VSS 15f
-CWN TANKN VSS 15f
-CWG TG VSS 5f
-CWGD TGD VSS 5f
 .ends vco_core
