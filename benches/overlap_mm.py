@@ -1,16 +1,8 @@
-"""Post script of the overlap_mm bench: the signed overlap of bands 3 and 4 in one mismatch sample.
-
-Reads overlap_vt0p3.txt and overlap_vt1p5.txt from $SIGNOFF_DIR (or the folder given as the first
-argument), measures codes 3 and 4 at both tuning ends as bands.py does, and prints overlap_pct: the
-overlap of the two bands as a share of the smaller span, negative where code 4 sits higher than code 3
-or where they don't overlap (review R6).
-"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bands import band_table, measure, signed_overlap_pct  # noqa: E402
-from waves import WaveError, print_figure  # noqa: E402
+from waves import WaveError, band_steps, band_table, print_figure, signed_overlap_pct  # noqa: E402
 
 RECORDS = (("0.3", "overlap_vt0p3.txt"), ("1.5", "overlap_vt1p5.txt"))
 CODES = (3, 4)
@@ -18,7 +10,7 @@ CODES = (3, 4)
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    by_vtune = {vtune: measure(os.path.join(folder, name), CODES)[0] for vtune, name in RECORDS}
+    by_vtune = {vtune: band_steps(os.path.join(folder, name), CODES)[0] for vtune, name in RECORDS}
     bands = band_table(by_vtune, CODES)
     for code in CODES:
         print_figure(f"band{code}_lo_ghz", bands[code][0] / 1e9)

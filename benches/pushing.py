@@ -1,19 +1,10 @@
-"""Post script of the pushing bench: frequency change per volt of supply, band fixed, VTUNE 0.9 V.
-
-Reads pushing.txt from $SIGNOFF_DIR (or the folder given as the first argument): copy x1 on the low
-supply, x2 on the high one, each stepping codes 0, 4 and 7. For each code,
-    pushing = |f(x2) - f(x1)| / (V(vhi) - V(vlo))
-and mhz_per_v is the largest of the three (a magnitude: its sign means nothing to the row). The supply
-step is read from the record, not assumed.
-"""
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bands import measure  # noqa: E402
-from waves import WaveError, column, print_figure, read_table  # noqa: E402
+from waves import WaveError, band_steps, column, print_figure, read_table  # noqa: E402
 
 CODES = (0, 4, 7)
 
@@ -34,8 +25,8 @@ def main(argv):
     table = read_table(record)
     v_lo = float(np.mean(column(table, "v(vlo)")))
     v_hi = float(np.mean(column(table, "v(vhi)")))
-    f_lo = measure(record, CODES, "x1", ("v(b0)", "v(b1)", "v(b2)"))[0]
-    f_hi = measure(record, CODES, "x2", ("v(c0)", "v(c1)", "v(c2)"))[0]
+    f_lo = band_steps(record, CODES, "x1", ("v(b0)", "v(b1)", "v(b2)"))[0]
+    f_hi = band_steps(record, CODES, "x2", ("v(c0)", "v(c1)", "v(c2)"))[0]
     per_code = pushing_mhz_per_v(f_lo, f_hi, v_lo, v_hi)
     for code in CODES:
         print_figure(f"code{code}_mhz_per_v", per_code[code])

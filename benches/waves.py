@@ -1,10 +1,3 @@
-"""Waveform reading and edge timing for the benches' post scripts.
-
-The decks write their vectors with ngspice's wrdata after `set wr_singlescale` and `set wr_vecnames`:
-one header line of vector names, then one row a time point, the scale (time) first. Every reader here
-fails loudly (WaveError) on a missing, empty, ragged or non-numeric file, and every timing function fails
-where it cannot find the edges that it needs: a post script never turns a bad record into a figure.
-"""
 import math
 import pathlib
 
@@ -103,6 +96,85 @@ def print_figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise WaveError(f"figure {name} has no finite value")
     print(f"{name} = {value:.{digits}g}")
+
+
+# BAND STEPS
+
+SETTLE_HZ = 1e6
+SETTLE_CYCLES = 8
+
+
+def code_segments(t, bits):
+    """[(code, t_start, t_stop)] in time order from the BAND pin voltages, bit 0 first."""
+    top = max(float(np.max(b)) for b in bits)
+    if top < 0.5:
+        raise WaveError("the BAND pins never rise: no codes to measure")
+    code = sum((np.asarray(b) > top / 2).astype(int) << k for k, b in enumerate(bits))
+    change = np.nonzero(np.diff(code))[0] + 1
+    starts = np.concatenate(([0], change))
+    stops = np.concatenate((change, [len(t) - 1]))
+    segments = []
+    for i0, i1 in zip(starts, stops):
+        # the three bits pass their thresholds a few ps apart: skip those slivers
+        if t[i1] - t[i0] < 5e-9:
+            continue
+        segments.append((int(code[i0]), float(t[i0]), float(t[i1])))
+    return segments
+
+
+def settle_time(t, vd, t_start, t_stop, f_final):
+    """Time from t_start until the 8-period frequency stays within 1 MHz of f_final."""
+    edges = crossings(t, vd, 0.0, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    n = SETTLE_CYCLES
+    if len(edges) < n + 2:
+        raise WaveError(f"too few cycles after the step at {t_start:g} s to judge settling")
+    f = n / (edges[n:] - edges[:-n])
+    off = np.nonzero(np.abs(f - f_final) > SETTLE_HZ)[0]
+    settled_at = edges[n] if len(off) == 0 else edges[min(off[-1] + 1 + n, len(edges) - 1)]
+    return settled_at - t_start
+
+
+def band_steps(record, sequence, tank="x1", bits=("v(b0)", "v(b1)", "v(b2)"), window=20e-9):
+    """One transient stepping the codes in `sequence`: ({code: Hz at its first hold}, [(from, to, settle s)]).
+
+    Each hold's frequency comes from the rising zero crossings of TANKP - TANKN over its last 20 ns."""
+    table = read_table(record)
+    t = column(table, "time")
+    vd = column(table, f"v({tank}.tankp)") - column(table, f"v({tank}.tankn)")
+    segments = code_segments(t, [column(table, name) for name in bits])
+    codes = tuple(code for code, _, _ in segments)
+    if codes != tuple(sequence):
+        raise WaveError(f"the record steps through codes {list(codes)}, not {list(sequence)}")
+    freqs, steps, previous = {}, [], None
+    for code, t0, t1 in segments:
+        if t1 - t0 < 2 * window:
+            raise WaveError(f"code {code} holds {1e9 * (t1 - t0):.1f} ns, too short to measure")
+        f = frequency(t, vd, 0.0, t1 - window, t1 - 0.2e-9)
+        freqs.setdefault(code, f)
+        if previous is not None:
+            steps.append((previous, code, settle_time(t, vd, t0, t1, f)))
+        previous = code
+    return freqs, steps
+
+
+def signed_overlap_pct(upper, lower):
+    """Overlap of bands (lo, hi) as % of the smaller span; `upper` is the lower code.
+
+    Negative where they don't overlap or where the higher code sits higher in frequency."""
+    span = min(upper[1] - upper[0], lower[1] - lower[0])
+    if span <= 0:
+        raise WaveError(f"a band with no tuning span: {upper}, {lower}")
+    shared = min(upper[1], lower[1]) - max(upper[0], lower[0])
+    if sum(lower) > sum(upper):
+        shared = -abs(shared)
+    return 100.0 * shared / span
+
+
+def band_table(by_vtune, codes=tuple(range(8))):
+    """{code: (lo, hi)} from {vtune: {code: Hz}}."""
+    return {code: (min(f[code] for f in by_vtune.values()), max(f[code] for f in by_vtune.values()))
+            for code in codes}
 
 
 def _is_number(text):

@@ -1,30 +1,124 @@
-athermaltune: second review of the plan
-=======================================
+athermaltune: design review
+===========================
 
-Three cases found by reading the plan and the specification, each checked against the design as it
-stands and entered here in the project's words. The first review's findings (R1 to R10) and the test or
-run for each are in docs/design-review.md.
+Three review rounds read the plan (R, S), the design as first built (C) and the first circuit's own CI
+runs (T). Each failing case is listed once, with the fix or the reason for none and the test or run that
+covers it. "CI" is ``signoff run`` on signoff/athermaltune.toml as .ci/run runs it, at tt, ss_cold and
+ff_hot on the extracted core; the README gives the figures of that run.
 
-C1. Bank switches overstressed while off
-   An off switch's gate is at 0 V while the MIM capacitors carry the tank's swing onto its drain and
-   source. With those biased to VDD, the drain would peak near VDD plus the swing, above the 1.98 V
-   that the plan allows across a 1.8 V device. The bank's bias inverters run from VBP (about 0.8 V), so
-   an off switch's drain and source ride the swing about VBP (ip/cap_bank.spice). The swing bench prints
-   the off switch's peak voltages (bank_sw_vds_v, bank_sw_vgs_v, bank_sw_vgd_v) over its records from
-   before EN rises, the rising edge included: 1.76 V (drain-source), 1.87 V (gate-source) and 1.87 V (gate-drain) at ff_hot (1.98 V supply; CI run), under
-   1.98 V. Not covered: EN falling, when the tank's common mode returns to VDD (no bench has that edge
-   yet: signoff/pending, key c1_en_falling). Found on the way: the varactors' gate-to-channel voltage
-   reaches 2.49 V at ff_hot (swing, var_vgs_v), above 1.98 V (signoff/pending, key varactor_oxide), and
-   the pair's NMOS drain-source peaks at 1.97 V at ff_hot, at the edge of the limit.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
 
-C2. Calibration assumes VTUNE at 0.9 V
-   The search compares counts taken at whatever VTUNE the pin holds; with the loop closed, VTUNE may sit
-   at an end of its range and the chosen band can leave the target out of reach. The macro's port
-   contract (README.md, ip/athermaltune.spice) states that the loop is open and VTUNE is held at 0.9 V,
-   settled, from before EN rises until DONE; the top bench holds it so.
-
-C3. A calibration started while FORCE is high
-   With FORCE high the bank follows BAND_IN, so the three trials measure one frequency and store 0 or 7
-   with DONE. The logic does not search while FORCE is high: a rising EN with FORCE high leaves DONE low
-   and the stored band unchanged, and a calibration starts when FORCE falls with EN high and no valid
-   result (rtl/athermaltune_cal.sv). The logic's own Icarus test (tests/rtl) runs this sequence.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Varactor gate on the tank's 0.6 V common mode puts its C-V midpoint near VTUNE 1.55 V, outside the
+       tuning window; band_overlap fails at ss_cold.
+     - high
+     - Gates AC-coupled by cap_mim_m3_1 and biased low through res_high_po (ip/varactor.spice).
+     - varactor bench at tt and ss_cold (``make varactor``); band_overlap in CI
+   * - R2
+     - MIM spread of +13.8 / -12.9 % per unit erodes the overlap at ss_cold.
+     - high
+     - Overlap budgeted at ss_cold, unit about 75 to 83 fF at tt.
+     - bands prints each band's edges at each corner; band_overlap and band_overlap_mismatch in CI
+   * - R3
+     - Standard-threshold pair stack carries 14 uA at ss_cold; the core cannot start.
+     - high
+     - Both halves of the pair LVT, PMOS at L 0.35.
+     - startup_time and band_high at ss_cold in CI; startup prints rest_ma
+   * - R4
+     - The self-switched tail's running current differs from its rest current; the budget assumed rest.
+     - medium
+     - Tail budgeted by its running average from a transient.
+     - swing prints tail_run_ma and tail_rest_ma; supply_current in CI
+   * - R5
+     - The tail's coupling capacitor recharges through Rb at enable; a bare diode slews it in 75 ns.
+     - high
+     - VBP is a 100 uA diode with a 6.3 pF reservoir, 10 x (Cc + Cg).
+     - startup prints vbp_droop_mv; startup_time at every corner in CI
+   * - R6
+     - A planted "MSB from 2 units" fault cannot fail band_overlap_mismatch.
+     - medium
+     - Planted "bit 1 from 1 unit" instead; overlap_pct is signed.
+     - tests/test_bands.py (swapped bands); the bank [[fault]] in CI
+   * - R7
+     - One settle period lets a half-switched bank bit into the first count.
+     - medium
+     - Two settle periods a trial, 66 periods in all.
+     - bands prints settle_ns (now with the 7-to-0 step); calibration_time in CI
+   * - R8
+     - "90 % of the final amplitude" passes a core that never starts.
+     - high
+     - startup prints t90_ns only for a settled amplitude of 0.4 V peak a side or more.
+     - tests/test_startup.py (dead-core trace); the Rb [[fault]] with its own command in CI
+   * - R9
+     - 16 transients a corner in bands and in the model overrun the 30 minutes of CI.
+     - medium
+     - One transient a VTUNE end, stepping the codes.
+     - .ci/run prints each configuration's wall time
+   * - R10
+     - keep-if-count > target aims one count high; two bands of error at the bottom.
+     - high
+     - Keep if count >= target.
+     - tests/test_rtl.py with the strict-compare patch; function_typ and function in CI
+   * - C1
+     - Bank switch biased at VDD while off: gate to drain about 2.3 V at full swing.
+     - high
+     - Off switches biased at VBP from inverters on VBP (ip/cap_bank.spice).
+     - swing prints dev_max_v over both EN edges; the project's device_voltage row in CI
+   * - C2
+     - The search compares counts at whatever VTUNE holds; with the loop closed the band may be wrong.
+     - medium
+     - Port contract: loop open, VTUNE held at 0.9 V from before EN rises until DONE.
+     - top holds VTUNE at 0.9 V
+   * - C3
+     - A calibration started with FORCE high stores 0 or 7 with DONE.
+     - medium
+     - No search while force_band is high; one starts when it falls with en high.
+     - tests/test_rtl.py with the force-rule patch
+   * - S1
+     - The flow times clk_ref and div_clk as related clocks: 0.1 ns of setup on the crossing paths.
+     - high
+     - Crossing paths bounded by set_max_delay 5 ns, no hold between the clocks; div_clk at 5.5 ns.
+     - not built yet (flow bench; signoff/pending)
+   * - S2
+     - The model counts the off bank twice: 2.2 to 2.5 % high at code 7.
+     - high
+     - A bit's weight is on minus off capacitance.
+     - not built yet (model bench; signoff/pending)
+   * - S3
+     - The EN step overstresses the AC-coupled gates: varactor gate to channel 2.49 V at ff_hot.
+     - high
+     - Disabled state changed so that the tank does not sit at VDD while EN is low (ip/vco_core.spice).
+     - swing's dev_max_v over both EN edges, codes 0 and 7, both VTUNE ends; device_voltage row in CI
+   * - S4
+     - The plan biased an off bank switch at VDD; the circuit already used VBP.
+     - low
+     - Plan text corrected.
+     - swing's dev_max_v; device_voltage row in CI
+   * - S5
+     - The bank fault cannot move the model's only compared figure.
+     - medium
+     - The model prints its own least overlap, held by a row of the project's.
+     - not built yet (model bench; signoff/pending)
+   * - T1
+     - A supply term fitted to static pushing misjudges the 20 MHz ripple spur by about 25 dB.
+     - medium
+     - Separate static and ripple terms in the model.
+     - not built yet (model bench; signoff/pending)
+   * - T2
+     - The README said the search ends on the nearest band; it ends on the lowest band whose count
+       reaches the target.
+     - low
+     - README says what the search does.
+     - function at ff_hot, target 49, prints 1
+   * - T3
+     - A forced code's frequency depends on the code before it for 100 ns or more.
+     - low
+     - See doc/design-notes.md for the node and its time constant.
+     - bands' settle_ns takes the 7-to-0 step

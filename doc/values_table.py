@@ -1,6 +1,6 @@
 """Print the README's table of results from a signoff run's spec/values.csv.
 
-Usage: python3 docs/values_table.py build/signoff/athermaltune/spec/values.csv
+Usage: python3 doc/values_table.py build/signoff/athermaltune/spec/values.csv
 One line a row of the specification: its worst value at each corner (tt, ss_cold, ff_hot; mismatch
 samples and `at` points folded into their corner by the row's worst), with the limit and its unit from
 signoff/athermaltune.limits.toml. Fails on a missing or garbled file.

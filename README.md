@@ -29,7 +29,7 @@ SystemVerilog binary search (rtl/athermaltune_cal.sv) picks the band at start-up
 
 Schematic simulations (no block is drawn yet, so every figure is from the schematic), from `signoff run
 signoff/athermaltune.toml` as `.ci/run` runs it on a clean clone (the run of 2026-12-24 on the design as
-committed here; its spec/values.csv made this table through docs/values_table.py). Each figure is the
+committed here; its spec/values.csv made this table through doc/values_table.py). Each figure is the
 worst of its corner over its `at` points (targets 41 and 49) or mismatch samples (8, at tt); the bench
 named last made it. "not run": the row holds at tt alone; "not built": its bench does not exist yet.
 
