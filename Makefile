@@ -12,9 +12,12 @@ C ?= tt
 
 .PHONY: top test pytest signoff bench pending clean varactor
 
+# TOP
+# The two targets run side by side, each in its own folder.
 top:
-	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=41
-	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=49 --out build/signoff/top49
+	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=41 --out build/signoff/top41 & low=$$!; \
+	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=49 --out build/signoff/top49 & high=$$!; \
+	status=0; wait $$low || status=1; wait $$high || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,22 +1,3 @@
-"""divstart: enable to the first full, correct period of DIV16.
-
-Reads the two records that benches/divstart.sp writes (BAND codes 0 and 7), each with the vectors v(vdd),
-v(en), v(x1.tankp), v(x1.tankn) and v(d16), and prints
-
-    t_ns = worst (largest) over the two codes of: the time from EN's 50% crossing to the end of the first
-           full, correct period of DIV16
-
-A period of DIV16 runs from one rising crossing of VDD/2 to the next. It is correct when it lies within 5%
-of 16 periods of the tank, measured over the same interval (the mean period of the differential tank
-voltage between its rising zero crossings inside that interval, with a hysteresis that ignores noise). The
-first correct period counts only if every later period in the record is correct too (the divider has
-settled, not passed a lucky count), and the record must hold at least SETTLED_PERIODS of them.
-
-Where DIV16 never toggles, never gives a correct period, or the record can't be read, the script prints
-no figure, says why on stderr and exits non-zero.
-
-Usage: python3 benches/divstart.py [RECORD ...]   (default: the two records in $SIGNOFF_DIR)
-"""
 import os
 import pathlib
 import sys

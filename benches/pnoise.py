@@ -1,16 +1,3 @@
-"""Post script of the pnoise bench: a Leeson estimate of phase noise at 1 MHz from 2.4 GHz.
-
-An estimate from .noise, not a periodic noise analysis (ngspice has none). Reads from $SIGNOFF_DIR (or
-the folder given as the first argument):
-  pnoise_tran.txt   v(x1.tankp), v(x1.tankn) of the transient: carrier f0 and differential amplitude A
-  pnoise_ac.txt     zr, zi: the tank's voltage for 1 A of AC injected by Iac, pair off (EN low)
-  pnoise_noise.txt  inoise_spectrum: every device's noise at the tank, EN high, as a current density
-and prints, with k the Boltzmann constant and T the corner's temperature (SIGNOFF_TEMP, C):
-  Rp = 1 / Re(Y), Y = -1 / (zr + j zi) at f0 (Iac drives its current out of TANKP)
-  Q = Rp / (2 pi f0 L), L = 5 nH;  Psig = A^2 / (2 Rp);  F = in^2 Rp / (4 k T)
-  L(1 MHz) = 10 log10(2 F k T / Psig (f0 / (2 Q 1 MHz))^2) + 20 log10(2.4 GHz / f0)
-(eq. 3 of the topology's reference, the Leeson formula, far inside the 1/f^2 region).
-"""
 import math
 import os
 import sys

@@ -1,20 +1,3 @@
-"""Post script of benches/top.sp: the whole circuit calibrating itself at VTUNE 0.9 V.
-
-Reads the deck's record (top.txt: vtank = v(tankp) - v(tankn), idd = i(vdd) of the macro's supply, and
-v(en), v(done), v(frc), v(b2), v(b1), v(b0)) and the values that the deck ran with (top_params.txt:
-ntarget, vdd, tforce, tcode), both in $SIGNOFF_DIR or in the folder given as the argument. Prints:
-
-  cal_error_bands  |chosen code - the code whose frequency at VTUNE 0.9 V is nearest f_t = ntarget x 50 MHz|
-                   (the chosen code is on the BAND pins after done, before forcing; each code's frequency
-                   is the tank's, with force_band holding that code, from 18 ns after it is applied)
-  cal_time_us      EN 50% rising to done 50% rising
-  idd_ma           the macro's supply current averaged from 10 ns after done to 5 ns before forcing
-                   (at least 100 ns), with the chosen band
-
-Every step fails (message, exit 1, no figure) where the record can't show what it measures: done never
-rises or falls again, the BAND pins are not at a clean code, a window is short or outside the record, the
-tank does not oscillate, or the supply delivers no current.
-"""
 import math
 import os
 import pathlib

@@ -1,11 +1,3 @@
-"""Post script of the varactor bench: the large-signal differential capacitance against VTUNE.
-
-Eq. 6 of the topology's reference: C_avg = rms(i) / rms(dv/dt). With the varactor between two tank nodes
-driven +-v/2, i the current into the positive node and v the differential voltage, this is the
-differential (series) capacitance that the tank sees. Reads varactor_0.txt to varactor_4.txt (vd, ip, vtr) from
-$SIGNOFF_DIR or the folder given as the first argument, and prints c_ff_vtX at each VTUNE, c_min_ff,
-c_max_ff and dc_ff (the range over 0.3 to 1.5 V).
-"""
 import glob
 import os
 import sys

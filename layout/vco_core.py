@@ -68,6 +68,8 @@ CUTS = {  # cut between METALS[i] and METALS[i + 1]: layer, size, space, lower a
     "met4": ("via4", VIA4, VIA4_SPACE, VIA4_ENC_M4, VIA4_ENC_M5),
 }
 
+MIMS = []                  # every cap layer drawn, kept clear of via4
+
 LY = db.Layout()
 LY.dbu = 0.001
 TOP = LY.create_cell("vco_core")
@@ -255,6 +257,7 @@ def mim(x0, y0, w, l, lip="left", top_plate=True):
     plate's via2. Returns the lip's box."""
     x1, y1 = x0 + w, y0 + l
     box("capm", x0, y0, x1, y1)
+    MIMS.append((x0, y0, x1, y1))
     px0, py0, px1, py1 = x0 - CAPM_M3_ENC, y0 - CAPM_M3_ENC, x1 + CAPM_M3_ENC, y1 + CAPM_M3_ENC
     if lip == "left":
         px0 = x0 - PLATE_LIP
@@ -323,5 +326,448 @@ def vbar(layer, x, y0, y1, w):
     return box(layer, x - w / 2, y0, x + w / 2, y1)
 
 
+def stack(x, y, lower, upper, w=0.6, h=0.6):
+    return via(lower, upper, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def wire(layer, xa, xb, y, h=0.5):
+    return hbar(layer, min(xa, xb), max(xa, xb), y, h)
+
+
+# FLOOR PLAN
+# x = 0 is the mirror axis: TANKP on the left, TANKN on the right; y grows towards the inductor pads.
+STRAP = (23.0, 53.0)       # tank straps, met4 and met5, at -x and +x
+CAPM_IN = 24.0             # inner edge of every MIM hung on the tank
+LIP_X = (23.0, 23.5)       # bottom plates' via2 lips, towards the axis
+RES_OUT = 55.0             # bank bias resistors start outside the straps
+BITB_X = {"B2B": 83.0, "B1B": 85.0, "B0B": 87.0}
+TRUNK_W = 1.0
+# met3 trunks from the ports at the bottom edge: net, x centres, width
+TRUNKS = {
+    "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], TRUNK_W),
+    "EN": ([-13.0], TRUNK_W), "VBP": ([14.8], TRUNK_W), "BAND2": ([13.0], TRUNK_W),
+    "BAND1": ([11.4], TRUNK_W), "BAND0": ([9.8], TRUNK_W),
+}
+TRUNK_TOP = {}
+PS_X = 7.0                 # met3 risers: tail drains to the PMOS sources
+NS_X = 5.0                 # met3 risers: NMOS sources to the footer
+GATE_SPINE = 16.0          # met1: the pair's gate rails
+DRAIN_SPINE = 17.5         # met2: the pair's drain buses
+TAIL_SPINE = 15.2          # met1: the tail's and its copy's gate rails
+VAR_SPINE = 19.6           # met1: the varactors' gate rails
+
+
+def to_trunk(net, y, xa=None, sides=(-1, 1), h=0.5):
+    """A met2 wire at y from xa to the net's trunks on the given sides, with via2 on each."""
+    xs, w = TRUNKS[net]
+    for x in xs:
+        if (x < 0 and -1 in sides) or (x > 0 and 1 in sides):
+            if xa is not None:
+                wire("met2", xa, x + (w / 2 if x > xa else -w / 2), y, h)
+            stack(x, y, "met2", "met3", w - 0.1, max(h, 0.45))
+    TRUNK_TOP[net] = max(TRUNK_TOP.get(net, 0.0), y + 1.0)
+
+
+def extend_rail(row, key, x):
+    """A gate rail's met1 carried sideways to x."""
+    a, b = row["rails"][key]
+    xa, xb = row["rail_x"][key]
+    box("met1", min(xa, x - COLUMN_W / 2), a, max(xb, x + COLUMN_W / 2), b)
+    return (a + b) / 2
+
+
+def centred_row(yc, w, l, gates, strips, kind):
+    """A mos_row centred on the axis, with its diffusion's bottom at yc."""
+    pad = max(l, LICON + 2 * POLY_ENC_LICON)
+    strip = max(2 * LICON_GATE + LICON + 0.005, pad + POLY_SPACE - l)
+    width = len(gates) * (strip + l) + strip
+    x0 = round(-width / 2 / GRID) * GRID
+    return mos_row(x0, yc, w, l, gates, strips, kind)
+
+
+def ring_around(rows, kind, sides=("top", "bottom"), above=0.8, below=0.8):
+    x0 = min(r["x0"] for r in rows) - TAP_GAP
+    x1 = max(r["x1"] for r in rows) + TAP_GAP
+    y0 = min(r["y0"] for r in rows) - below
+    y1 = max(r["y1"] for r in rows) + above
+    return tap_ring(x0, y0, x1, y1, kind, sides)
+
+
+def rail_mid(ring, side):
+    a, b, c, d = ring_rail(ring, side)
+    return (b + d) / 2
+
+
+def dummies(gates, strips, outer):
+    """A dummy finger at each end of a row, shorted to the outer strip's net."""
+    return [("dummy", "top")] + gates + [("dummy", "top")], [outer] + strips + [outer]
+
+
+# CONTROL
+# The bank's bias inverters and the small switches around Rb live here, one slice each, so that
+# a change of the disabled state redraws only this group.
+
+def bank_inverter(y, band, bitb):
+    """bank_inv: LVT PMOS from VBP (left), NMOS to VSS (right), gates on one met1 rail."""
+    p = mos_row(-3.0, y, 1.0, 0.35, [(band, "bottom")], ["VBP", bitb], "plvt")
+    n = mos_row(2.0, y, 0.42, 0.15, [(band, "bottom")], [bitb, "VSS"], "n")
+    pr = ring_around([p], "n", ("top",))
+    nr = ring_around([n], "p", ("top",))
+    # gate: one rail from the PMOS to the NMOS and on to the band's trunk
+    a, b = p["rails"][(band, "bottom")]
+    x_band = TRUNKS[band.upper()][0][0]
+    box("met1", p["rail_x"][(band, "bottom")][0], a, x_band + 0.3, b)
+    stack(x_band, (a + b) / 2, "met1", "met3", 0.6, 0.45)
+    TRUNK_TOP[band.upper()] = max(TRUNK_TOP.get(band.upper(), 0), y + 1)
+    # supplies: each source column up to its ring's met1
+    for row, ring, k in ((p, pr, 0), (n, nr, 1)):
+        cx = row["centres"][k]
+        top = ring_rail(ring, "top")
+        box("met1", cx - COLUMN_W / 2, row["column"][1] - 0.1, cx + COLUMN_W / 2, top[3])
+    stack(pr[2] - 0.6, rail_mid(pr, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VBP", rail_mid(pr, "top"), pr[2] - 0.6, sides=(1,), h=0.3)
+    stack(nr[2] - 0.6, rail_mid(nr, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VSS", rail_mid(nr, "top"), nr[2] - 0.6, sides=(1,), h=0.3)
+    # output: via1 on both output columns, one met2 band out to the bit's bias lines
+    xo_p, xo_n = p["centres"][1], n["centres"][0]
+    yp, yn = y + 0.5, sum(n["column"]) / 2
+    for x, yy in ((xo_p, yp), (xo_n, yn)):
+        box("via1", x - VIA1 / 2, yy - VIA1 / 2, x + VIA1 / 2, yy + VIA1 / 2)
+    ym = (yp + yn) / 2
+    box("met2", xo_p - 0.2, min(yp, yn) - 0.16, xo_n + 0.2, max(yp, yn) + 0.16)
+    xb = BITB_X[bitb]
+    wire("met2", -xb - 0.5, xb + 0.5, ym, 0.5)
+    for side in (-1, 1):
+        stack(side * xb, ym, "met2", "met3", TRUNK_W - 0.1, 0.5)
+    return ym
+
+
+# BANK
+
+def bank_unit(y, bit):
+    """One unit row: its TANKP MIM on the left, the switch on the axis, its TANKN MIM on the right,
+    a bias resistor outside each strap. bit is 0, 1, 2 or None for the dummy unit."""
+    dummy = bit is None
+    cap_y = y + 1.6
+    sp, sn, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
+    sw = centred_row(y + 1.75, 9.5, 0.15, [(gate, "top")] * 2, [sp, sn, sp], "n")
+    ring = ring_around([sw], "p")
+    # bottom plates: left and right MIMs, each lip's via2 on the switch's side bus
+    left = mim(-CAPM_IN - 9.8, cap_y, 9.8, 9.8, lip="right", top_plate=dummy)
+    right = mim(CAPM_IN, cap_y, 9.8, 9.8, lip="left", top_plate=dummy)
+    plate_via2(left)
+    plate_via2(right)
+    if dummy:
+        # the dummy's plates are tied together and to VSS, off the tank
+        yb = sum(buses(sw, ["VSS"])["VSS"]) / 2
+        wire("met2", -LIP_X[1], LIP_X[1], yb, 1.0)
+        to_trunk("VSS", yb, None)
+        for lip in (left, right):
+            cuts("via3", lip[0] + VIA3_ENC, lip[1] + VIA3_ENC, lip[2] - VIA3_ENC, lip[3] - VIA3_ENC, VIA3, VIA3_SPACE)
+        box("met4", -CAPM_IN - 9.8 + 0.195, cap_y, -LIP_X[0], cap_y + 9.8)
+        box("met4", LIP_X[0], cap_y, CAPM_IN + 9.8 - 0.195, cap_y + 9.8)
+        a, bb = sw["rails"][(gate, "top")]
+        top = ring_rail(ring, "top")
+        xa, xb = sw["rail_x"][(gate, "top")]
+        box("met1", xa, a, xa + COLUMN_W, top[3])
+    else:
+        b = buses(sw, ["SP", "SN"])
+        ysp, ysn = sum(b["SP"]) / 2, sum(b["SN"]) / 2
+        wire("met2", -RES_OUT - 2.0, sw["x0"], ysp, 1.0)
+        wire("met2", sw["x1"], RES_OUT + 2.0, ysn, 1.0)
+        # bias resistors: 20 kohm from each side's plate node to the bit's inverse
+        length = 21.0
+        total = length + 2 * RES_HEAD
+        bitb = "B%dB" % bit
+        lh = resistor_row(-RES_OUT - total, ysp - RES_W / 2, length, 1)[0]
+        rh = resistor_row(RES_OUT, ysn - RES_W / 2, length, 1)[0]
+        head_via(lh[1])
+        head_via(rh[0])
+        for head, side in ((lh[0], -1), (rh[1], 1)):
+            head_via(head)
+            xb = side * BITB_X[bitb]
+            yy = (head[1] + head[3]) / 2
+            wire("met2", head[0] if side < 0 else head[2], xb + side * 0.5, yy, RES_W)
+            stack(xb, yy, "met2", "met3", TRUNK_W - 0.1, 0.5)
+        # gate rail to the bit's trunk
+        yg = extend_rail(sw, (gate, "top"), TRUNKS[gate][0][0])
+        stack(TRUNKS[gate][0][0], yg, "met1", "met3", 0.6, 0.45)
+        TRUNK_TOP[gate] = max(TRUNK_TOP.get(gate, 0), yg + 1)
+    # substrate ring to VSS
+    yr = rail_mid(ring, "bottom")
+    stack(0.0, yr, "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", yr, 0.0, h=0.45)
+    return (cap_y, cap_y + 9.8)
+
+
+# VARACTORS
+
+def varactors(y):
+    """43 + 43 pfet_01v8 of 5/0.5 um in two rows, A = GP (gates on top rails), B = GN (bottom),
+    ABBA by column and swapped between the rows; coupling MIMs beside, under the straps."""
+    first = "ABBA" * 10 + "ABB"
+    second = first.translate(str.maketrans("AB", "BA"))
+    rows = []
+    for k, seq in enumerate((first, second)):
+        gates = [("GP", "top") if c == "A" else ("GN", "bottom") for c in seq]
+        strips = ["VTUNE"] * (len(seq) + 1)
+        g, s = dummies(gates, strips, "VTUNE")
+        rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, g, s, "p"))
+    ring = ring_around(rows, "n")
+    for r in rows:
+        yv = sum(buses(r, ["VTUNE"])["VTUNE"]) / 2
+        stack(TRUNKS["VTUNE"][0][0], yv, "met2", "met3", TRUNK_W - 0.1, 1.0)
+    TRUNK_TOP["VTUNE"] = rows[0]["y1"]
+    for side in ("top", "bottom"):
+        for s in (-1, 1):
+            stack(s * TRUNKS["VDD"][0][1], rail_mid(ring, side), "met1", "met2", 0.6, 0.45)
+        to_trunk("VDD", rail_mid(ring, side), -TRUNKS["VDD"][0][1])
+    # gate spines, gate resistors to VSS and the coupling MIMs' lips
+    res_y = ring[1] - 2.0
+    length = 4.4
+    total = length + 2 * RES_HEAD
+    spans = {}
+    for net, side, s in (("GP", "top", -1), ("GN", "bottom", 1)):
+        ys = [extend_rail(r, (net, side), s * VAR_SPINE) for r in rows]
+        heads = resistor_row(-17.4 if s < 0 else 17.4 - total, res_y, length, 1)[0]
+        gp_head, vss_head = (heads[0], heads[1]) if s < 0 else (heads[1], heads[0])
+        yh = res_y + RES_W / 2
+        vbar("met1", s * VAR_SPINE, yh - RES_W / 2, max(ys) + 0.145, COLUMN_W)
+        box("met1", s * VAR_SPINE, gp_head[1], gp_head[0] if s < 0 else gp_head[2], gp_head[3])
+        head_via(vss_head)
+        wire("met2", vss_head[0] if s < 0 else vss_head[2], s * TRUNKS["VSS"][0][1], yh, RES_W)
+        stack(s * TRUNKS["VSS"][0][1], yh, "met2", "met3", 1.9, 0.5)
+        stack(s * VAR_SPINE, max(ys), "met1", "met2", COLUMN_W + 0.1, 0.45)
+        wire("met2", s * VAR_SPINE, s * LIP_X[1], max(ys), 0.45)
+        spans[net] = ys
+    cap_y = y - 0.5
+    plate_via2(mim(-CAPM_IN - 28.0, cap_y, 28.0, 28.0, lip="right", top_plate=False))
+    plate_via2(mim(CAPM_IN, cap_y, 28.0, 28.0, lip="left", top_plate=False))
+    return cap_y + 28.0
+
+
+# FIXED CAPACITOR
+
+def fixed_cap(y):
+    """XCFIX on the axis: its top plate's met4 bridges to the TANKP strap, its bottom plate's lip
+    lifts through via3 to a met4 island on the TANKN strap."""
+    lip = mim(-5.5, y, 11.0, 11.0, lip="right", top_plate=True)
+    box("met4", -STRAP[0], y + 2.0, -5.305, y + 9.0)
+    cuts("via3", lip[0] + VIA3_ENC, lip[1] + VIA3_ENC, lip[2] - VIA3_ENC, lip[3] - VIA3_ENC, VIA3, VIA3_SPACE)
+    box("met4", lip[0], lip[1], STRAP[0] + 1.0, lip[3])
+    return y + 11.0
+
+
+# PAIR
+
+def pair_row(y, w, l, units, kind, source):
+    """An ABBA row of the pair: A drains TANKP with gates on TANKN (top rail), B the mirror."""
+    gates, strips = [], [source]
+    for u in units:
+        if u == "A":
+            gates += [("TANKN", "top")] * 2
+            strips += ["TANKP", source]
+        else:
+            gates += [("TANKP", "bottom")] * 2
+            strips += ["TANKN", source]
+    g, s = dummies(gates, strips, source)
+    return centred_row(y, w, l, g, s, kind)
+
+
+def footer(y):
+    """XMF: 20 fingers of 5/0.15 um between NS and VSS, gates on EN."""
+    strips = ["VSS" if k % 2 == 0 else "NS" for k in range(21)]
+    g, s = dummies([("EN", "bottom")] * 20, strips, "VSS")
+    row = centred_row(y, 5.0, 0.15, g, s, "nlvt")
+    ring = ring_around([row], "p")
+    b = buses(row, ["VSS", "NS"])
+    to_trunk("VSS", sum(b["VSS"]) / 2, 0.0, h=0.6)
+    for s_ in (-1, 1):
+        stack(s_ * NS_X, sum(b["NS"]) / 2, "met2", "met3", 0.6, 0.6)
+    ye = extend_rail(row, ("EN", "bottom"), TRUNKS["EN"][0][0])
+    stack(TRUNKS["EN"][0][0], ye, "met1", "met3", 0.6, 0.45)
+    TRUNK_TOP["EN"] = ye + 1.0
+    for side in ("top", "bottom"):
+        stack(0.0, rail_mid(ring, side), "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", rail_mid(ring, "bottom"), 0.0, h=0.45)
+    return sum(b["NS"]) / 2, ring
+
+
+def pair(y):
+    """The NMOS halves over one P-tap ring, the PMOS halves in one n-well on PS; gate rails meet on
+    met1 spines, drains on met2 spines; one via1 a side joins them (the cross-connection)."""
+    ns_low, fring = footer(y)
+    n = pair_row(fring[3] + 0.7 + 0.29 + 0.8, 3.75, 0.15, "ABBA", "nlvt", "NS")
+    nring = ring_around([n], "p")
+    nb = buses(n, ["TANKP", "NS", "TANKN"], {"NS": (-NS_X - 0.3, NS_X + 0.3)})
+    for s in (-1, 1):
+        stack(s * NS_X, sum(nb["NS"]) / 2, "met2", "met3", 0.6, 0.6)
+        vbar("met3", s * NS_X, ns_low, sum(nb["NS"]) / 2, 0.6)
+    stack(0.0, rail_mid(nring, "bottom"), "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", rail_mid(nring, "bottom"), 0.0, h=0.45)
+    p = pair_row(nring[3] + 1.8 + 0.8 + 0.29, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
+    pring = ring_around([p], "n")
+    pb = buses(p, ["TANKP", "PS", "TANKN"])
+    for s in (-1, 1):
+        stack(s * PS_X, sum(pb["PS"]) / 2, "met2", "met3", 0.6, 0.6)
+        stack(s * PS_X, rail_mid(pring, "top"), "met1", "met3", 0.6, 0.45)
+    # gate spines: TANKP rails on the left, TANKN rails on the right
+    y_cross = (nring[3] + pring[1]) / 2
+    for net, side, s in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
+        yp = extend_rail(p, (net, side), s * GATE_SPINE)
+        yn = extend_rail(n, (net, side), s * GATE_SPINE)
+        vbar("met1", s * GATE_SPINE, min(yp, yn) - 0.145, max(yp, yn) + 0.145, COLUMN_W)
+        # drain spine from the PMOS bus to the NMOS bus
+        a, b = pb[net]
+        c, d = nb[net]
+        box("met2", s * DRAIN_SPINE, a, s * p["x1"] if s > 0 else p["x0"], b)
+        box("met2", s * DRAIN_SPINE, c, s * n["x1"] if s > 0 else n["x0"], d)
+        vbar("met2", s * DRAIN_SPINE, min(a, c), max(b, d), 0.5)
+        # the cross-connection: a met2 stub from the drain spine over the gate spine, one via1
+        wire("met2", s * DRAIN_SPINE, s * (GATE_SPINE - 0.25), y_cross, 0.45)
+        box("via1", s * GATE_SPINE - VIA1 / 2, y_cross - VIA1 / 2, s * GATE_SPINE + VIA1 / 2, y_cross + VIA1 / 2)
+        box("met1", s * GATE_SPINE - COLUMN_W / 2, y_cross - 0.3, s * GATE_SPINE + COLUMN_W / 2, y_cross + 0.3)
+        # riser to the tank strap
+        yr = (c + d) / 2
+        x_in = s * (STRAP[0] + 0.2)
+        wire("met2", s * DRAIN_SPINE, x_in + s * 1.4, yr, 0.6)
+        via("met2", "met4", min(x_in, x_in + s * 1.4), yr - 0.5, max(x_in, x_in + s * 1.4), yr + 0.5)
+    return pring, sum(pb["PS"]) / 2
+
+
+# TAIL
+
+def tail(y, ps_low):
+    """The tail (A: TG on the top rails, drains PS) and its balancing copy (B: TGD on the bottom
+    rails, shorted to VDD) as two interleaved arrays in one n-well at VDD; Rb and its copy in one
+    res_high_po row with a dummy at each end; Cc and its copy beside them under the straps."""
+    rb_y = y
+    heads = resistor_row(-(16.8 + 2 * RES_HEAD) / 2, rb_y, 16.8, 4)
+    d0, rb, rbd, d1 = heads
+    # dummies: both heads and body on VBP, each joined to its neighbour's VBP head
+    for d in (d0, d1):
+        box("met1", d[0][0], d[0][1], d[1][2], d[0][3])
+    box("met1", d0[0][0], d0[0][1], d0[0][2], rb[0][3])
+    box("met1", rbd[1][0], rbd[1][1], rbd[1][2], d1[1][3])
+    for head in (d0[1], rb[1], rbd[0], rbd[1]):
+        head_via(head)
+    ym = lambda h: (h[1] + h[3]) / 2
+    wire("met2", d0[1][2], TRUNKS["VBP"][0][0], ym(d0[1]), RES_W)
+    stack(TRUNKS["VBP"][0][0], ym(d0[1]), "met2", "met3", 0.9, 0.45)
+    wire("met2", rbd[1][2], TRUNKS["VBP"][0][0], ym(rbd[1]), RES_W)
+    stack(TRUNKS["VBP"][0][0], ym(rbd[1]), "met2", "met3", 0.9, 0.45)
+    TRUNK_TOP["VBP"] = ym(rbd[1]) + 1.0
+    wire("met2", rb[1][2], TAIL_SPINE + 0.15, ym(rb[1]), RES_W)
+    wire("met2", rbd[0][0], -TAIL_SPINE - 0.15, ym(rbd[0]), RES_W)
+    for s, h in ((1, rb[1]), (-1, rbd[0])):
+        box("via1", s * TAIL_SPINE - VIA1 / 2, ym(h) - VIA1 / 2, s * TAIL_SPINE + VIA1 / 2, ym(h) + VIA1 / 2)
+        box("met1", s * TAIL_SPINE - COLUMN_W / 2, ym(h) - 0.25, s * TAIL_SPINE + COLUMN_W / 2, ym(h) + 0.25)
+    # the arrays
+    rows = []
+    for k, seq in enumerate(("AB" * 10, "BA" * 10)):
+        gates, strips = [], ["VDD"]
+        for u in seq:
+            if u == "A":
+                gates += [("TG", "top")] * 2
+                strips += ["PS", "VDD"]
+            else:
+                gates += [("TGD", "bottom")] * 2
+                strips += ["VDD", "VDD"]
+        g, s = dummies(gates, strips, "VDD")
+        rows.append(centred_row(y + 5.8 + 4.4 * (1 - k), 3.0, 0.35, g, s, "plvt"))
+    ring = ring_around(rows, "n")
+    for r in rows:
+        b = buses(r, ["VDD", "PS"])
+        to_trunk("VDD", sum(b["VDD"]) / 2, r["x0"], sides=(-1,), h=0.6)
+        to_trunk("VDD", sum(b["VDD"]) / 2, r["x1"], sides=(1,), h=0.6)
+        for s_ in (-1, 1):
+            stack(s_ * PS_X, sum(b["PS"]) / 2, "met2", "met3", 0.6, 0.6)
+    for s_ in (-1, 1):
+        vbar("met3", s_ * PS_X, ps_low, buses_y(rows[0], 2)[1][1], 0.6)
+    for side in ("top", "bottom"):
+        for s_ in (-1, 1):
+            stack(s_ * (ring[2] - 0.8), rail_mid(ring, side), "met1", "met2", 0.6, 0.45)
+            to_trunk("VDD", rail_mid(ring, side), s_ * (ring[2] - 0.8), sides=(s_,), h=0.45)
+    # gate spines, down to Rb's heads, and on to Cc's lip
+    cc_y = rows[1]["y0"] - 1.5
+    for net, side, s_, h in (("TG", "top", 1, rb[1]), ("TGD", "bottom", -1, rbd[0])):
+        ys = [extend_rail(r, (net, side), s_ * TAIL_SPINE) for r in rows]
+        vbar("met1", s_ * TAIL_SPINE, ym(h) - 0.25, max(ys) + 0.145, COLUMN_W)
+        stack(s_ * TAIL_SPINE, max(ys), "met1", "met2", COLUMN_W + 0.1, 0.45)
+        wire("met2", s_ * TAIL_SPINE, s_ * LIP_X[1], max(ys), 0.45)
+    plate_via2(mim(-CAPM_IN - 11.0, cc_y, 11.0, 11.0, lip="right", top_plate=False))
+    plate_via2(mim(CAPM_IN, cc_y, 11.0, 11.0, lip="left", top_plate=False))
+    return max(ring[3], cc_y + 11.0)
+
+
+def buses_y(row, n):
+    """The y bands that buses() gives a row with n buses."""
+    a, b = row["column"][0] + 0.15, row["column"][1] - 0.15
+    h = (b - a - (n - 1) * 0.3) / n
+    return [(a + k * (h + 0.3), a + k * (h + 0.3) + h) for k in range(n)]
+
+
+# TANK STRAPS
+
+def tank_straps(y0, y1, holes):
+    """met4 and met5 straps the height of the core, TANKP at -x and TANKN at +x, ending in the
+    inductor's pads; met4 stops around the dummy unit's plates."""
+    # Magic loses a MIM's top plate where via4 sits over its via3: via4 stays off the cap layer
+    keep_out = db.Region()
+    for m in MIMS:
+        keep_out.insert(db.Box(nm(m[0]), nm(m[1]), nm(m[2]), nm(m[3])).enlarged(nm(0.5), nm(0.5)))
+    for s in (-1, 1):
+        xa, xb = sorted((s * STRAP[0], s * STRAP[1]))
+        box("met5", xa, y0, xb, y1)
+        edges = [y0] + [v for h in holes for v in (h[0] - 0.8, h[1] + 0.8)] + [y1]
+        for k in range(0, len(edges), 2):
+            box("met4", xa, edges[k], xb, edges[k + 1])
+            enc = VIA4_ENC_M5
+            for cx in array(xa + enc, xb - enc, VIA4, VIA4_SPACE):
+                for cy in array(edges[k] + enc, edges[k + 1] - enc, VIA4, VIA4_SPACE):
+                    cut = db.Box(nm(cx - VIA4 / 2), nm(cy - VIA4 / 2), nm(cx + VIA4 / 2), nm(cy + VIA4 / 2))
+                    if not keep_out.interacting(db.Region(cut)).is_empty():
+                        continue
+                    box("via4", cx - VIA4 / 2, cy - VIA4 / 2, cx + VIA4 / 2, cy + VIA4 / 2)
+
+
+# PORTS
+
+def ports(y_pad):
+    for net, (xs, w) in TRUNKS.items():
+        for x in xs:
+            box("met3", x - w / 2, 0.0, x + w / 2, TRUNK_TOP[net])
+        label("met3", xs[0], 0.5, net)
+    label("met5", -(STRAP[0] + STRAP[1]) / 2, y_pad, "TANKP")
+    label("met5", (STRAP[0] + STRAP[1]) / 2, y_pad, "TANKN")
+
+
+def build():
+    y = 3.0
+    tops = {}
+    for k, (band, bitb) in enumerate((("band0", "B0B"), ("band1", "B1B"), ("band2", "B2B"))):
+        tops[bitb] = bank_inverter(y + 5.0 * k, band, bitb)
+    y_bank = y + 15.0
+    holes = []
+    order = [2, 1, 2, 0, None, 2, 1, 2]
+    for k, bit in enumerate(order):
+        span = bank_unit(y_bank + 13.0 * (len(order) - 1 - k), bit)
+        if bit is None:
+            holes.append(span)
+    y = y_bank + 13.0 * len(order) + 2.0
+    for bitb, x in BITB_X.items():
+        for s in (-1, 1):
+            box("met3", s * x - TRUNK_W / 2, tops[bitb] - 0.25, s * x + TRUNK_W / 2, y - 2.0)
+    y = varactors(y + 0.5) + 2.0
+    y = fixed_cap(y) + 2.0
+    pring, ps_low = pair(y + 1.0)
+    y = tail(pring[3] + 2.0, ps_low) + 2.0
+    tank_straps(y_bank - 1.0, y + 12.0, holes)
+    ports(y + 6.0)
+
+
 if __name__ == "__main__":
-    sys.exit("layout/vco_core.py: the floor plan below is not written yet")
+    build()
+    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    LY.write(os.path.join(out, "vco_core.gds"))

@@ -1,8 +1,3 @@
-"""Synthetic records for the measurement tests: wrdata-style tables with a known answer.
-
-Each tank is a sinusoid whose frequency steps with the BAND code it is given; phase is continuous
-across steps, as in an oscillator. Nothing here comes from a simulation.
-"""
 import numpy as np
 
 STEP = 5e-12

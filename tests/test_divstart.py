@@ -1,9 +1,3 @@
-"""Tests of benches/divstart.py, the divider start-up measurement, on synthetic records.
-
-Each record is written as divstart.sp writes it (wrdata with wr_singlescale and wr_vecnames): time, v(vdd),
-v(en), v(x1.tankp), v(x1.tankn), v(d16). EN rises at 5 ns with a 100 ps edge (50% at 5.05 ns); the tank
-oscillates at f from enable; DIV16 is a square wave whose rising edges are listed.
-"""
 import pathlib
 import subprocess
 import sys

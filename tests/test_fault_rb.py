@@ -1,11 +1,3 @@
-"""The planted fault Rb-to-VDD (tests/faults/rb_to_vdd.patch) on the real circuit: the core never starts,
-and the startup bench must refuse a figure (review R8).
-
-signoff's [[fault]] check counts only a figure that goes from pass to fail, and a bench that gives no
-figure is no catch for it; the startup bench gives none on a dead core by design. This test stands in:
-it applies the patch to a copy of the project, runs the startup bench at tt with `signoff sim`, and
-requires the bench's refusal for the reason R8 names.
-"""
 import pathlib
 import shutil
 import subprocess

@@ -1,4 +1,3 @@
-"""Tests of benches/pushing.py and benches/pnoise.py on synthetic records with known answers."""
 import math
 import os
 import subprocess

@@ -1,10 +1,3 @@
-"""The calibration logic's own Icarus check: tests/rtl/tb_athermaltune_cal.sv around rtl/athermaltune_cal.sv.
-
-The bench prints `failures = N` and `unknown_outputs = N`; both must be 0. A missing iverilog or vvp, a
-compile error, a crash or a bench that never prints its counts fails here. Three edited copies of the logic
-(the compare made strict, the compare inverted, the force rule dropped) must each make the bench fail, so
-that a bench which checks nothing can't pass.
-"""
 import pathlib
 import re
 import shutil

@@ -1,10 +1,3 @@
-"""Known-answer checks of benches/top.py's reductions, on records made here with known figures.
-
-A synthetic record follows the deck's schedule: EN rises at 20 ns, done at a set time, the BAND pins hold
-the chosen code until force_band rises at tforce, then codes 0 to 7 for tcode each; the tank is a sine
-whose frequency is set per code; the macro draws a set current. Every figure must come back, and every
-broken record must fail with a message and a non-zero exit.
-"""
 import math
 import pathlib
 import subprocess

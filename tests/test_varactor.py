@@ -1,4 +1,3 @@
-"""Tests of benches/varactor.py (eq. 6) on synthetic records with known answers."""
 import os
 import subprocess
 import sys

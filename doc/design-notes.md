@@ -99,3 +99,26 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **Attempt 4, as attempt 3 with the tail at 40 copies** (Rb 16 kohm, VBP reservoir 6.3 pF): 202 MHz/V at
   ss_cold and 0.43 to 0.45 V a side in code 7 at ss_cold (t90 11.8 ns). Taken; every corner's figures
   are in README.md.
+
+## Band memory (the code before a code)
+
+- **A forced code's frequency depended on the code before it** (top at tt: code 0 read 2.6471 GHz after
+  code 5 and 2.6538 GHz after code 1). Cause: VBP. Its diode (pfet_01v8_lvt 3/0.35 at 100 uA) has a gm
+  of only 0.31 mS, so with the 6.3 pF reservoir VBP settles with a time constant of 20 ns (block run of
+  vco_bias at tt, 20 uA drawn from VBP for 10 ns). A bank step draws charge from VBP through the bias
+  inverters, which charge the switched-off units' inner nodes up to VBP, and VBP also sets the tail's gate
+  bias and so the amplitude. In a scratch run at tt (code 1 held to 100 ns after enable, then code 0), VBP
+  crept from 0.789 to 0.821 V between 140 and 390 ns and the frequency with it, from 2.6651 to 2.6697 GHz:
+  about 0.15 MHz per mV of VBP, so 1 MHz needs VBP within about 7 mV. The bands bench now ends each
+  transient with the step from code 7 to code 0 (every unit off at once) and prints settle_7to0_ns.
+- Not mended: a faster VBP needs a wider or hotter diode, which moves the tail's bias and every row with
+  it, or a separate bias for the bank's off level, which costs current and area. The logic's 40 ns before
+  each window is enough at its 50 MHz count step; a finer search would need one of the two.
+
+## Time step of the top bench
+
+- **CI time.** The top bench at tt with its maximum step at 2 ps and at 5 ps (`signoff sim` of the
+  schematic, targets 41 and 49): cal_error_bands 0 and cal_time_us 1.34711 in all four runs; idd_ma 3.9849
+  against 3.9850 (target 41) and 3.7922 against 3.7914 (target 49); the forced codes' frequencies read 0.5
+  to 1.4 MHz lower at 5 ps (0.03 to 0.05 %), against band steps of 60 to 150 MHz and a 50 MHz count. Wall
+  time 12.1 min at 2 ps and 5.4 min at 5 ps, four runs sharing the machine. The top bench keeps 5 ps.
