@@ -1,7 +1,5 @@
-// athermaltune_cal behind one input vector and one output vector, for ngspice's d_cosim (benches/top.sp).
-// d_cosim maps its node lists big-endian: the first node listed is the highest bit of the vector.
-//   d_in  [14] clk_ref  [13] rst_n  [12] en  [11] div_clk  [10:4] target  [3] force_band  [2:0] band_in
-//   d_out [3:1] band  [0] done
+// athermaltune_cal behind one input vector and one output vector, for ngspice's d_cosim.
+// d_cosim maps its node lists big-endian: the first node listed is the highest bit.
 `timescale 1ns/1ps
 
 module athermaltune_cal_cosim (

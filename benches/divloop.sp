@@ -1,16 +1,7 @@
 divloop: phase margin of div_inv's resistive feedback loop (the self-biased inverter)
-* div_inv's own subcircuits (ip/div_inv.spice): div_inv_amp (the EN-gated first inverter and the second
-* inverter) and div_inv_net (the coupling MIM from TANKP and the res_high_po feedback from X1 to IN), with
-* their real loads: DCLK drives the whole divider tspc_div16 (EN high) and its kit-inverter load, and TANKP
-* is held by a source of the tank's single-ended impedance at resonance (350 ohm at the tank's 0.6 V common
-* mode), an AC ground through that resistance.
-* Loop break (a measurement, not a part of the IP): between the first inverter's output X1 and the
-* feedback resistor's end X1R, a 1 kH inductor closes the loop at DC, so the operating point is the real
-* one, and opens it for AC; a 1 F capacitor injects the AC test voltage at X1R. X1R is driven, so the
-* feedback network (resistor into IN's capacitance) is loaded as in the circuit; X1 loses only the
-* resistor's load, about 57 kohm beside the inverters' output, which is small. The loop gain is
-* T = -v(x1)/v(x1r) (the inverter inverts: T is positive at low frequency); pm_deg = 180 + phase(T) where
-* |T| falls through 1, the smaller of the first and the last such crossing.
+* The loop breaks between X1 and the feedback resistor's end X1R: a 1 kH inductor closes it at DC, so
+* the operating point is the real one, and a 1 F capacitor injects the test voltage at X1R.
+* T = -v(x1)/v(x1r); pm_deg = 180 + phase(T) at the first or the last unity crossing, whichever is less.
 .include ip/div_inv.spice
 Vd vdd 0 {vdd}
 Ven en 0 {vdd}

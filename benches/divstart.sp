@@ -1,9 +1,4 @@
 divstart: enable to the first full, correct period of DIV16 (self-biased inverter and TSPC divider)
-* The macro as the chip uses it, EN rising at 5 ns (100 ps edge through 50 ohm), VTUNE 0.9 V, one
-* transient at BAND code 0 (highest band) and one at code 7 (lowest). Each writes EN, the supply, the tank
-* and DIV16 for benches/divstart.py, which finds the first DIV16 period within 5% of 16 tank periods
-* measured over the same interval, and prints t_ns, the worst of the two codes.
-* 110 ns a run: the 100 ns limit after EN at 5 ns, and a few DIV16 periods to show that the count holds.
 .include ip/athermaltune.spice
 .param code=0
 Vd vdd 0 {vdd}
@@ -13,10 +8,10 @@ Ren en0 en 50
 x1 vdd 0 en ib vt b2 b1 b0 op on d16 athermaltune
 * DIV16 drives a kit inverter, as it does the logic's input
 xl d16 0 0 vdd vdd d16b sky130_fd_sc_hd__inv_1
-* IBIAS: 20 uA drawn out of the pin, 1 Mohm beside it
+* reference sink
 Ib ib 0 20u
 Rib ib 0 1meg
-* VTUNE 0.9 V through 2 kohm, 20 pF at the pin (a loop filter's output)
+* loop filter output
 Vt vtp 0 0.9
 Rt vtp vt 2k
 Ct vt 0 20p
@@ -30,9 +25,7 @@ Rb0 b0s b0 50
 * buffer loads
 Cop op 0 100f
 Con on 0 100f
-* start-up noise into the tank: a seeded trrandom current, 1 uA rms Gaussian held for 10 ps steps (the
-* tank's thermal noise from .noise is of this order: a few nA/sqrt(Hz) over the 50 GHz that 10 ps steps
-* carry); it stands in for the noise that starts the oscillator, with no .ic and no kick
+* tank noise: 1 uA rms on a 10 ps grid, the white density of the tank's 0.35 kohm loss
 Inz x1.tankp x1.tankn trrandom(2 10p 0 1u 0)
 .control
 set num_threads=1

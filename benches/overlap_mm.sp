@@ -1,13 +1,11 @@
 overlap_mm: bands 3 and 4, where the bank's largest bit switches, one mismatch sample a run
-* One transient at VTUNE 0.3 V and one at 1.5 V, each holding BAND 3 to 60 ns (start-up) and then BAND 4
-* for 50 ns. Prints (benches/overlap_mm.py) overlap_pct, signed as in bands.
 .include ip/athermaltune.spice
 .param tzero=60n
 Vdd vdd 0 {vdd}
-* IBIAS: the chip reference's 20 uA sink with 1 Mohm in parallel
+* reference sink
 Iib ib 0 20u
 Rib ib 0 1meg
-* VTUNE from a loop filter's output: 2 kohm with 20 pF at the pin
+* loop filter output
 Vtune vts 0 0.3
 Rtune vts vt 2k
 Ctune vt 0 20p
@@ -23,8 +21,7 @@ Rb2 b2s b2 50
 x1 vdd 0 en ib vt b2 b1 b0 op on d16 athermaltune
 Cop op 0 100f
 Con on 0 100f
-* thermal noise of the tank as a seeded current (no .ic, no kick): 1.1 uA rms on a 10 ps grid is the
-* white density of the tank's 0.35 kohm single-ended loss resistance (about 7 pA/rtHz) over 50 GHz
+* tank noise: 1.1 uA rms on a 10 ps grid, the white density of the tank's 0.35 kohm loss
 Inz x1.tankp x1.tankn trrandom(2 10p 0 1.1u 0)
 .control
 set num_threads=1

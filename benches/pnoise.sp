@@ -1,19 +1,12 @@
 pnoise: a Leeson estimate of phase noise at 1 MHz from 2.4 GHz, from .noise, AC and a transient
-* ngspice has no periodic noise analysis: this is an estimate, and says so. The band is code 2 at
-* VTUNE 0.9 V, the code nearest 2.4 GHz at typical. Three analyses of the same macro:
-*  1. transient (EN rises at 2 ns): carrier frequency f0 and differential amplitude A
-*  2. AC at the DC point, where EN is still low and the pair is off: the tank's parallel loss Rp near f0
-*     (Iac injects 1 A of AC between the tank nodes)
-*  3. .noise with EN held high: every device's noise at the tank, referred to Iac as a current density
-* benches/pnoise.py forms F = in^2 Rp / 4kT, Psig = A^2 / (2 Rp), Q = Rp / (2 pi f0 L) and
-*   L(1 MHz) = 10 log10( 2 F k T / Psig * (f0 / (2 Q 1 MHz))^2 ), scaled to 2.4 GHz by 20 log10(2.4 GHz / f0).
+* ngspice has no periodic noise analysis: the figure is a Leeson estimate from .noise, and says so.
 .include ip/athermaltune.spice
 .option sparse
 Vdd vdd 0 {vdd}
-* IBIAS: the chip reference's 20 uA sink with 1 Mohm in parallel
+* reference sink
 Iib ib 0 20u
 Rib ib 0 1meg
-* VTUNE from a loop filter's output: 2 kohm with 20 pF at the pin
+* loop filter output
 Vtune vts 0 0.9
 Rtune vts vt 2k
 Ctune vt 0 20p
@@ -33,8 +26,7 @@ Cop op 0 100f
 Con on 0 100f
 * the test current of the AC and noise analyses (no transient value)
 Iac x1.tankp x1.tankn dc 0 ac 1
-* thermal noise of the tank as a seeded current (no .ic, no kick): 1.1 uA rms on a 10 ps grid, the
-* white density of the tank's 0.35 kohm single-ended loss resistance over 50 GHz
+* tank noise: 1.1 uA rms on a 10 ps grid, the white density of the tank's 0.35 kohm loss
 Inz x1.tankp x1.tankn trrandom(2 10p 0 1.1u 0)
 .control
 set num_threads=1

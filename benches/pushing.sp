@@ -1,18 +1,14 @@
 pushing: supply pushing with the band fixed and VTUNE at 0.9 V, codes 0, 4 and 7
-* Two copies of the macro in one transient, x1 on vdd_push_lo and x2 on vdd_push_hi (1.71 and 1.89 V,
-* where the specification defines pushing); process and temperature follow the corner. Each steps
-* BAND 0 (to 60 ns, start-up), 4 (to 105 ns) and 7 (to 150 ns) through its own pins.
-* Prints (benches/pushing.py) mhz_per_v, the largest magnitude over the three codes.
 .include ip/athermaltune.spice
 .param tzero=60n tcode=45n
 Vlo vlo 0 {vdd_push_lo}
 Vhi vhi 0 {vdd_push_hi}
-* IBIAS: the chip reference's 20 uA sink with 1 Mohm in parallel, one for each copy
+* reference sinks
 Iib1 ib1 0 20u
 Rib1 ib1 0 1meg
 Iib2 ib2 0 20u
 Rib2 ib2 0 1meg
-* VTUNE from a loop filter's output: 2 kohm with 20 pF at each pin
+* loop filter outputs
 Vtune vts 0 0.9
 Rtune1 vts vt1 2k
 Ctune1 vt1 0 20p
@@ -41,8 +37,7 @@ Cop1 op1 0 100f
 Con1 on1 0 100f
 Cop2 op2 0 100f
 Con2 on2 0 100f
-* thermal noise of each tank as a seeded current (no .ic, no kick): 1.1 uA rms on a 10 ps grid, the
-* white density of the tank's 0.35 kohm single-ended loss resistance over 50 GHz
+* tank noise: 1.1 uA rms on a 10 ps grid, the white density of the tank's 0.35 kohm loss
 Inz1 x1.tankp x1.tankn trrandom(2 10p 0 1.1u 0)
 Inz2 x2.tankp x2.tankn trrandom(2 10p 0 1.1u 0)
 .control

@@ -1,9 +1,4 @@
 varactor: the varactor block's large-signal capacitance against VTUNE (eq. 6), review R1
-* The varactor (ip/varactor.spice: coupling MIMs, gate bias, pfet_01v8 pairs) between two tank nodes
-* driven differentially by the tank's swing: 0.5 V peak a side at 2.3 GHz about a 0.7 V common mode,
-* each side through 1 ohm (the current sense). One transient a VTUNE value; the gates' bias settles for
-* 40 ns (3RC = 30 ns) and the last 4 ns are measured. benches/varactor.py forms eq. 6 of the topology's
-* reference, C_avg = rms(i) / rms(dv/dt), for the differential capacitance, and prints it at each VTUNE.
 .include ip/athermaltune.spice
 Vdd vdd 0 {vdd}
 Vtune vt 0 0.3

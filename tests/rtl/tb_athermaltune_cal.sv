@@ -1,17 +1,6 @@
 // Self-checking Icarus bench of athermaltune_cal with a behavioural frequency source.
-//
-// The source is a test input, not the product model: each band code has one VCO frequency (the table
-// f_mhz below), the bank takes 15 ns to settle after the band pins change, and div_clk is that
-// frequency over 16. The table holds exact counts (50, 44, 40: f x 20 ns an integer, so a window counts
-// exactly that many edges) to pin down keep-if-count >= target (review R10), and fractional ones,
-// where a window counts the floor or the ceiling by phase. The band steps are all more than one count.
-//
 // A result r for target T is right when band r can reach T (r = 0 or ceil(N(r)) >= T) and band r + 1
-// cannot surely reach it (r = 7 or floor(N(r + 1)) < T). Where no code is uncertain this leaves one
-// answer; the bench also holds some targets to hand-written answers.
-//
-// Prints `failures = N` and `unknown_outputs = N` (X or Z on band or done at a clk_ref edge after the
-// first reset).
+// cannot surely reach it (r = 7 or floor(N(r + 1)) < T).
 `timescale 1ns/1fs
 
 module tb_athermaltune_cal;
