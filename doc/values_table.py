@@ -1,33 +1,43 @@
 """Print the README's table of results from a signoff run's spec/values.csv.
 
 Usage: python3 doc/values_table.py build/signoff/athermaltune/spec/values.csv
-One line a row of the specification: its worst value at each corner (tt, ss_cold, ff_hot; mismatch
-samples and `at` points folded into their corner by the row's worst), with the limit and its unit from
-signoff/athermaltune.limits.toml. Fails on a missing or garbled file.
 """
 import csv
 import sys
 import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGS = ("signoff/athermaltune.limits.toml", "signoff/athermaltune.toml")
+
+
+def rows_of(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def read_values(path):
+    values, netlists = {}, {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = next((c for c in CORNERS if record["where"].startswith(c)), None)
+            if corner is None or not record["value"] or not record.get("netlist"):
+                raise SystemExit(f"unreadable record: {record}")
+            values.setdefault((record["row"], corner), []).append(float(record["value"]))
+            netlists.setdefault(record["row"], set()).add(record["netlist"])
+    return values, netlists
 
 
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    with open("signoff/athermaltune.limits.toml", "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    values = {}
-    with open(argv[1], newline="") as handle:
-        for record in csv.DictReader(handle):
-            corner = next((c for c in CORNERS if record["where"].startswith(c)), None)
-            if corner is None or not record["value"]:
-                raise SystemExit(f"unreadable record: {record}")
-            values.setdefault((record["row"], corner), []).append(float(record["value"]))
-    print("| row | limit | tt | ss_cold | ff_hot | bench |")
-    print("|---|---|---|---|---|---|")
-    for row in rows:
+    values, netlists = read_values(argv[1])
+    print("| row | limit | tt | ss_cold | ff_hot | netlist | bench |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows_of(CONFIGS):
         limit = f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
         unit = row.get("unit", "")
         # mismatch rows sample at the typical corner only
@@ -42,7 +52,8 @@ def main(argv):
             cells.append(f"{worst:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row["figure"].split(".")[0]
-        print(f"| {row['name']}{stretch} | {limit} {unit} | {' | '.join(cells)} | {bench} |")
+        netlist = ", ".join(sorted(netlists.get(row["name"], []))) or "none"
+        print(f"| {row['name']}{stretch} | {limit} {unit} | {' | '.join(cells)} | {netlist} | {bench} |")
     return 0
 
 
