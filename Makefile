@@ -47,3 +47,28 @@ clean:
 varactor:
 	signoff sim signoff/athermaltune.toml varactor --corner tt --out build/signoff/varactor_tt
 	signoff sim signoff/athermaltune.toml varactor --corner ss_cold --out build/signoff/varactor_ss_cold
+
+# CROSSINGS
+# The shortest bench of each block once at each crossing corner of crossings/athermaltune.toml, outside
+# CI, three runs at a time and past a failing run; then doc/crossings.md from the runs' folders.
+CROSS_BENCHES := bands swing startup divstart pushing divloop
+CROSS_CORNERS := ss_cold_typical_passives ff_hot_low_vdd ff_cold_high_vdd ss_low_passives ff_high_passives
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)-$(c)))
+
+.PHONY: crossings crossings-runs $(CROSS_RUNS)
+
+crossings:
+	rm -rf build/crossings
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j3 crossings-runs; \
+	$(PYTHON) crossings/table.py build/crossings --benches $(CROSS_BENCHES) \
+	  --corners $(CROSS_CORNERS) --wall-seconds $$(( $$(date +%s) - start )) --out doc/crossings.md
+
+crossings-runs: $(CROSS_RUNS)
+
+# Each run's log ends with signoff's exit status; a failing run leaves its folder and log for the table.
+$(CROSS_RUNS): build/crossings/%:
+	@mkdir -p build/crossings
+	signoff sim crossings/athermaltune.toml $(firstword $(subst -, ,$*)) \
+	  --corner $(word 2,$(subst -, ,$*)) --out $@ > $@.log 2>&1; \
+	echo "signoff sim exit status: $$?" >> $@.log
