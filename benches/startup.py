@@ -83,7 +83,7 @@ def measure_record(table, code):
         raise WaveError(f"code {code}: EN rises {t_en * 1e9:.3g} ns into the record, before {BEFORE * 1e9:g} ns")
     if t[-1] - FINAL <= t_en:
         raise WaveError(f"code {code}: the final stretch starts before EN")
-    tankp, tankn = column(table, "v(x1.tankp)"), column(table, "v(x1.tankn)")
+    tankp, tankn = column(table, "v(tankp)"), column(table, "v(tankn)")
     final = final_amplitude(t, tankp, tankn, code)
     diff = np.abs(tankp - tankn)
     after = t >= t_en
@@ -97,7 +97,7 @@ def measure_record(table, code):
     else:
         t90 = t[i]
     # VBP droop
-    vbp = column(table, "v(x1.vbp)")
+    vbp = column(table, "v(vbp)")
     before = mean_over(t, vbp, t_en - BEFORE, t_en)
     droop = before - float(np.min(vbp[after]))
     return {"t90": float(t90 - t_en), "final": final, "droop": droop}

@@ -1,14 +1,21 @@
 startup: enable to 90% of the final tank amplitude at codes 0 and 7; rest current; VBP droop
-* The macro with the architecture's bench loads, VTUNE at 0.9 V (the middle of the tuning range, where the
-* calibration runs). Two transients of 120 ns, each enabling the macro at 5 ns (100 ps edge through
-* 50 ohm): the first at BAND = 0, the second at BAND = 7 (the BAND sources are altered between them).
+* The macro's leaf blocks joined as in ip/athermaltune.spice, with the core's VDD pin on its own source
+* (Vddc, same value), whose current is the tail's; the architecture's bench loads; VTUNE at 0.9 V, where
+* the calibration runs. Two transients of 120 ns, each enabling the macro at 5 ns (100 ps edge through
+* 50 ohm) from the DC point with EN low: the first at BAND = 0, the second at BAND = 7.
 * startup.py prints t90_ns (worst code), only if each code's final amplitude is >= 0.4 V peak on each tank
-* node and settled (review R8); rest_ma, the stack's current before the oscillation has grown (R3); and
-* vbp_droop_mv, VBP's largest drop after EN (R5).
+* node and settled; rest_ma, the stack's current before the oscillation has grown; vbp_droop_mv, VBP's
+* largest drop after EN.
 .include ip/athermaltune.spice
 
 Vd vdd 0 {vdd}
-x1 vdd 0 en ib vt b2 b1 b0 op on d16 athermaltune
+Vddc vddc 0 {vdd}
+xbias vdd 0 ib vbp vbn vco_bias
+xcore vddc 0 en vbp vt b2 b1 b0 tankp tankn vco_core
+xind tankp tankn tank_inductor
+xbuf vdd 0 en vbn tankp tankn op on vco_buffer
+xdinv vdd 0 en tankp tankn dclk div_inv
+xdiv vdd 0 en dclk d16 tspc_div16
 * IBIAS: the chip reference's 20 uA sink with its 1 Mohm output resistance
 Iib ib 0 20u
 Rib ib 0 1meg
@@ -34,34 +41,33 @@ Cop op 0 100f
 Con on 0 100f
 * start-up: a seeded Gaussian current into the tank, 1 uA rms with a new value every 10 ps (the bench
 * convention's stand-in for the tank's thermal noise; ngspice's devices are silent in transient)
-Inz x1.tankp x1.tankn trrandom(2 10p 0 1u 0)
+Inz tankp tankn trrandom(2 10p 0 1u 0)
 
-.save v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp)
-.save @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) i(vddc)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* rest (review R3): EN held high from the DC point, which is the enabled core at rest; the tail's current
-* in the first 1.5 ns, before the seeded noise has grown a swing (the EN edge itself kicks the tank, whose
-* nodes sit at VDD while EN is low, so no rest window follows it)
+* REST
+* EN held high from the DC point, the enabled core at rest: the tail's current in the first 1.5 ns, before
+* the seeded noise has grown a swing
 op
 let vsupply = v(vdd)
 set vs = "$&vsupply"
 alter venh dc = $vs
 tran 2p 1.5n 0 2p
-let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_rest.txt v(en) v(x1.tankp) v(x1.tankn) itail
+let itail = -i(vddc)
+wrdata startup_rest.txt v(en) v(tankp) v(tankn) itail
 alter venh dc = 0
 tran 2p 120n 0 2p
-let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_code0.txt v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp) itail
+let itail = -i(vddc)
+wrdata startup_code0.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) itail
 alterparam code7=1
 reset
 tran 2p 120n 0 2p
-let itail = @m.x1.xcore.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_code7.txt v(en) v(vdd) v(b2) v(x1.tankp) v(x1.tankn) v(x1.vbp) itail
+let itail = -i(vddc)
+wrdata startup_code7.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) itail
 .endc
 .end

@@ -1,22 +1,23 @@
-"""Post script of the swing bench: buffer swing, tail current and peak device voltages.
+"""Post script of the swing bench: buffer swing, tail current, tank balance and device voltages.
 
-Reads the two records that benches/swing.sp writes in $SIGNOFF_DIR (or the folder given as the first
-argument): swing_vt03.txt and swing_vt15.txt, one transient per VTUNE end, each holding BAND = 0 and then
-stepping to BAND = 7; and swing_rest.txt, 1.5 ns with EN held high from the DC point (the core at rest). Every time it uses comes from the record itself: EN's and BAND2's 50% crossings
-(half of the recorded v(vdd)) and the record's end.
+Reads, in $SIGNOFF_DIR (or the folder given as the first argument), the records of benches/swing.sp:
+swing_vt03.txt and swing_vt15.txt, one transient per VTUNE end, each with two enables (EN rises at code 0,
+falls, BAND steps to 7 while EN is low, EN rises at code 7, falls); and swing_rest.txt, 1.5 ns with EN held
+high from the DC point (the core at rest). Every time used comes from the record: EN's and BAND2's 50 %
+crossings (half of the recorded v(vdd)) and the record's end.
 
 Figures:
-  vpp_mv        smallest differential peak-to-peak at OUTP - OUTN over the four cases, each the mean of its
-                cycles' peak-to-peak over the case's last 20 ns
-  tail_run_ma   largest average tail current over the four cases' windows (review R4)
+  vpp_mv        smallest differential peak-to-peak at OUTP - OUTN over the four cases (two VTUNE ends,
+                codes 0 and 7), each the mean of its cycles' peak-to-peak over the last 20 ns before EN falls
+  tail_run_ma   largest average tail current (the core's VDD pin) over the four cases' windows
   tail_rest_ma  the tail's average current in the rest record, from 0.2 ns until the tank's differential
-                swing passes 10% of the smaller code-0 swing of the two records; fails if that leaves
-                under 0.5 ns
-  pair_*, var_*, bank_sw_* the largest magnitude of each terminal voltage over both records: the pair
-                (XMN1/XMN2 and XMP1/XMP2 from the tank nodes, NS and PS), a varactor (gate GP against VTUNE
-                and against its body at VDD), and a bank off switch (unit XU20, while BAND = 0)
+                swing passes 10 % of the smaller code-0 swing; fails if that leaves under 0.5 ns
+  dev_max_v     the largest voltage between two terminals of any probed device over both whole records:
+                both EN edges of each code, the rests and the steady windows
+  tank_balance  TANKN's peak-to-peak over TANKP's in the steady window, the case furthest from 1
 A case fails (no figure, exit 1) where its swing is not settled (the window's halves differ by more than
-5%), where BAND did not move the frequency down, or where a record is missing or garbled.
+5 %), where BAND did not move the frequency down, where the edges are missing or out of order, or where a
+record is missing or garbled.
 """
 import os
 import pathlib
@@ -28,14 +29,38 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from waves import WaveError, column, crossings, frequency, mean_over, print_figure, read_table  # noqa: E402
 
 RECORDS = {"vt03": "swing_vt03.txt", "vt15": "swing_vt15.txt"}
-REST_RECORD = "swing_rest.txt"   # EN high from the DC point: the core at rest, before the noise grows
-WINDOW = 20e-9          # each case's measured stretch: its last 20 ns
-EDGE_GUARD = 0.5e-9     # the code-0 window ends this long before BAND's edge
-SETTLE_TOL = 0.05       # the window's two halves may differ by 5% in swing
-LEAST_SETTLE = 30e-9    # the code-0 window starts at least this long after EN
-REST_START = 0.2e-9     # the rest window opens this long after the DC point
-REST_LEAST = 0.5e-9     # a rest window shorter than this is no measurement
-GROWN = 0.10            # the oscillation has grown once the tank passes 10% of its code-0 swing
+REST_RECORD = "swing_rest.txt"
+WINDOW = 20e-9          # each case's measured stretch
+EDGE_GUARD = 0.5e-9     # the window ends this long before EN falls
+SETTLE_TOL = 0.05       # the window's two halves may differ by 5 % in swing
+LEAST_SETTLE = 30e-9    # a window starts at least this long after its EN rise
+REST_START = 0.2e-9
+REST_LEAST = 0.5e-9
+GROWN = 0.10
+
+# DEVICES
+# name: (kind, terminals); a terminal is a recorded vector, "0" is VSS. A MOSFET is checked gate to
+# source, gate to drain and drain to source; a varactor gate to channel (its source and drain on VTUNE).
+DEVICES = {
+    "xcore.XMN1 (pair NMOS, TANKP)": ("mos", {"d": "v(tankp)", "g": "v(tankn)", "s": "0"}),
+    "xcore.XMN2 (pair NMOS, TANKN)": ("mos", {"d": "v(tankn)", "g": "v(tankp)", "s": "0"}),
+    "xcore.XMP1 (pair PMOS, TANKP)": ("mos", {"d": "v(tankp)", "g": "v(tankn)", "s": "v(ps)"}),
+    "xcore.XMP2 (pair PMOS, TANKN)": ("mos", {"d": "v(tankn)", "g": "v(tankp)", "s": "v(ps)"}),
+    "xcore.XMTAIL (tail)": ("mos", {"d": "v(ps)", "g": "v(tg)", "s": "v(vddc)"}),
+    "xcore.XMTD (tail copy)": ("mos", {"d": "v(vddc)", "g": "v(tgd)", "s": "v(vddc)"}),
+    "xcore.XMRN (VRB pass)": ("mos", {"d": "v(vrb)", "g": "v(en)", "s": "v(vbp)"}),
+    "xcore.XMRP (VRB pull-up)": ("mos", {"d": "v(vrb)", "g": "v(en)", "s": "v(vddc)"}),
+    "xcore.xvar.XMVP (varactor, TANKP)": ("var", {"g": "v(var_gp)", "c": "v(vt)"}),
+    "xcore.xvar.XMVN (varactor, TANKN)": ("var", {"g": "v(var_gn)", "c": "v(vt)"}),
+    "xcore.xbank.xu20.XMS (bit 2 switch)": ("mos", {"d": "v(u20_sp)", "g": "v(b2)", "s": "v(u20_sn)"}),
+    "xcore.xbank.xu00.XMS (bit 0 switch)": ("mos", {"d": "v(u00_sp)", "g": "v(b0)", "s": "v(u00_sn)"}),
+    "xbuf.XMFP (follower, OUTP)": ("mos", {"d": "v(buf_vdf)", "g": "v(buf_gp)", "s": "v(op)"}),
+    "xbuf.XMFN (follower, OUTN)": ("mos", {"d": "v(buf_vdf)", "g": "v(buf_gn)", "s": "v(on)"}),
+    "xdinv.xamp.XMN1 (inverter NMOS)": ("mos", {"d": "v(div_x1)", "g": "v(div_in)", "s": "v(div_nf)"}),
+    "xdinv.xamp.XMP1 (inverter PMOS)": ("mos", {"d": "v(div_x1)", "g": "v(div_in)", "s": "v(vdd)"}),
+}
+PAIRS = {"mos": (("g", "s", "gate to source"), ("g", "d", "gate to drain"), ("d", "s", "drain to source")),
+         "var": (("g", "c", "gate to channel"),)}
 
 
 def cycle_pp(t, v, t_start, t_stop, least_cycles=5):
@@ -71,64 +96,75 @@ def settled_pp(t, v, t_start, t_stop, what):
     return whole
 
 
-def edge_time(t, v, level, edge, what):
+def edges_of(t, v, level, edge, count, what):
+    """The first `count` crossings of v at level, or a WaveError."""
     hits = crossings(t, v, level, edge)
-    if len(hits) == 0:
-        raise WaveError(f"no {edge} edge of {what} at {level:g} V in the record")
-    return float(hits[0])
+    if len(hits) < count:
+        raise WaveError(f"{len(hits)} {edge} edges of {what} at {level:g} V in the record, "
+                        f"where {count} are needed")
+    return [float(h) for h in hits[:count]]
+
+
+def phases(t_rise, t_fall, t_band, t_end):
+    """The record's stretches between edges, as (start, stop, name)."""
+    return [(0.0, t_rise[0], "EN low at code 0 (DC point)"),
+            (t_rise[0], t_fall[0], "EN rising and high at code 0"),
+            (t_fall[0], t_rise[1], "EN falling at code 0, low while BAND steps to 7"),
+            (t_rise[1], t_fall[1], "EN rising and high at code 7"),
+            (t_fall[1], t_end, "EN falling at code 7")]
+
+
+def device_peaks(table, label, stretches):
+    """For every probed device and terminal pair: (volts, time, pair, nodes, case) of its largest
+    magnitude over the record."""
+    t = column(table, "time")
+    zero = np.zeros_like(t)
+    peaks = {}
+    for device, (kind, terminals) in DEVICES.items():
+        nodes = {k: (zero if name == "0" else column(table, name)) for k, name in terminals.items()}
+        for a, b, pair in PAIRS[kind]:
+            v = np.abs(nodes[a] - nodes[b])
+            i = int(np.argmax(v))
+            case = next(name for start, stop, name in stretches if start <= t[i] <= stop)
+            peaks[(device, pair)] = (float(v[i]), float(t[i]),
+                                     f"{terminals[a]} - {terminals[b]}", f"{label}, {case}")
+    return peaks
 
 
 def measure_record(table, label):
-    """Figures of one record (one VTUNE end): both codes' swing, frequency and tail current, the rest
-    current and the peak device voltages."""
+    """Figures of one record (one VTUNE end)."""
     t = column(table, "time")
     vdd = column(table, "v(vdd)")
     half = float(np.median(vdd)) / 2
     if not half > 0:
         raise WaveError(f"{label}: v(vdd) is not positive")
-    t_en = edge_time(t, column(table, "v(en)"), half, "rise", "EN")
-    t_band = edge_time(t, column(table, "v(b2)"), half, "rise", "BAND2")
-    if not t_en < t_band < t[-1]:
-        raise WaveError(f"{label}: EN ({t_en:g} s) and BAND ({t_band:g} s) edges out of order")
-    windows = {0: (t_band - EDGE_GUARD - WINDOW, t_band - EDGE_GUARD), 7: (t[-1] - WINDOW, t[-1])}
-    if windows[0][0] < t_en + LEAST_SETTLE:
-        raise WaveError(f"{label}: code 0 gets under {LEAST_SETTLE * 1e9:g} ns to settle after EN")
-    if windows[7][0] < t_band + LEAST_SETTLE:
-        raise WaveError(f"{label}: code 7 gets under {LEAST_SETTLE * 1e9:g} ns to settle after BAND")
+    en = column(table, "v(en)")
+    t_rise = edges_of(t, en, half, "rise", 2, "EN")
+    t_fall = edges_of(t, en, half, "fall", 2, "EN")
+    t_band = edges_of(t, column(table, "v(b2)"), half, "rise", 1, "BAND2")[0]
+    if not t_rise[0] < t_fall[0] < t_band < t_rise[1] < t_fall[1] < t[-1]:
+        raise WaveError(f"{label}: edges out of order (EN up {t_rise[0]:g}, down {t_fall[0]:g}, BAND "
+                        f"{t_band:g}, EN up {t_rise[1]:g}, down {t_fall[1]:g} s)")
+    windows = {code: (t_fall[k] - EDGE_GUARD - WINDOW, t_fall[k] - EDGE_GUARD) for k, code in ((0, 0), (1, 7))}
+    for k, code in ((0, 0), (1, 7)):
+        if windows[code][0] < t_rise[k] + LEAST_SETTLE:
+            raise WaveError(f"{label}: code {code} gets under {LEAST_SETTLE * 1e9:g} ns to settle after EN")
     out = column(table, "v(op)") - column(table, "v(on)")
-    tank = column(table, "v(x1.tankp)") - column(table, "v(x1.tankn)")
+    tp, tn = column(table, "v(tankp)"), column(table, "v(tankn)")
+    tank = tp - tn
     itail = column(table, "itail")
-    result = {"vpp": {}, "freq": {}, "tail_run": {}}
+    result = {"vpp": {}, "freq": {}, "tail_run": {}, "balance": {}}
     for code, (a, b) in windows.items():
         case = f"{label} code {code}"
         result["vpp"][code] = settled_pp(t, out, a, b, case)
         result["freq"][code] = frequency(t, tank, 0.0, a, b)
         result["tail_run"][code] = mean_over(t, itail, a, b)
+        result["balance"][code] = cycle_pp(t, tn, a, b) / cycle_pp(t, tp, a, b)
     if not result["freq"][7] < result["freq"][0]:
         raise WaveError(f"{label}: code 7 ({result['freq'][7] / 1e9:.4g} GHz) is not below code 0 "
                         f"({result['freq'][0] / 1e9:.4g} GHz): BAND did not step")
     result["tank_pp0"] = cycle_pp(t, tank, *windows[0])
-    # peak device voltages
-    tp, tn = column(table, "v(x1.tankp)"), column(table, "v(x1.tankn)")
-    ns, ps = column(table, "v(x1.xcore.ns)"), column(table, "v(x1.xcore.ps)")
-    gp, vt = column(table, "v(x1.xcore.xvar.gp)"), column(table, "v(vt)")
-    sp, sn = column(table, "v(x1.xcore.xbank.xu20.sp)"), column(table, "v(x1.xcore.xbank.xu20.sn)")
-    gate = column(table, "v(b2)")
-    off = t < t_band - EDGE_GUARD
-    peak = lambda v: float(np.max(np.abs(v)))  # noqa: E731
-    result["peaks"] = {
-        "pair_n_vds_v": max(peak(tp - ns), peak(tn - ns)),
-        "pair_n_vgs_v": max(peak(tn - ns), peak(tp - ns)),
-        "pair_n_vgd_v": peak(tn - tp),
-        "pair_p_vds_v": max(peak(ps - tp), peak(ps - tn)),
-        "pair_p_vgs_v": max(peak(ps - tn), peak(ps - tp)),
-        "pair_p_vgd_v": peak(tn - tp),
-        "var_vgs_v": peak(gp - vt),
-        "var_vgb_v": peak(gp - vdd),
-        "bank_sw_vds_v": peak((sp - sn)[off]),
-        "bank_sw_vgs_v": peak((gate - sn)[off]),
-        "bank_sw_vgd_v": peak((gate - sp)[off]),
-    }
+    result["peaks"] = device_peaks(table, label, phases(t_rise, t_fall, t_band, float(t[-1])))
     return result
 
 
@@ -147,12 +183,19 @@ def largest(values):
     return case, values[case]
 
 
+def furthest_from_one(values):
+    if not values:
+        raise WaveError("no cases to pick a balance from")
+    case = max(values, key=lambda k: abs(values[k] - 1))
+    return case, values[case]
+
+
 def rest_current(table, tank_pp0):
     """The tail's average current in the rest record (EN high from the DC point), from REST_START until
     the tank's swing passes GROWN of tank_pp0 (the code-0 swing, peak to peak)."""
     t = column(table, "time")
     en = column(table, "v(en)")
-    tank = column(table, "v(x1.tankp)") - column(table, "v(x1.tankn)")
+    tank = column(table, "v(tankp)") - column(table, "v(tankn)")
     itail = column(table, "itail")
     if np.max(en) < 0.9 or np.min(en) < 0.9 * np.max(en):
         raise WaveError("rest record: EN is not held high from the DC point")
@@ -170,13 +213,15 @@ def measure(folder):
     results = {label: measure_record(read_table(folder / name), label) for label, name in RECORDS.items()}
     vpp = {f"{label} code {code}": v for label, r in results.items() for code, v in r["vpp"].items()}
     run = {f"{label} code {code}": v for label, r in results.items() for code, v in r["tail_run"].items()}
+    balance = {f"{label} code {code}": v for label, r in results.items() for code, v in r["balance"].items()}
     rest = {"rest": rest_current(read_table(folder / REST_RECORD),
                                  min(r["tank_pp0"] for r in results.values()))}
     peaks = {}
     for r in results.values():
-        for name, value in r["peaks"].items():
-            peaks[name] = max(peaks.get(name, 0.0), value)
-    return results, vpp, run, rest, peaks
+        for key, peak in r["peaks"].items():
+            if key not in peaks or peak[0] > peaks[key][0]:
+                peaks[key] = peak
+    return results, vpp, run, rest, balance, peaks
 
 
 def main(argv):
@@ -185,11 +230,14 @@ def main(argv):
         print("swing.py: no record folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        results, vpp, run, rest, peaks = measure(folder)
+        results, vpp, run, rest, balance, peaks = measure(folder)
         for label, r in results.items():
             for code in (0, 7):
                 print(f"# {label} code {code}: {r['freq'][code] / 1e9:.4f} GHz, "
-                      f"{r['vpp'][code] * 1e3:.1f} mVpp, tail {r['tail_run'][code] * 1e3:.3f} mA")
+                      f"{r['vpp'][code] * 1e3:.1f} mVpp, tail {r['tail_run'][code] * 1e3:.3f} mA, "
+                      f"TANKN/TANKP {r['balance'][code]:.4f}")
+        for (device, pair), (volts, when, nodes, case) in peaks.items():
+            print(f"# {device} {pair}: {volts:.4f} V ({nodes}; {case}, {when * 1e9:.2f} ns)")
         case, value = worst_case(vpp)
         print(f"# worst swing: {case}")
         print_figure("vpp_mv", value * 1e3)
@@ -197,10 +245,13 @@ def main(argv):
         print(f"# largest running tail current: {case}")
         print_figure("tail_run_ma", value * 1e3)
         case, value = largest(rest)
-        print(f"# largest rest tail current: {case}")
         print_figure("tail_rest_ma", value * 1e3)
-        for name, value in peaks.items():
-            print_figure(name, value, digits=4)
+        (device, pair), (volts, when, nodes, case) = max(peaks.items(), key=lambda item: item[1][0])
+        print(f"# worst device voltage: {device} {pair}, {nodes}, {case}, at {when * 1e9:.2f} ns")
+        print_figure("dev_max_v", volts, digits=4)
+        case, value = furthest_from_one(balance)
+        print(f"# tank balance furthest from 1: {case}")
+        print_figure("tank_balance", value, digits=4)
     except WaveError as error:
         print(f"swing.py: {error}", file=sys.stderr)
         return 1

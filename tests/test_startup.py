@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "startup.py"
 CASES = ROOT / "tests" / "cases"
 
-NAMES = ["time", "v(en)", "v(vdd)", "v(b2)", "v(x1.tankp)", "v(x1.tankn)", "v(x1.vbp)", "itail"]
+NAMES = ["time", "v(en)", "v(vdd)", "v(b2)", "v(tankp)", "v(tankn)", "v(vbp)", "itail"]
 T_EN, T_END, STEP, F = 5e-9, 120e-9, 5e-12, 2.4e9
 
 
@@ -41,9 +41,9 @@ def record(path, tau, amp=1.2, side_ratio=1.0, dead=False, slow_end=False, droop
         "v(en)": np.where(t >= T_EN, 1.8, 0.0),
         "v(vdd)": np.full_like(t, 1.8),
         "v(b2)": np.zeros_like(t),
-        "v(x1.tankp)": 0.8 + p * diff,
-        "v(x1.tankn)": 0.8 - (1 - p) * diff,
-        "v(x1.vbp)": vbp,
+        "v(tankp)": 0.8 + p * diff,
+        "v(tankn)": 0.8 - (1 - p) * diff,
+        "v(vbp)": vbp,
         "itail": np.where(t >= T_EN, rest, 0.0),
     }
     np.savetxt(path, np.column_stack([cols[n] for n in NAMES]), fmt="%.9e", header=" ".join(NAMES),
