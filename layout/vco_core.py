@@ -1,55 +1,58 @@
 import os
-import sys
 
 import klayout.db as db
 
 # RULES
 # SKY130 values in um, from the kit's KLayout deck (sky130A_mr.drc) and Magic's rules (sky130A.tech)
 GRID = 0.005
-GATE_EXT = 0.13            # poly past diffusion
+GATE_EXTENSION = 0.13      # poly past diffusion
 POLY_SPACE = 0.21
 LICON = 0.17
 LICON_SPACE = 0.17
-LICON_GATE = 0.055         # diffusion contact to gate
+LICON_TO_GATE = 0.055
 LICON_END = 0.12           # diffusion and tap around the last contact
-POLY_ENC_LICON = 0.08
+POLY_AROUND_LICON = 0.08
 PAD_GAP = 0.155            # diffusion edge to gate pad
-NPC_ENC = 0.10
-LI_ENC = 0.08
+NPC_AROUND = 0.10
+LI_AROUND = 0.08
 MCON = 0.17
 MCON_SPACE = 0.19
-M1_ENC_MCON = 0.06
-COLUMN_W = 0.29            # met1 over a strip: holds a via1 with 0.07 a side
+MET1_AROUND_MCON = 0.06
+COLUMN = 0.29              # met1 over a strip: holds a via1 with 0.07 a side
 VIA1 = 0.15
 VIA1_SPACE = 0.17
-VIA1_ENC = 0.085
+VIA1_AROUND = 0.085
 VIA2 = 0.20
 VIA2_SPACE = 0.20
-VIA2_ENC = 0.085
+VIA2_AROUND = 0.085
 VIA3 = 0.20
 VIA3_SPACE = 0.20
-VIA3_ENC = 0.09
+VIA3_AROUND = 0.09
 VIA4 = 0.80
 VIA4_SPACE = 0.80
-VIA4_ENC_M4 = 0.19
-VIA4_ENC_M5 = 0.31
-IMPLANT_ENC = 0.125
-LVTN_ENC = 0.18
-NWELL_ENC = 0.18
-TAP_W = 0.29
-TAP_GAP = 0.50             # device diffusion to its tap ring
-CAPM_M3_ENC = 0.20         # bottom plate around the cap layer
-CAPM_VIA3_ENC = 0.40       # top plate contacts inside the cap layer
-CAPM_VIA_GAP = 0.50        # bottom plate contacts clear of the cap layer
-PLATE_LIP = 1.00           # bottom plate's contact strip
-RES_W = 0.35               # res_high_po body width
-RES_HEAD = 2.08            # contact head at each end of the body
-RES_LICON = (0.19, 2.00)   # res_high_po's slotted contact
-RES_RPM_W = 1.27
-RES_PSDM_ENC = 0.11
-RES_NPC_ENC = 0.095
-RES_RPM_END = 0.20
-RES_PITCH = 0.83
+MET4_AROUND_VIA4 = 0.19
+MET5_AROUND_VIA4 = 0.31
+IMPLANT_AROUND = 0.125
+LVTN_AROUND = 0.18
+NWELL_AROUND = 0.18
+TAP = 0.29
+TAP_GAP = 0.50             # diffusion to its tap ring, sideways
+RING_GAP = 0.80            # diffusion to its tap ring, past the gate pads
+BUS_GAP = 0.30
+PLATE_AROUND = 0.20        # bottom plate around the cap layer
+TOP_CONTACT_INSET = 0.40   # via3 inside the cap layer
+LIP_GAP = 0.50             # bottom plate's via2 clear of the cap layer
+LIP = 1.00
+PLATE_INSET = 0.195        # a MIM's own met4 top plate inside the cap layer
+MIM_VIA4_CLEAR = 0.50
+RESISTOR_W = 0.35          # res_high_po body
+RESISTOR_HEAD = 2.08       # contact head at each end of the body
+RESISTOR_LICON = (0.19, 2.00)
+RPM_W = 1.27
+RPM_END = 0.20
+RESISTOR_PSDM_AROUND = 0.11
+RESISTOR_NPC_AROUND = 0.095
+RESISTOR_PITCH = 0.83
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -60,270 +63,60 @@ LAYERS = {
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
-CUTS = {  # cut between METALS[i] and METALS[i + 1]: layer, size, space, lower and upper enclosure
-    "li": ("mcon", MCON, MCON_SPACE, 0.0, M1_ENC_MCON),
-    "met1": ("via1", VIA1, VIA1_SPACE, VIA1_ENC, VIA1_ENC),
-    "met2": ("via2", VIA2, VIA2_SPACE, VIA2_ENC, VIA2_ENC),
-    "met3": ("via3", VIA3, VIA3_SPACE, VIA3_ENC, VIA3_ENC),
-    "met4": ("via4", VIA4, VIA4_SPACE, VIA4_ENC_M4, VIA4_ENC_M5),
+CUTS = {
+    "li": ("mcon", MCON, MCON_SPACE, MET1_AROUND_MCON),
+    "met1": ("via1", VIA1, VIA1_SPACE, VIA1_AROUND),
+    "met2": ("via2", VIA2, VIA2_SPACE, VIA2_AROUND),
+    "met3": ("via3", VIA3, VIA3_SPACE, VIA3_AROUND),
+    "met4": ("via4", VIA4, VIA4_SPACE, MET5_AROUND_VIA4),
 }
 
-MIMS = []                  # every cap layer drawn, kept clear of via4
-
-LY = db.Layout()
-LY.dbu = 0.001
-TOP = LY.create_cell("vco_core")
-
-
-def nm(v):
-    return int(round(v / GRID)) * int(round(GRID * 1000))
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+TOP = LAYOUT.create_cell("vco_core")
+MIMS = []
 
 
-def box(layer, x0, y0, x1, y1, cell=None):
-    cell = cell or TOP
+# DRAWING
+
+def nanometres(value):
+    return int(round(value / GRID)) * int(round(GRID * 1000))
+
+
+def box(layer, x0, y0, x1, y1):
     x0, x1 = min(x0, x1), max(x0, x1)
     y0, y1 = min(y0, y1), max(y0, y1)
     # the corner snaps to the grid and the size is kept, so cuts keep their exact size
-    a, b = nm(x0), nm(y0)
-    cell.shapes(LY.layer(*LAYERS[layer])).insert(db.Box(a, b, a + nm(x1 - x0), b + nm(y1 - y0)))
+    left, bottom = nanometres(x0), nanometres(y0)
+    TOP.shapes(LAYOUT.layer(*LAYERS[layer])).insert(
+        db.Box(left, bottom, left + nanometres(x1 - x0), bottom + nanometres(y1 - y0)))
     return (x0, y0, x1, y1)
 
 
 def label(layer, x, y, text):
-    TOP.shapes(LY.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    TOP.shapes(LAYOUT.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nanometres(x), nanometres(y))))
 
 
-def array(x0, x1, size, space, lo=0.0):
-    """Centres of as many cuts as fit between x0 and x1."""
-    n = max(1, int((x1 - x0 - size + space + 1e-9) // (size + space)))
-    start = (x0 + x1) / 2 - (n * size + (n - 1) * space) / 2
+def centres(low, high, size, space):
+    count = max(1, int((high - low - size + space + 1e-9) // (size + space)))
+    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2
     start = round(start / GRID) * GRID
-    return [start + i * (size + space) + size / 2 for i in range(n)]
+    return [start + k * (size + space) + size / 2 for k in range(count)]
 
 
 def cuts(layer, x0, y0, x1, y1, size, space):
-    for cx in array(x0, x1, size, space):
-        for cy in array(y0, y1, size, space):
-            box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    for x in centres(x0, x1, size, space):
+        for y in centres(y0, y1, size, space):
+            box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def via(lower, upper, x0, y0, x1, y1):
-    """Metal from lower to upper over the box, with every cut between them."""
-    i, j = METALS.index(lower), METALS.index(upper)
-    for k in range(i, j + 1):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for k in range(first, last + 1):
         box(METALS[k], x0, y0, x1, y1)
-    for k in range(i, j):
-        cut, size, space, enc_lo, enc_hi = CUTS[METALS[k]]
-        enc = max(enc_lo, enc_hi)
-        cuts(cut, x0 + enc, y0 + enc, x1 - enc, y1 - enc, size, space)
-
-
-# DEVICES
-
-def mos_row(x0, y0, w, l, gates, strips, kind):
-    """One row of fingers on one diffusion. gates[i] is (net, 'top' or 'bottom') or ('dummy', side),
-    strips[i] the net of the diffusion strip left of finger i. Returns the row's geometry."""
-    pad = max(l, LICON + 2 * POLY_ENC_LICON)
-    strip = max(2 * LICON_GATE + LICON + 0.005, pad + POLY_SPACE - l)
-    pitch = strip + l
-    n = len(gates)
-    x1 = x0 + n * pitch + strip
-    y1 = y0 + w
-    box("diff", x0, y0, x1, y1)
-    implant = "psdm" if kind.startswith("p") else "nsdm"
-    box(implant, x0 - IMPLANT_ENC, y0 - IMPLANT_ENC, x1 + IMPLANT_ENC, y1 + IMPLANT_ENC)
-    if kind.endswith("lvt"):
-        box("lvtn", x0 - LVTN_ENC, y0 - LVTN_ENC, x1 + LVTN_ENC, y1 + LVTN_ENC)
-    # diffusion strips: contacts, li, met1 column
-    centres = [x0 + i * pitch + strip / 2 for i in range(n + 1)]
-    licons = array(y0 + LICON_END, y1 - LICON_END, LICON, LICON_SPACE)
-    li_y = (licons[0] - LICON / 2 - LI_ENC, licons[-1] + LICON / 2 + LI_ENC)
-    if li_y[1] - li_y[0] > w:
-        li_y = (y0 + w / 2 - LICON / 2, y0 + w / 2 + LICON / 2)
-    mcons = array(li_y[0], li_y[1], MCON, MCON_SPACE)
-    col = (mcons[0] - MCON / 2 - M1_ENC_MCON, mcons[-1] + MCON / 2 + M1_ENC_MCON)
-    if col[1] - col[0] < 0.45:
-        col = ((col[0] + col[1]) / 2 - 0.225, (col[0] + col[1]) / 2 + 0.225)
-    for cx in centres:
-        for cy in licons:
-            box("licon", cx - LICON / 2, cy - LICON / 2, cx + LICON / 2, cy + LICON / 2)
-        box("li", cx - LICON / 2, li_y[0], cx + LICON / 2, li_y[1])
-        for cy in mcons:
-            box("mcon", cx - MCON / 2, cy - MCON / 2, cx + MCON / 2, cy + MCON / 2)
-        box("met1", cx - COLUMN_W / 2, col[0], cx + COLUMN_W / 2, col[1])
-    # gates: fingers, pads and rails
-    pad_lo = PAD_GAP
-    pad_hi = PAD_GAP + LICON + 2 * POLY_ENC_LICON
-    rails = {}
-    sides = set()
-    for i, (net, side) in enumerate(gates):
-        gx = x0 + strip + i * pitch
-        gc = gx + l / 2
-        if side == "top":
-            py0, py1 = y1 + pad_lo, y1 + pad_hi
-            box("poly", gx, y0 - GATE_EXT, gx + l, py0)
-        else:
-            py0, py1 = y0 - pad_hi, y0 - pad_lo
-            box("poly", gx, py0 + (pad_hi - pad_lo), gx + l, y1 + GATE_EXT)
-        box("poly", gc - pad / 2, py0, gc + pad / 2, py1)
-        ly0, ly1 = py0 + POLY_ENC_LICON, py1 - POLY_ENC_LICON
-        box("licon", gc - LICON / 2, ly0, gc + LICON / 2, ly1)
-        box("li", gc - LICON / 2 - LI_ENC, ly0, gc + LICON / 2 + LI_ENC, ly1)
-        sides.add((side, ly0 - NPC_ENC, ly1 + NPC_ENC))
-        if net == "dummy":
-            # a dummy finger: gate tied through li to its outer strip, shorted to it
-            sx = centres[0] if i == 0 else centres[-1]
-            box("li", sx - LICON / 2, min(li_y[0], ly0), sx + LICON / 2, max(li_y[1], ly1))
-            box("li", min(sx, gc) - LICON / 2, ly0, max(sx, gc) + LICON / 2, ly1)
-            continue
-        box("mcon", gc - MCON / 2, ly0, gc + MCON / 2, ly1)
-        r = rails.setdefault((net, side), [gc, gc, ly0 - M1_ENC_MCON, ly1 + M1_ENC_MCON])
-        r[0], r[1] = min(r[0], gc), max(r[1], gc)
-    for side, a, b in sides:
-        box("npc", x0, a, x1, b)
-    for (net, side), (a, b, c0, c1) in rails.items():
-        box("met1", a - COLUMN_W / 2, c0, b + COLUMN_W / 2, c1)
-    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "centres": centres, "strips": strips,
-            "column": col, "rails": {k: (v[2], v[3]) for k, v in rails.items()},
-            "rail_x": {k: (v[0] - COLUMN_W / 2, v[1] + COLUMN_W / 2) for k, v in rails.items()},
-            "pitch": pitch, "strip": strip}
-
-
-def buses(row, order, extend=None):
-    """met2 buses over the row, one a net in order, each with via1 on its net's strips.
-    extend[net] = (x_left, x_right) widens a bus beyond the row. Returns each bus's (y0, y1)."""
-    a, b = row["column"][0] + 0.15, row["column"][1] - 0.15
-    n = len(order)
-    gap = 0.3
-    h = (b - a - (n - 1) * gap) / n
-    out = {}
-    for k, net in enumerate(order):
-        y0 = a + k * (h + gap)
-        y1 = y0 + h
-        xl, xr = row["x0"], row["x1"]
-        if extend and net in extend:
-            xl, xr = min(xl, extend[net][0]), max(xr, extend[net][1])
-        box("met2", xl, y0, xr, y1)
-        for cx, s in zip(row["centres"], row["strips"]):
-            if s == net:
-                cuts("via1", cx - VIA1 / 2, y0 + VIA1_ENC - 0.03, cx + VIA1 / 2, y1 - VIA1_ENC + 0.03,
-                     VIA1, VIA1_SPACE)
-        out[net] = (y0, y1)
-    return out
-
-
-def tap_ring(x0, y0, x1, y1, kind, metal_sides=("top", "bottom")):
-    """Tap ring whose inner edge is the box; li all round, met1 on the named sides.
-    kind 'n' is an n-tap in its own n-well, 'p' a p-tap. Returns the outer box."""
-    implant = "nsdm" if kind == "n" else "psdm"
-    ox0, oy0, ox1, oy1 = x0 - TAP_W, y0 - TAP_W, x1 + TAP_W, y1 + TAP_W
-    sides = {"bottom": (ox0, oy0, ox1, y0), "top": (ox0, y1, ox1, oy1),
-             "left": (ox0, y0, x0, y1), "right": (x1, y0, ox1, y1)}
-    for name, (a, b, c, d) in sides.items():
-        box("tap", a, b, c, d)
-        horizontal = name in ("top", "bottom")
-        mid = (b + d) / 2 if horizontal else (a + c) / 2
-        if horizontal:
-            for cx in array(a + LICON_END, c - LICON_END, LICON, LICON_SPACE):
-                box("licon", cx - LICON / 2, mid - LICON / 2, cx + LICON / 2, mid + LICON / 2)
-            box("li", a + 0.06, mid - LICON / 2, c - 0.06, mid + LICON / 2)
-        else:
-            for cy in array(b + 0.4, d - 0.4, LICON, LICON_SPACE):
-                box("licon", mid - LICON / 2, cy - LICON / 2, mid + LICON / 2, cy + LICON / 2)
-            box("li", mid - LICON / 2, b - 0.1, mid + LICON / 2, d + 0.1)
-        if name in metal_sides:
-            for cx in array(a + 0.3, c - 0.3, MCON, MCON_SPACE):
-                box("mcon", cx - MCON / 2, mid - MCON / 2, cx + MCON / 2, mid + MCON / 2)
-            box("met1", a + 0.15, mid - COLUMN_W / 2, c - 0.15, mid + COLUMN_W / 2)
-    box(implant, ox0 - IMPLANT_ENC, oy0 - IMPLANT_ENC, ox1 + IMPLANT_ENC, y0 + IMPLANT_ENC)
-    box(implant, ox0 - IMPLANT_ENC, y1 - IMPLANT_ENC, ox1 + IMPLANT_ENC, oy1 + IMPLANT_ENC)
-    box(implant, ox0 - IMPLANT_ENC, y0, x0 + IMPLANT_ENC, y1)
-    box(implant, x1 - IMPLANT_ENC, y0, ox1 + IMPLANT_ENC, y1)
-    if kind == "n":
-        box("nwell", ox0 - NWELL_ENC, oy0 - NWELL_ENC, ox1 + NWELL_ENC, oy1 + NWELL_ENC)
-    return (ox0, oy0, ox1, oy1)
-
-
-def ring_rail(ring, side):
-    """The met1 band of a ring's side: (x0, y0, x1, y1)."""
-    ox0, oy0, ox1, oy1 = ring
-    y = oy0 + TAP_W / 2 if side == "bottom" else oy1 - TAP_W / 2
-    return (ox0 + 0.15, y - COLUMN_W / 2, ox1 - 0.15, y + COLUMN_W / 2)
-
-
-def mim(x0, y0, w, l, lip="left", top_plate=True):
-    """cap_mim_m3_1 of w x l um with its cap layer's corner at (x0, y0): via3 to the met4 above it
-    (the strap, or a plate of its own when top_plate), and a met3 lip on one side for the bottom
-    plate's via2. Returns the lip's box."""
-    x1, y1 = x0 + w, y0 + l
-    box("capm", x0, y0, x1, y1)
-    MIMS.append((x0, y0, x1, y1))
-    px0, py0, px1, py1 = x0 - CAPM_M3_ENC, y0 - CAPM_M3_ENC, x1 + CAPM_M3_ENC, y1 + CAPM_M3_ENC
-    if lip == "left":
-        px0 = x0 - PLATE_LIP
-        lip_box = (px0, y0, x0 - CAPM_VIA_GAP, y1)
-    elif lip == "right":
-        px1 = x1 + PLATE_LIP
-        lip_box = (x1 + CAPM_VIA_GAP, y0, px1, y1)
-    else:
-        py0 = y0 - PLATE_LIP
-        lip_box = (x0, py0, x1, y0 - CAPM_VIA_GAP)
-    box("met3", px0, py0, px1, py1)
-    cuts("via3", x0 + CAPM_VIA3_ENC, y0 + CAPM_VIA3_ENC, x1 - CAPM_VIA3_ENC, y1 - CAPM_VIA3_ENC,
-         VIA3, VIA3_SPACE)
-    if top_plate:
-        box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
-    return lip_box
-
-
-def plate_via2(lip):
-    """via2 from a bottom plate's lip down to a met2 pad under it."""
-    a, b, c, d = lip
-    box("met2", a, b, c, d)
-    cuts("via2", a + VIA2_ENC, b + VIA2_ENC, c - VIA2_ENC, d - VIA2_ENC, VIA2, VIA2_SPACE)
-
-
-def resistor_row(x0, y0, length, count):
-    """count horizontal res_high_po of 0.35 x length um, stacked at RES_PITCH from (x0, y0), under
-    one rpm, psdm and npc. Returns the heads' met1 boxes, (left, right) per resistor."""
-    total = length + 2 * RES_HEAD
-    heads = []
-    for k in range(count):
-        y = y0 + k * RES_PITCH
-        box("poly", x0, y, x0 + total, y + RES_W)
-        box("polyres", x0 + RES_HEAD, y, x0 + RES_HEAD + length, y + RES_W)
-        pair = []
-        for hx in (x0, x0 + total - RES_HEAD):
-            cx0 = hx + (0.08 if hx == x0 else RES_HEAD - 0.08 - RES_LICON[1])
-            cy = y + RES_W / 2
-            box("licon", cx0, cy - RES_LICON[0] / 2, cx0 + RES_LICON[1], cy + RES_LICON[0] / 2)
-            lx0 = hx if hx == x0 else hx - 0.08
-            box("li", lx0, y, lx0 + RES_HEAD + 0.08, y + RES_W)
-            for mx in array(lx0 + 0.05, lx0 + RES_HEAD + 0.03, MCON, MCON_SPACE):
-                box("mcon", mx - MCON / 2, cy - MCON / 2, mx + MCON / 2, cy + MCON / 2)
-            pair.append(box("met1", lx0 + 0.03, y, lx0 + RES_HEAD + 0.05, y + RES_W))
-        heads.append(pair)
-    ytop = y0 + (count - 1) * RES_PITCH + RES_W
-    mid = (RES_RPM_W - RES_W) / 2
-    box("rpm", x0 - RES_RPM_END, y0 - mid, x0 + total + RES_RPM_END, ytop + mid)
-    box("psdm", x0 - RES_PSDM_ENC, y0 - RES_PSDM_ENC, x0 + total + RES_PSDM_ENC, ytop + RES_PSDM_ENC)
-    box("npc", x0 - RES_NPC_ENC, y0 - RES_NPC_ENC, x0 + total + RES_NPC_ENC, ytop + RES_NPC_ENC)
-    return heads
-
-
-def head_via(head, side="in"):
-    """via1 on a resistor head's met1, with its met2 pad."""
-    a, b, c, d = head
-    box("met2", a, b - 0.0, c, d)
-    cuts("via1", a + VIA1_ENC, b + 0.1, c - VIA1_ENC, d - 0.1, VIA1, VIA1_SPACE)
-
-
-def hbar(layer, x0, x1, y, h):
-    return box(layer, x0, y - h / 2, x1, y + h / 2)
-
-
-def vbar(layer, x, y0, y1, w):
-    return box(layer, x - w / 2, y0, x + w / 2, y1)
+    for k in range(first, last):
+        layer, size, space, around = CUTS[METALS[k]]
+        cuts(layer, x0 + around, y0 + around, x1 - around, y1 - around, size, space)
 
 
 def stack(x, y, lower, upper, w=0.6, h=0.6):
@@ -331,229 +124,419 @@ def stack(x, y, lower, upper, w=0.6, h=0.6):
 
 
 def wire(layer, xa, xb, y, h=0.5):
-    return hbar(layer, min(xa, xb), max(xa, xb), y, h)
+    return box(layer, xa, y - h / 2, xb, y + h / 2)
+
+
+def upright(layer, x, ya, yb, w):
+    return box(layer, x - w / 2, ya, x + w / 2, yb)
+
+
+def via1_at(x, y):
+    box("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+
+
+# DEVICES
+
+def strip_width(l):
+    pad = max(l, LICON + 2 * POLY_AROUND_LICON)
+    return pad, max(2 * LICON_TO_GATE + LICON + 0.005, pad + POLY_SPACE - l)
+
+
+def mos_row(x0, y0, w, l, gates, strips, kind):
+    """Fingers on one diffusion: gates[k] is (net, 'top' or 'bottom'), or ('dummy', side) for a
+    finger shorted to its outer strip; strips[k] is the net left of finger k."""
+    pad, strip = strip_width(l)
+    pitch = strip + l
+    x1 = x0 + len(gates) * pitch + strip
+    y1 = y0 + w
+    box("diff", x0, y0, x1, y1)
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    box(implant, x0 - IMPLANT_AROUND, y0 - IMPLANT_AROUND, x1 + IMPLANT_AROUND, y1 + IMPLANT_AROUND)
+    if kind.endswith("lvt"):
+        box("lvtn", x0 - LVTN_AROUND, y0 - LVTN_AROUND, x1 + LVTN_AROUND, y1 + LVTN_AROUND)
+    # strips
+    strip_x = [x0 + k * pitch + strip / 2 for k in range(len(strips))]
+    licons = centres(y0 + LICON_END, y1 - LICON_END, LICON, LICON_SPACE)
+    li = (licons[0] - LICON / 2 - LI_AROUND, licons[-1] + LICON / 2 + LI_AROUND)
+    if li[1] - li[0] > w:
+        li = (y0 + w / 2 - LICON / 2, y0 + w / 2 + LICON / 2)
+    mcons = centres(li[0], li[1], MCON, MCON_SPACE)
+    column = (mcons[0] - MCON / 2 - MET1_AROUND_MCON, mcons[-1] + MCON / 2 + MET1_AROUND_MCON)
+    if column[1] - column[0] < 0.45:
+        middle = (column[0] + column[1]) / 2
+        column = (middle - 0.225, middle + 0.225)
+    for x in strip_x:
+        for y in licons:
+            box("licon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+        box("li", x - LICON / 2, li[0], x + LICON / 2, li[1])
+        for y in mcons:
+            box("mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+        box("met1", x - COLUMN / 2, column[0], x + COLUMN / 2, column[1])
+    # gates
+    pad_low, pad_high = PAD_GAP, PAD_GAP + LICON + 2 * POLY_AROUND_LICON
+    rails, npc = {}, set()
+    for k, (net, side) in enumerate(gates):
+        gate = x0 + strip + k * pitch
+        middle = gate + l / 2
+        if side == "top":
+            pad_y = (y1 + pad_low, y1 + pad_high)
+            box("poly", gate, y0 - GATE_EXTENSION, gate + l, pad_y[0])
+        else:
+            pad_y = (y0 - pad_high, y0 - pad_low)
+            box("poly", gate, pad_y[1], gate + l, y1 + GATE_EXTENSION)
+        box("poly", middle - pad / 2, pad_y[0], middle + pad / 2, pad_y[1])
+        contact = (pad_y[0] + POLY_AROUND_LICON, pad_y[1] - POLY_AROUND_LICON)
+        box("licon", middle - LICON / 2, contact[0], middle + LICON / 2, contact[1])
+        box("li", middle - LICON / 2 - LI_AROUND, contact[0], middle + LICON / 2 + LI_AROUND, contact[1])
+        npc.add((contact[0] - NPC_AROUND, contact[1] + NPC_AROUND))
+        if net == "dummy":
+            # li from the gate pad to the outer strip
+            outer = strip_x[0] if k == 0 else strip_x[-1]
+            box("li", outer - LICON / 2, min(li[0], contact[0]), outer + LICON / 2, max(li[1], contact[1]))
+            box("li", min(outer, middle) - LICON / 2, contact[0], max(outer, middle) + LICON / 2, contact[1])
+            continue
+        box("mcon", middle - MCON / 2, contact[0], middle + MCON / 2, contact[1])
+        rail = rails.setdefault((net, side), [middle, middle, contact[0] - MET1_AROUND_MCON,
+                                             contact[1] + MET1_AROUND_MCON])
+        rail[0], rail[1] = min(rail[0], middle), max(rail[1], middle)
+    for low, high in npc:
+        box("npc", x0, low, x1, high)
+    for (left, right, low, high) in rails.values():
+        box("met1", left - COLUMN / 2, low, right + COLUMN / 2, high)
+    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strip_x": strip_x, "strips": strips,
+            "column": column,
+            "rails": {key: (v[2], v[3]) for key, v in rails.items()},
+            "rail_x": {key: (v[0] - COLUMN / 2, v[1] + COLUMN / 2) for key, v in rails.items()}}
+
+
+def bus_bands(row, count):
+    low, high = row["column"][0] + 0.15, row["column"][1] - 0.15
+    h = (high - low - (count - 1) * BUS_GAP) / count
+    return [(low + k * (h + BUS_GAP), low + k * (h + BUS_GAP) + h) for k in range(count)]
+
+
+def buses(row, order, wider=None):
+    """met2 buses across the row, one a net in order from the bottom, via1 on that net's strips;
+    wider[net] carries a bus out to (x_left, x_right)."""
+    out = {}
+    for net, (y0, y1) in zip(order, bus_bands(row, len(order))):
+        left, right = row["x0"], row["x1"]
+        if wider and net in wider:
+            left, right = min(left, wider[net][0]), max(right, wider[net][1])
+        box("met2", left, y0, right, y1)
+        for x, strip in zip(row["strip_x"], row["strips"]):
+            if strip == net:
+                cuts("via1", x - VIA1 / 2, y0 + VIA1_AROUND - 0.03, x + VIA1 / 2, y1 - VIA1_AROUND + 0.03,
+                     VIA1, VIA1_SPACE)
+        out[net] = (y0 + y1) / 2
+    return out
+
+
+def tap_ring(x0, y0, x1, y1, kind, metal_sides=("top", "bottom")):
+    """A tap ring whose inner edge is the box: li all round, met1 on the named sides; an n-tap ring
+    ('n') brings its n-well. Returns the outer box."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+    sides = {"bottom": (outer[0], outer[1], outer[2], y0), "top": (outer[0], y1, outer[2], outer[3]),
+             "left": (outer[0], y0, x0, y1), "right": (x1, y0, outer[2], y1)}
+    for name, (left, bottom, right, top) in sides.items():
+        box("tap", left, bottom, right, top)
+        if name in ("top", "bottom"):
+            middle = (bottom + top) / 2
+            for x in centres(left + LICON_END, right - LICON_END, LICON, LICON_SPACE):
+                box("licon", x - LICON / 2, middle - LICON / 2, x + LICON / 2, middle + LICON / 2)
+            box("li", left + 0.06, middle - LICON / 2, right - 0.06, middle + LICON / 2)
+            if name in metal_sides:
+                for x in centres(left + 0.3, right - 0.3, MCON, MCON_SPACE):
+                    box("mcon", x - MCON / 2, middle - MCON / 2, x + MCON / 2, middle + MCON / 2)
+                box("met1", left + 0.15, middle - COLUMN / 2, right - 0.15, middle + COLUMN / 2)
+        else:
+            middle = (left + right) / 2
+            for y in centres(bottom + 0.4, top - 0.4, LICON, LICON_SPACE):
+                box("licon", middle - LICON / 2, y - LICON / 2, middle + LICON / 2, y + LICON / 2)
+            box("li", middle - LICON / 2, bottom - 0.1, middle + LICON / 2, top + 0.1)
+    box(implant, outer[0] - IMPLANT_AROUND, outer[1] - IMPLANT_AROUND, outer[2] + IMPLANT_AROUND, y0 + IMPLANT_AROUND)
+    box(implant, outer[0] - IMPLANT_AROUND, y1 - IMPLANT_AROUND, outer[2] + IMPLANT_AROUND, outer[3] + IMPLANT_AROUND)
+    box(implant, outer[0] - IMPLANT_AROUND, y0, x0 + IMPLANT_AROUND, y1)
+    box(implant, x1 - IMPLANT_AROUND, y0, outer[2] + IMPLANT_AROUND, y1)
+    if kind == "n":
+        box("nwell", outer[0] - NWELL_AROUND, outer[1] - NWELL_AROUND, outer[2] + NWELL_AROUND,
+            outer[3] + NWELL_AROUND)
+    return outer
+
+
+def ring_middle(ring, side):
+    return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
+
+
+def mim(x0, y0, w, l, lip="left", top_plate=True):
+    """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (a strap,
+    or its own plate), and a met3 lip on one side for the bottom plate. Returns the lip."""
+    x1, y1 = x0 + w, y0 + l
+    box("capm", x0, y0, x1, y1)
+    MIMS.append((x0, y0, x1, y1))
+    plate = [x0 - PLATE_AROUND, y0 - PLATE_AROUND, x1 + PLATE_AROUND, y1 + PLATE_AROUND]
+    if lip == "left":
+        plate[0] = x0 - LIP
+        lip_box = (plate[0], y0, x0 - LIP_GAP, y1)
+    else:
+        plate[2] = x1 + LIP
+        lip_box = (x1 + LIP_GAP, y0, plate[2], y1)
+    box("met3", *plate)
+    cuts("via3", x0 + TOP_CONTACT_INSET, y0 + TOP_CONTACT_INSET, x1 - TOP_CONTACT_INSET,
+         y1 - TOP_CONTACT_INSET, VIA3, VIA3_SPACE)
+    if top_plate:
+        box("met4", x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET)
+    return lip_box
+
+
+def lip_down(lip):
+    x0, y0, x1, y1 = lip
+    box("met2", x0, y0, x1, y1)
+    cuts("via2", x0 + VIA2_AROUND, y0 + VIA2_AROUND, x1 - VIA2_AROUND, y1 - VIA2_AROUND, VIA2, VIA2_SPACE)
+
+
+def lip_up(lip):
+    x0, y0, x1, y1 = lip
+    cuts("via3", x0 + VIA3_AROUND, y0 + VIA3_AROUND, x1 - VIA3_AROUND, y1 - VIA3_AROUND, VIA3, VIA3_SPACE)
+
+
+def resistor_row(x0, y0, length, count):
+    """count res_high_po of 0.35 um by length, lying along x, stacked at RESISTOR_PITCH under one
+    rpm, psdm and npc. Returns each resistor's (left, right) head met1."""
+    total = length + 2 * RESISTOR_HEAD
+    heads = []
+    for k in range(count):
+        y = y0 + k * RESISTOR_PITCH
+        middle = y + RESISTOR_W / 2
+        box("poly", x0, y, x0 + total, y + RESISTOR_W)
+        box("polyres", x0 + RESISTOR_HEAD, y, x0 + RESISTOR_HEAD + length, y + RESISTOR_W)
+        pair = []
+        for left in (x0, x0 + total - RESISTOR_HEAD - 0.08):
+            contact = left + 0.08 if left == x0 else left + RESISTOR_HEAD - RESISTOR_LICON[1]
+            box("licon", contact, middle - RESISTOR_LICON[0] / 2, contact + RESISTOR_LICON[1],
+                middle + RESISTOR_LICON[0] / 2)
+            box("li", left, y, left + RESISTOR_HEAD + 0.08, y + RESISTOR_W)
+            for x in centres(left + 0.05, left + RESISTOR_HEAD + 0.03, MCON, MCON_SPACE):
+                box("mcon", x - MCON / 2, middle - MCON / 2, x + MCON / 2, middle + MCON / 2)
+            pair.append(box("met1", left + 0.03, y, left + RESISTOR_HEAD + 0.05, y + RESISTOR_W))
+        heads.append(pair)
+    top = y0 + (count - 1) * RESISTOR_PITCH + RESISTOR_W
+    side = (RPM_W - RESISTOR_W) / 2
+    box("rpm", x0 - RPM_END, y0 - side, x0 + total + RPM_END, top + side)
+    box("psdm", x0 - RESISTOR_PSDM_AROUND, y0 - RESISTOR_PSDM_AROUND, x0 + total + RESISTOR_PSDM_AROUND,
+        top + RESISTOR_PSDM_AROUND)
+    box("npc", x0 - RESISTOR_NPC_AROUND, y0 - RESISTOR_NPC_AROUND, x0 + total + RESISTOR_NPC_AROUND,
+        top + RESISTOR_NPC_AROUND)
+    return heads
+
+
+def head_up(head):
+    x0, y0, x1, y1 = head
+    box("met2", x0, y0, x1, y1)
+    cuts("via1", x0 + VIA1_AROUND, y0 + 0.1, x1 - VIA1_AROUND, y1 - 0.1, VIA1, VIA1_SPACE)
+    return (y0 + y1) / 2
 
 
 # FLOOR PLAN
-# x = 0 is the mirror axis: TANKP on the left, TANKN on the right; y grows towards the inductor pads.
-STRAP = (23.0, 53.0)       # tank straps, met4 and met5, at -x and +x
-CAPM_IN = 24.0             # inner edge of every MIM hung on the tank
-LIP_X = (23.0, 23.5)       # bottom plates' via2 lips, towards the axis
-RES_OUT = 55.0             # bank bias resistors start outside the straps
-BITB_X = {"B2B": 83.0, "B1B": 85.0, "B0B": 87.0}
-TRUNK_W = 1.0
-# met3 trunks from the ports at the bottom edge: net, x centres, width
+# x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
+STRAP = (23.0, 36.0)       # 13 um: wide for the inductor's current, narrow for its load on VSS
+CAP_INNER = 24.0           # inner edge of every MIM hung on the tank
+LIP_X = (23.0, 23.5)
+RESISTOR_X = 38.0          # the bank's bias resistors, outside the straps
+BIAS_LINES = {"B2B": 66.0, "B1B": 68.0, "B0B": 70.0}
+LINE = 1.0
+# met3 trunks from the ports at the bottom edge: x centres and width
 TRUNKS = {
-    "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], TRUNK_W),
-    "EN": ([-13.0], TRUNK_W), "VBP": ([14.8], TRUNK_W), "BAND2": ([13.0], TRUNK_W),
-    "BAND1": ([11.4], TRUNK_W), "BAND0": ([9.8], TRUNK_W),
+    "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
+    "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
+    "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE),
 }
 TRUNK_TOP = {}
-PS_X = 7.0                 # met3 risers: tail drains to the PMOS sources
-NS_X = 5.0                 # met3 risers: NMOS sources to the footer
-GATE_SPINE = 16.0          # met1: the pair's gate rails
-DRAIN_SPINE = 17.5         # met2: the pair's drain buses
-TAIL_SPINE = 15.2          # met1: the tail's and its copy's gate rails
-VAR_SPINE = 19.6           # met1: the varactors' gate rails
+PS_RISER = 7.0             # met3: tail drains to the PMOS sources
+NS_RISER = 5.0             # met3: NMOS sources to the footer
+PAIR_GATES = 16.0          # met1 spines
+PAIR_DRAINS = 17.5         # met2 spines
+TAIL_GATES = 15.2          # met1 spines
+VARACTOR_GATES = 19.6      # met1 spines
+UNIT_PITCH = 13.0
 
 
-def to_trunk(net, y, xa=None, sides=(-1, 1), h=0.5):
-    """A met2 wire at y from xa to the net's trunks on the given sides, with via2 on each."""
-    xs, w = TRUNKS[net]
-    for x in xs:
-        if (x < 0 and -1 in sides) or (x > 0 and 1 in sides):
-            if xa is not None:
-                wire("met2", xa, x + (w / 2 if x > xa else -w / 2), y, h)
-            stack(x, y, "met2", "met3", w - 0.1, max(h, 0.45))
+def reach(net, y):
     TRUNK_TOP[net] = max(TRUNK_TOP.get(net, 0.0), y + 1.0)
 
 
-def extend_rail(row, key, x):
-    """A gate rail's met1 carried sideways to x."""
-    a, b = row["rails"][key]
-    xa, xb = row["rail_x"][key]
-    box("met1", min(xa, x - COLUMN_W / 2), a, max(xb, x + COLUMN_W / 2), b)
-    return (a + b) / 2
+def to_trunk(net, y, start=None, sides=(-1, 1), h=0.5):
+    xs, w = TRUNKS[net]
+    for x in xs:
+        if (x < 0 and -1 in sides) or (x > 0 and 1 in sides):
+            if start is not None:
+                wire("met2", start, x + (w / 2 if x > start else -w / 2), y, h)
+            stack(x, y, "met2", "met3", w - 0.1, max(h, 0.45))
+    reach(net, y)
 
 
-def centred_row(yc, w, l, gates, strips, kind):
-    """A mos_row centred on the axis, with its diffusion's bottom at yc."""
-    pad = max(l, LICON + 2 * POLY_ENC_LICON)
-    strip = max(2 * LICON_GATE + LICON + 0.005, pad + POLY_SPACE - l)
+def rail_out(row, key, x):
+    low, high = row["rails"][key]
+    left, right = row["rail_x"][key]
+    box("met1", min(left, x - COLUMN / 2), low, max(right, x + COLUMN / 2), high)
+    return (low + high) / 2
+
+
+def centred_row(y, w, l, gates, strips, kind):
+    strip = strip_width(l)[1]
     width = len(gates) * (strip + l) + strip
-    x0 = round(-width / 2 / GRID) * GRID
-    return mos_row(x0, yc, w, l, gates, strips, kind)
+    return mos_row(round(-width / 2 / GRID) * GRID, y, w, l, gates, strips, kind)
 
 
-def ring_around(rows, kind, sides=("top", "bottom"), above=0.8, below=0.8):
-    x0 = min(r["x0"] for r in rows) - TAP_GAP
-    x1 = max(r["x1"] for r in rows) + TAP_GAP
-    y0 = min(r["y0"] for r in rows) - below
-    y1 = max(r["y1"] for r in rows) + above
-    return tap_ring(x0, y0, x1, y1, kind, sides)
+def ring_around(rows, kind, sides=("top", "bottom")):
+    return tap_ring(min(r["x0"] for r in rows) - TAP_GAP, min(r["y0"] for r in rows) - RING_GAP,
+                    max(r["x1"] for r in rows) + TAP_GAP, max(r["y1"] for r in rows) + RING_GAP, kind, sides)
 
 
-def rail_mid(ring, side):
-    a, b, c, d = ring_rail(ring, side)
-    return (b + d) / 2
-
-
-def dummies(gates, strips, outer):
-    """A dummy finger at each end of a row, shorted to the outer strip's net."""
+def with_dummies(gates, strips, outer):
     return [("dummy", "top")] + gates + [("dummy", "top")], [outer] + strips + [outer]
 
 
 # CONTROL
-# The bank's bias inverters and the small switches around Rb live here, one slice each, so that
-# a change of the disabled state redraws only this group.
+# The bank's bias inverters, one slice each at the foot of the bank column, kept apart from the
+# tank so that small control devices can be added or removed here alone.
 
-def bank_inverter(y, band, bitb):
-    """bank_inv: LVT PMOS from VBP (left), NMOS to VSS (right), gates on one met1 rail."""
-    p = mos_row(-3.0, y, 1.0, 0.35, [(band, "bottom")], ["VBP", bitb], "plvt")
-    n = mos_row(2.0, y, 0.42, 0.15, [(band, "bottom")], [bitb, "VSS"], "n")
-    pr = ring_around([p], "n", ("top",))
-    nr = ring_around([n], "p", ("top",))
-    # gate: one rail from the PMOS to the NMOS and on to the band's trunk
-    a, b = p["rails"][(band, "bottom")]
-    x_band = TRUNKS[band.upper()][0][0]
-    box("met1", p["rail_x"][(band, "bottom")][0], a, x_band + 0.3, b)
-    stack(x_band, (a + b) / 2, "met1", "met3", 0.6, 0.45)
-    TRUNK_TOP[band.upper()] = max(TRUNK_TOP.get(band.upper(), 0), y + 1)
-    # supplies: each source column up to its ring's met1
-    for row, ring, k in ((p, pr, 0), (n, nr, 1)):
-        cx = row["centres"][k]
-        top = ring_rail(ring, "top")
-        box("met1", cx - COLUMN_W / 2, row["column"][1] - 0.1, cx + COLUMN_W / 2, top[3])
-    stack(pr[2] - 0.6, rail_mid(pr, "top"), "met1", "met2", 0.6, 0.45)
-    to_trunk("VBP", rail_mid(pr, "top"), pr[2] - 0.6, sides=(1,), h=0.3)
-    stack(nr[2] - 0.6, rail_mid(nr, "top"), "met1", "met2", 0.6, 0.45)
-    to_trunk("VSS", rail_mid(nr, "top"), nr[2] - 0.6, sides=(1,), h=0.3)
-    # output: via1 on both output columns, one met2 band out to the bit's bias lines
-    xo_p, xo_n = p["centres"][1], n["centres"][0]
-    yp, yn = y + 0.5, sum(n["column"]) / 2
-    for x, yy in ((xo_p, yp), (xo_n, yn)):
-        box("via1", x - VIA1 / 2, yy - VIA1 / 2, x + VIA1 / 2, yy + VIA1 / 2)
-    ym = (yp + yn) / 2
-    box("met2", xo_p - 0.2, min(yp, yn) - 0.16, xo_n + 0.2, max(yp, yn) + 0.16)
-    xb = BITB_X[bitb]
-    wire("met2", -xb - 0.5, xb + 0.5, ym, 0.5)
+def bank_inverter(y, band, inverse):
+    """bank_inv: LVT PMOS from VBP on the left, NMOS to VSS on the right, gates on one met1 rail."""
+    pmos = mos_row(-3.0, y, 1.0, 0.35, [(band, "bottom")], ["VBP", inverse], "plvt")
+    nmos = mos_row(2.0, y, 0.42, 0.15, [(band, "bottom")], [inverse, "VSS"], "n")
+    well = ring_around([pmos], "n", ("top",))
+    substrate = ring_around([nmos], "p", ("top",))
+    # gates
+    low, high = pmos["rails"][(band, "bottom")]
+    trunk = TRUNKS[band][0][0]
+    box("met1", pmos["rail_x"][(band, "bottom")][0], low, trunk + 0.3, high)
+    stack(trunk, (low + high) / 2, "met1", "met3", 0.6, 0.45)
+    reach(band, y)
+    # supplies
+    for row, ring, k in ((pmos, well, 0), (nmos, substrate, 1)):
+        x = row["strip_x"][k]
+        box("met1", x - COLUMN / 2, row["column"][1] - 0.1, x + COLUMN / 2, ring_middle(ring, "top") + COLUMN / 2)
+    stack(well[2] - 0.6, ring_middle(well, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VBP", ring_middle(well, "top"), well[2] - 0.6, sides=(1,), h=0.3)
+    stack(substrate[2] - 0.6, ring_middle(substrate, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
+    # output to the bit's bias lines on both sides
+    p_out, n_out = (pmos["strip_x"][1], y + 0.5), (nmos["strip_x"][0], sum(nmos["column"]) / 2)
+    via1_at(*p_out)
+    via1_at(*n_out)
+    box("met2", p_out[0] - 0.2, min(p_out[1], n_out[1]) - 0.16, n_out[0] + 0.2, max(p_out[1], n_out[1]) + 0.16)
+    line = (p_out[1] + n_out[1]) / 2
+    x = BIAS_LINES[inverse]
+    wire("met2", -x - 0.5, x + 0.5, line, 0.5)
     for side in (-1, 1):
-        stack(side * xb, ym, "met2", "met3", TRUNK_W - 0.1, 0.5)
-    return ym
+        stack(side * x, line, "met2", "met3", LINE - 0.1, 0.5)
+    return line
 
 
 # BANK
 
 def bank_unit(y, bit):
-    """One unit row: its TANKP MIM on the left, the switch on the axis, its TANKN MIM on the right,
-    a bias resistor outside each strap. bit is 0, 1, 2 or None for the dummy unit."""
+    """One unit: its TANKP MIM on the left, the switch on the axis, its TANKN MIM on the right and a
+    bias resistor outside each strap; bit None is the dummy unit."""
     dummy = bit is None
     cap_y = y + 1.6
-    sp, sn, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
-    sw = centred_row(y + 1.75, 9.5, 0.15, [(gate, "top")] * 2, [sp, sn, sp], "n")
-    ring = ring_around([sw], "p")
-    # bottom plates: left and right MIMs, each lip's via2 on the switch's side bus
-    left = mim(-CAPM_IN - 9.8, cap_y, 9.8, 9.8, lip="right", top_plate=dummy)
-    right = mim(CAPM_IN, cap_y, 9.8, 9.8, lip="left", top_plate=dummy)
-    plate_via2(left)
-    plate_via2(right)
+    source, drain, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
+    switch = centred_row(y + 1.75, 9.5, 0.15, [(gate, "top")] * 2, [source, drain, source], "n")
+    ring = ring_around([switch], "p")
+    left = mim(-CAP_INNER - 9.8, cap_y, 9.8, 9.8, lip="right", top_plate=dummy)
+    right = mim(CAP_INNER, cap_y, 9.8, 9.8, lip="left", top_plate=dummy)
+    lip_down(left)
+    lip_down(right)
     if dummy:
-        # the dummy's plates are tied together and to VSS, off the tank
-        yb = sum(buses(sw, ["VSS"])["VSS"]) / 2
-        wire("met2", -LIP_X[1], LIP_X[1], yb, 1.0)
-        to_trunk("VSS", yb, None)
-        for lip in (left, right):
-            cuts("via3", lip[0] + VIA3_ENC, lip[1] + VIA3_ENC, lip[2] - VIA3_ENC, lip[3] - VIA3_ENC, VIA3, VIA3_SPACE)
-        box("met4", -CAPM_IN - 9.8 + 0.195, cap_y, -LIP_X[0], cap_y + 9.8)
-        box("met4", LIP_X[0], cap_y, CAPM_IN + 9.8 - 0.195, cap_y + 9.8)
-        a, bb = sw["rails"][(gate, "top")]
-        top = ring_rail(ring, "top")
-        xa, xb = sw["rail_x"][(gate, "top")]
-        box("met1", xa, a, xa + COLUMN_W, top[3])
+        # plates, switch and gate all on VSS, off the tank
+        middle = buses(switch, ["VSS"])["VSS"]
+        wire("met2", -LIP_X[1], LIP_X[1], middle, 1.0)
+        to_trunk("VSS", middle)
+        lip_up(left)
+        lip_up(right)
+        box("met4", -CAP_INNER - 9.8 + PLATE_INSET, cap_y, -LIP_X[0], cap_y + 9.8)
+        box("met4", LIP_X[0], cap_y, CAP_INNER + 9.8 - PLATE_INSET, cap_y + 9.8)
+        low, high = switch["rails"][(gate, "top")]
+        x = switch["rail_x"][(gate, "top")][0]
+        box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
     else:
-        b = buses(sw, ["SP", "SN"])
-        ysp, ysn = sum(b["SP"]) / 2, sum(b["SN"]) / 2
-        wire("met2", -RES_OUT - 2.0, sw["x0"], ysp, 1.0)
-        wire("met2", sw["x1"], RES_OUT + 2.0, ysn, 1.0)
-        # bias resistors: 20 kohm from each side's plate node to the bit's inverse
+        middle = buses(switch, ["SP", "SN"])
+        wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 1.0)
+        wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 1.0)
+        # bias resistors: 20 kohm from each plate node to the bit's inverse
         length = 21.0
-        total = length + 2 * RES_HEAD
-        bitb = "B%dB" % bit
-        lh = resistor_row(-RES_OUT - total, ysp - RES_W / 2, length, 1)[0]
-        rh = resistor_row(RES_OUT, ysn - RES_W / 2, length, 1)[0]
-        head_via(lh[1])
-        head_via(rh[0])
-        for head, side in ((lh[0], -1), (rh[1], 1)):
-            head_via(head)
-            xb = side * BITB_X[bitb]
-            yy = (head[1] + head[3]) / 2
-            wire("met2", head[0] if side < 0 else head[2], xb + side * 0.5, yy, RES_W)
-            stack(xb, yy, "met2", "met3", TRUNK_W - 0.1, 0.5)
-        # gate rail to the bit's trunk
-        yg = extend_rail(sw, (gate, "top"), TRUNKS[gate][0][0])
-        stack(TRUNKS[gate][0][0], yg, "met1", "met3", 0.6, 0.45)
-        TRUNK_TOP[gate] = max(TRUNK_TOP.get(gate, 0), yg + 1)
-    # substrate ring to VSS
-    yr = rail_mid(ring, "bottom")
-    stack(0.0, yr, "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", yr, 0.0, h=0.45)
+        total = length + 2 * RESISTOR_HEAD
+        inverse = "B%dB" % bit
+        left_heads = resistor_row(-RESISTOR_X - total, middle["SP"] - RESISTOR_W / 2, length, 1)[0]
+        right_heads = resistor_row(RESISTOR_X, middle["SN"] - RESISTOR_W / 2, length, 1)[0]
+        head_up(left_heads[1])
+        head_up(right_heads[0])
+        for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
+            level = head_up(head)
+            x = side * BIAS_LINES[inverse]
+            wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
+            stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
+        trunk = TRUNKS[gate][0][0]
+        level = rail_out(switch, (gate, "top"), trunk)
+        stack(trunk, level, "met1", "met3", 0.6, 0.45)
+        reach(gate, level)
+    # substrate ring
+    level = ring_middle(ring, "bottom")
+    stack(0.0, level, "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", level, 0.0, h=0.45)
     return (cap_y, cap_y + 9.8)
 
 
 # VARACTORS
 
 def varactors(y):
-    """43 + 43 pfet_01v8 of 5/0.5 um in two rows, A = GP (gates on top rails), B = GN (bottom),
-    ABBA by column and swapped between the rows; coupling MIMs beside, under the straps."""
+    """43 + 43 pfet_01v8 of 5/0.5 um in two rows of one n-well at VDD: A on GP (top rails), B on GN
+    (bottom rails), ABBA by column and swapped between the rows; coupling MIMs under the straps."""
     first = "ABBA" * 10 + "ABB"
     second = first.translate(str.maketrans("AB", "BA"))
     rows = []
-    for k, seq in enumerate((first, second)):
-        gates = [("GP", "top") if c == "A" else ("GN", "bottom") for c in seq]
-        strips = ["VTUNE"] * (len(seq) + 1)
-        g, s = dummies(gates, strips, "VTUNE")
-        rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, g, s, "p"))
+    for k, order in enumerate((first, second)):
+        gates = [("GP", "top") if unit == "A" else ("GN", "bottom") for unit in order]
+        gates, strips = with_dummies(gates, ["VTUNE"] * (len(order) + 1), "VTUNE")
+        rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, gates, strips, "p"))
     ring = ring_around(rows, "n")
-    for r in rows:
-        yv = sum(buses(r, ["VTUNE"])["VTUNE"]) / 2
-        stack(TRUNKS["VTUNE"][0][0], yv, "met2", "met3", TRUNK_W - 0.1, 1.0)
+    for row in rows:
+        stack(TRUNKS["VTUNE"][0][0], buses(row, ["VTUNE"])["VTUNE"], "met2", "met3", LINE - 0.1, 1.0)
     TRUNK_TOP["VTUNE"] = rows[0]["y1"]
     for side in ("top", "bottom"):
-        for s in (-1, 1):
-            stack(s * TRUNKS["VDD"][0][1], rail_mid(ring, side), "met1", "met2", 0.6, 0.45)
-        to_trunk("VDD", rail_mid(ring, side), -TRUNKS["VDD"][0][1])
-    # gate spines, gate resistors to VSS and the coupling MIMs' lips
-    res_y = ring[1] - 2.0
+        for sign in (-1, 1):
+            stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
+        to_trunk("VDD", ring_middle(ring, side), -TRUNKS["VDD"][0][1])
+    # gate spines, gate resistors to VSS, coupling MIMs
+    resistor_y = ring[1] - 2.0
     length = 4.4
-    total = length + 2 * RES_HEAD
-    spans = {}
-    for net, side, s in (("GP", "top", -1), ("GN", "bottom", 1)):
-        ys = [extend_rail(r, (net, side), s * VAR_SPINE) for r in rows]
-        heads = resistor_row(-17.4 if s < 0 else 17.4 - total, res_y, length, 1)[0]
-        gp_head, vss_head = (heads[0], heads[1]) if s < 0 else (heads[1], heads[0])
-        yh = res_y + RES_W / 2
-        vbar("met1", s * VAR_SPINE, yh - RES_W / 2, max(ys) + 0.145, COLUMN_W)
-        box("met1", s * VAR_SPINE, gp_head[1], gp_head[0] if s < 0 else gp_head[2], gp_head[3])
-        head_via(vss_head)
-        wire("met2", vss_head[0] if s < 0 else vss_head[2], s * TRUNKS["VSS"][0][1], yh, RES_W)
-        stack(s * TRUNKS["VSS"][0][1], yh, "met2", "met3", 1.9, 0.5)
-        stack(s * VAR_SPINE, max(ys), "met1", "met2", COLUMN_W + 0.1, 0.45)
-        wire("met2", s * VAR_SPINE, s * LIP_X[1], max(ys), 0.45)
-        spans[net] = ys
+    total = length + 2 * RESISTOR_HEAD
+    for net, side, sign in (("GP", "top", -1), ("GN", "bottom", 1)):
+        rails = [rail_out(row, (net, side), sign * VARACTOR_GATES) for row in rows]
+        heads = resistor_row(-17.4 if sign < 0 else 17.4 - total, resistor_y, length, 1)[0]
+        gate_head, ground_head = (heads[0], heads[1]) if sign < 0 else (heads[1], heads[0])
+        upright("met1", sign * VARACTOR_GATES, resistor_y, max(rails) + COLUMN / 2, COLUMN)
+        box("met1", sign * VARACTOR_GATES, gate_head[1], gate_head[0] if sign < 0 else gate_head[2], gate_head[3])
+        level = head_up(ground_head)
+        wire("met2", ground_head[0] if sign < 0 else ground_head[2], sign * TRUNKS["VSS"][0][1], level, RESISTOR_W)
+        stack(sign * TRUNKS["VSS"][0][1], level, "met2", "met3", 1.9, 0.5)
+        stack(sign * VARACTOR_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
+        wire("met2", sign * VARACTOR_GATES, sign * LIP_X[1], max(rails), 0.45)
     cap_y = y - 0.5
-    plate_via2(mim(-CAPM_IN - 28.0, cap_y, 28.0, 28.0, lip="right", top_plate=False))
-    plate_via2(mim(CAPM_IN, cap_y, 28.0, 28.0, lip="left", top_plate=False))
+    # wider than the strap: each has its own met4 plate, joined to the strap
+    lip_down(mim(-CAP_INNER - 28.0, cap_y, 28.0, 28.0, lip="right", top_plate=True))
+    lip_down(mim(CAP_INNER, cap_y, 28.0, 28.0, lip="left", top_plate=True))
     return cap_y + 28.0
 
 
-# FIXED CAPACITOR
-
 def fixed_cap(y):
-    """XCFIX on the axis: its top plate's met4 bridges to the TANKP strap, its bottom plate's lip
-    lifts through via3 to a met4 island on the TANKN strap."""
+    """XCFIX on the axis: its top plate bridges on met4 to the TANKP strap, its bottom plate's lip
+    rises through via3 to a met4 island on the TANKN strap."""
     lip = mim(-5.5, y, 11.0, 11.0, lip="right", top_plate=True)
-    box("met4", -STRAP[0], y + 2.0, -5.305, y + 9.0)
-    cuts("via3", lip[0] + VIA3_ENC, lip[1] + VIA3_ENC, lip[2] - VIA3_ENC, lip[3] - VIA3_ENC, VIA3, VIA3_SPACE)
+    box("met4", -STRAP[0], y + 2.0, -5.5 + PLATE_INSET, y + 9.0)
+    lip_up(lip)
     box("met4", lip[0], lip[1], STRAP[0] + 1.0, lip[3])
     return y + 11.0
 
@@ -561,213 +544,208 @@ def fixed_cap(y):
 # PAIR
 
 def pair_row(y, w, l, units, kind, source):
-    """An ABBA row of the pair: A drains TANKP with gates on TANKN (top rail), B the mirror."""
+    """An ABBA row: A drains TANKP with its gates on TANKN (top rail), B the mirror (bottom rail)."""
     gates, strips = [], [source]
-    for u in units:
-        if u == "A":
+    for unit in units:
+        if unit == "A":
             gates += [("TANKN", "top")] * 2
             strips += ["TANKP", source]
         else:
             gates += [("TANKP", "bottom")] * 2
             strips += ["TANKN", source]
-    g, s = dummies(gates, strips, source)
-    return centred_row(y, w, l, g, s, kind)
+    gates, strips = with_dummies(gates, strips, source)
+    return centred_row(y, w, l, gates, strips, kind)
 
 
 def footer(y):
-    """XMF: 20 fingers of 5/0.15 um between NS and VSS, gates on EN."""
+    """XMF: 20 fingers of 5/0.15 um from NS to VSS, gates on EN."""
     strips = ["VSS" if k % 2 == 0 else "NS" for k in range(21)]
-    g, s = dummies([("EN", "bottom")] * 20, strips, "VSS")
-    row = centred_row(y, 5.0, 0.15, g, s, "nlvt")
+    gates, strips = with_dummies([("EN", "bottom")] * 20, strips, "VSS")
+    row = centred_row(y, 5.0, 0.15, gates, strips, "nlvt")
     ring = ring_around([row], "p")
-    b = buses(row, ["VSS", "NS"])
-    to_trunk("VSS", sum(b["VSS"]) / 2, 0.0, h=0.6)
-    for s_ in (-1, 1):
-        stack(s_ * NS_X, sum(b["NS"]) / 2, "met2", "met3", 0.6, 0.6)
-    ye = extend_rail(row, ("EN", "bottom"), TRUNKS["EN"][0][0])
-    stack(TRUNKS["EN"][0][0], ye, "met1", "met3", 0.6, 0.45)
-    TRUNK_TOP["EN"] = ye + 1.0
+    middle = buses(row, ["VSS", "NS"])
+    to_trunk("VSS", middle["VSS"], 0.0, h=0.6)
+    for sign in (-1, 1):
+        stack(sign * NS_RISER, middle["NS"], "met2", "met3", 0.6, 0.6)
+    level = rail_out(row, ("EN", "bottom"), TRUNKS["EN"][0][0])
+    stack(TRUNKS["EN"][0][0], level, "met1", "met3", 0.6, 0.45)
+    reach("EN", level)
     for side in ("top", "bottom"):
-        stack(0.0, rail_mid(ring, side), "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", rail_mid(ring, "bottom"), 0.0, h=0.45)
-    return sum(b["NS"]) / 2, ring
+        stack(0.0, ring_middle(ring, side), "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", ring_middle(ring, "bottom"), 0.0, h=0.45)
+    return middle["NS"], ring
 
 
 def pair(y):
-    """The NMOS halves over one P-tap ring, the PMOS halves in one n-well on PS; gate rails meet on
-    met1 spines, drains on met2 spines; one via1 a side joins them (the cross-connection)."""
-    ns_low, fring = footer(y)
-    n = pair_row(fring[3] + 0.7 + 0.29 + 0.8, 3.75, 0.15, "ABBA", "nlvt", "NS")
-    nring = ring_around([n], "p")
-    nb = buses(n, ["TANKP", "NS", "TANKN"], {"NS": (-NS_X - 0.3, NS_X + 0.3)})
-    for s in (-1, 1):
-        stack(s * NS_X, sum(nb["NS"]) / 2, "met2", "met3", 0.6, 0.6)
-        vbar("met3", s * NS_X, ns_low, sum(nb["NS"]) / 2, 0.6)
-    stack(0.0, rail_mid(nring, "bottom"), "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", rail_mid(nring, "bottom"), 0.0, h=0.45)
-    p = pair_row(nring[3] + 1.8 + 0.8 + 0.29, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
-    pring = ring_around([p], "n")
-    pb = buses(p, ["TANKP", "PS", "TANKN"])
-    for s in (-1, 1):
-        stack(s * PS_X, sum(pb["PS"]) / 2, "met2", "met3", 0.6, 0.6)
-        stack(s * PS_X, rail_mid(pring, "top"), "met1", "met3", 0.6, 0.45)
-    # gate spines: TANKP rails on the left, TANKN rails on the right
-    y_cross = (nring[3] + pring[1]) / 2
-    for net, side, s in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
-        yp = extend_rail(p, (net, side), s * GATE_SPINE)
-        yn = extend_rail(n, (net, side), s * GATE_SPINE)
-        vbar("met1", s * GATE_SPINE, min(yp, yn) - 0.145, max(yp, yn) + 0.145, COLUMN_W)
-        # drain spine from the PMOS bus to the NMOS bus
-        a, b = pb[net]
-        c, d = nb[net]
-        box("met2", s * DRAIN_SPINE, a, s * p["x1"] if s > 0 else p["x0"], b)
-        box("met2", s * DRAIN_SPINE, c, s * n["x1"] if s > 0 else n["x0"], d)
-        vbar("met2", s * DRAIN_SPINE, min(a, c), max(b, d), 0.5)
-        # the cross-connection: a met2 stub from the drain spine over the gate spine, one via1
-        wire("met2", s * DRAIN_SPINE, s * (GATE_SPINE - 0.25), y_cross, 0.45)
-        box("via1", s * GATE_SPINE - VIA1 / 2, y_cross - VIA1 / 2, s * GATE_SPINE + VIA1 / 2, y_cross + VIA1 / 2)
-        box("met1", s * GATE_SPINE - COLUMN_W / 2, y_cross - 0.3, s * GATE_SPINE + COLUMN_W / 2, y_cross + 0.3)
-        # riser to the tank strap
-        yr = (c + d) / 2
-        x_in = s * (STRAP[0] + 0.2)
-        wire("met2", s * DRAIN_SPINE, x_in + s * 1.4, yr, 0.6)
-        via("met2", "met4", min(x_in, x_in + s * 1.4), yr - 0.5, max(x_in, x_in + s * 1.4), yr + 0.5)
-    return pring, sum(pb["PS"]) / 2
+    """NMOS halves over one P-tap ring, PMOS halves in one n-well on PS. Gate rails meet on met1
+    spines, drain buses on met2 spines, and one via1 a side joins the two (the cross-connection)."""
+    footer_ns, footer_ring = footer(y)
+    nmos = pair_row(footer_ring[3] + 0.7 + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "NS")
+    substrate = ring_around([nmos], "p")
+    n_bus = buses(nmos, ["TANKP", "NS", "TANKN"], {"NS": (-NS_RISER - 0.3, NS_RISER + 0.3)})
+    for sign in (-1, 1):
+        stack(sign * NS_RISER, n_bus["NS"], "met2", "met3", 0.6, 0.6)
+        upright("met3", sign * NS_RISER, footer_ns, n_bus["NS"], 0.6)
+    stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
+    to_trunk("VSS", ring_middle(substrate, "bottom"), 0.0, h=0.45)
+    pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
+    well = ring_around([pmos], "n")
+    p_bus = buses(pmos, ["TANKP", "PS", "TANKN"])
+    for sign in (-1, 1):
+        stack(sign * PS_RISER, p_bus["PS"], "met2", "met3", 0.6, 0.6)
+        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", 0.6, 0.45)
+    crossing = (substrate[3] + well[1]) / 2
+    p_bands = dict(zip(["TANKP", "PS", "TANKN"], bus_bands(pmos, 3)))
+    n_bands = dict(zip(["TANKP", "NS", "TANKN"], bus_bands(nmos, 3)))
+    for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
+        # gate spine
+        p_rail = rail_out(pmos, (net, side), sign * PAIR_GATES)
+        n_rail = rail_out(nmos, (net, side), sign * PAIR_GATES)
+        upright("met1", sign * PAIR_GATES, min(p_rail, n_rail) - COLUMN / 2, max(p_rail, n_rail) + COLUMN / 2, COLUMN)
+        # drain spine
+        p_low, p_high = p_bands[net]
+        n_low, n_high = n_bands[net]
+        box("met2", sign * PAIR_DRAINS, p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
+        box("met2", sign * PAIR_DRAINS, n_low, nmos["x1"] if sign > 0 else nmos["x0"], n_high)
+        upright("met2", sign * PAIR_DRAINS, min(p_low, n_low), max(p_high, n_high), 0.5)
+        # cross-connection: a met2 stub from the drain spine over the gate spine
+        wire("met2", sign * PAIR_DRAINS, sign * (PAIR_GATES - 0.25), crossing, 0.45)
+        via1_at(sign * PAIR_GATES, crossing)
+        upright("met1", sign * PAIR_GATES, crossing - 0.3, crossing + 0.3, COLUMN)
+        # riser to the strap
+        inner = sign * (STRAP[0] + 0.2)
+        level = (n_low + n_high) / 2
+        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, level, 0.6)
+        via("met2", "met4", min(inner, inner + sign * 1.4), level - 0.5, max(inner, inner + sign * 1.4), level + 0.5)
+    return well, p_bus["PS"]
 
 
 # TAIL
 
 def tail(y, ps_low):
-    """The tail (A: TG on the top rails, drains PS) and its balancing copy (B: TGD on the bottom
+    """The tail (A: TG on the top rails, drains on PS) and its balancing copy (B: TGD on the bottom
     rails, shorted to VDD) as two interleaved arrays in one n-well at VDD; Rb and its copy in one
     res_high_po row with a dummy at each end; Cc and its copy beside them under the straps."""
-    rb_y = y
-    heads = resistor_row(-(16.8 + 2 * RES_HEAD) / 2, rb_y, 16.8, 4)
-    d0, rb, rbd, d1 = heads
-    # dummies: both heads and body on VBP, each joined to its neighbour's VBP head
-    for d in (d0, d1):
-        box("met1", d[0][0], d[0][1], d[1][2], d[0][3])
-    box("met1", d0[0][0], d0[0][1], d0[0][2], rb[0][3])
-    box("met1", rbd[1][0], rbd[1][1], rbd[1][2], d1[1][3])
-    for head in (d0[1], rb[1], rbd[0], rbd[1]):
-        head_via(head)
-    ym = lambda h: (h[1] + h[3]) / 2
-    wire("met2", d0[1][2], TRUNKS["VBP"][0][0], ym(d0[1]), RES_W)
-    stack(TRUNKS["VBP"][0][0], ym(d0[1]), "met2", "met3", 0.9, 0.45)
-    wire("met2", rbd[1][2], TRUNKS["VBP"][0][0], ym(rbd[1]), RES_W)
-    stack(TRUNKS["VBP"][0][0], ym(rbd[1]), "met2", "met3", 0.9, 0.45)
-    TRUNK_TOP["VBP"] = ym(rbd[1]) + 1.0
-    wire("met2", rb[1][2], TAIL_SPINE + 0.15, ym(rb[1]), RES_W)
-    wire("met2", rbd[0][0], -TAIL_SPINE - 0.15, ym(rbd[0]), RES_W)
-    for s, h in ((1, rb[1]), (-1, rbd[0])):
-        box("via1", s * TAIL_SPINE - VIA1 / 2, ym(h) - VIA1 / 2, s * TAIL_SPINE + VIA1 / 2, ym(h) + VIA1 / 2)
-        box("met1", s * TAIL_SPINE - COLUMN_W / 2, ym(h) - 0.25, s * TAIL_SPINE + COLUMN_W / 2, ym(h) + 0.25)
-    # the arrays
+    heads = resistor_row(-(16.8 + 2 * RESISTOR_HEAD) / 2, y, 16.8, 4)
+    low_dummy, rb, rbd, high_dummy = heads
+    # dummies on VBP, each joined to its neighbour's VBP head
+    for dummy in (low_dummy, high_dummy):
+        box("met1", dummy[0][0], dummy[0][1], dummy[1][2], dummy[0][3])
+    box("met1", low_dummy[0][0], low_dummy[0][1], low_dummy[0][2], rb[0][3])
+    box("met1", rbd[1][0], rbd[1][1], rbd[1][2], high_dummy[1][3])
+    level = {}
+    for name, head in (("dummy", low_dummy[1]), ("TG", rb[1]), ("TGD", rbd[0]), ("VBP", rbd[1])):
+        level[name] = head_up(head)
+    trunk = TRUNKS["VBP"][0][0]
+    for name, head in (("dummy", low_dummy[1]), ("VBP", rbd[1])):
+        wire("met2", head[2], trunk, level[name], RESISTOR_W)
+        stack(trunk, level[name], "met2", "met3", 0.9, 0.45)
+    reach("VBP", level["VBP"])
+    wire("met2", rb[1][2], TAIL_GATES + 0.15, level["TG"], RESISTOR_W)
+    wire("met2", rbd[0][0], -TAIL_GATES - 0.15, level["TGD"], RESISTOR_W)
+    for sign, name in ((1, "TG"), (-1, "TGD")):
+        via1_at(sign * TAIL_GATES, level[name])
+        upright("met1", sign * TAIL_GATES, level[name] - 0.25, level[name] + 0.25, COLUMN)
+    # arrays
     rows = []
-    for k, seq in enumerate(("AB" * 10, "BA" * 10)):
+    for k, order in enumerate(("AB" * 10, "BA" * 10)):
         gates, strips = [], ["VDD"]
-        for u in seq:
-            if u == "A":
+        for unit in order:
+            if unit == "A":
                 gates += [("TG", "top")] * 2
                 strips += ["PS", "VDD"]
             else:
                 gates += [("TGD", "bottom")] * 2
                 strips += ["VDD", "VDD"]
-        g, s = dummies(gates, strips, "VDD")
-        rows.append(centred_row(y + 5.8 + 4.4 * (1 - k), 3.0, 0.35, g, s, "plvt"))
+        gates, strips = with_dummies(gates, strips, "VDD")
+        rows.append(centred_row(y + 5.8 + 4.4 * (1 - k), 3.0, 0.35, gates, strips, "plvt"))
     ring = ring_around(rows, "n")
-    for r in rows:
-        b = buses(r, ["VDD", "PS"])
-        to_trunk("VDD", sum(b["VDD"]) / 2, r["x0"], sides=(-1,), h=0.6)
-        to_trunk("VDD", sum(b["VDD"]) / 2, r["x1"], sides=(1,), h=0.6)
-        for s_ in (-1, 1):
-            stack(s_ * PS_X, sum(b["PS"]) / 2, "met2", "met3", 0.6, 0.6)
-    for s_ in (-1, 1):
-        vbar("met3", s_ * PS_X, ps_low, buses_y(rows[0], 2)[1][1], 0.6)
+    for row in rows:
+        middle = buses(row, ["VDD", "PS"])
+        to_trunk("VDD", middle["VDD"], row["x0"], sides=(-1,), h=0.6)
+        to_trunk("VDD", middle["VDD"], row["x1"], sides=(1,), h=0.6)
+        for sign in (-1, 1):
+            stack(sign * PS_RISER, middle["PS"], "met2", "met3", 0.6, 0.6)
+    for sign in (-1, 1):
+        upright("met3", sign * PS_RISER, ps_low, bus_bands(rows[0], 2)[1][1], 0.6)
     for side in ("top", "bottom"):
-        for s_ in (-1, 1):
-            stack(s_ * (ring[2] - 0.8), rail_mid(ring, side), "met1", "met2", 0.6, 0.45)
-            to_trunk("VDD", rail_mid(ring, side), s_ * (ring[2] - 0.8), sides=(s_,), h=0.45)
-    # gate spines, down to Rb's heads, and on to Cc's lip
-    cc_y = rows[1]["y0"] - 1.5
-    for net, side, s_, h in (("TG", "top", 1, rb[1]), ("TGD", "bottom", -1, rbd[0])):
-        ys = [extend_rail(r, (net, side), s_ * TAIL_SPINE) for r in rows]
-        vbar("met1", s_ * TAIL_SPINE, ym(h) - 0.25, max(ys) + 0.145, COLUMN_W)
-        stack(s_ * TAIL_SPINE, max(ys), "met1", "met2", COLUMN_W + 0.1, 0.45)
-        wire("met2", s_ * TAIL_SPINE, s_ * LIP_X[1], max(ys), 0.45)
-    plate_via2(mim(-CAPM_IN - 11.0, cc_y, 11.0, 11.0, lip="right", top_plate=False))
-    plate_via2(mim(CAPM_IN, cc_y, 11.0, 11.0, lip="left", top_plate=False))
-    return max(ring[3], cc_y + 11.0)
-
-
-def buses_y(row, n):
-    """The y bands that buses() gives a row with n buses."""
-    a, b = row["column"][0] + 0.15, row["column"][1] - 0.15
-    h = (b - a - (n - 1) * 0.3) / n
-    return [(a + k * (h + 0.3), a + k * (h + 0.3) + h) for k in range(n)]
+        for sign in (-1, 1):
+            stack(sign * (ring[2] - 0.8), ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
+            to_trunk("VDD", ring_middle(ring, side), sign * (ring[2] - 0.8), sides=(sign,), h=0.45)
+    # gate spines down to Rb's heads and out to Cc's lips
+    cap_y = rows[1]["y0"] - 1.5
+    for net, side, sign in (("TG", "top", 1), ("TGD", "bottom", -1)):
+        rails = [rail_out(row, (net, side), sign * TAIL_GATES) for row in rows]
+        upright("met1", sign * TAIL_GATES, level[net] - 0.25, max(rails) + COLUMN / 2, COLUMN)
+        stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
+        wire("met2", sign * TAIL_GATES, sign * LIP_X[1], max(rails), 0.45)
+    lip_down(mim(-CAP_INNER - 11.0, cap_y, 11.0, 11.0, lip="right", top_plate=False))
+    lip_down(mim(CAP_INNER, cap_y, 11.0, 11.0, lip="left", top_plate=False))
+    return max(ring[3], cap_y + 11.0)
 
 
 # TANK STRAPS
 
 def tank_straps(y0, y1, holes):
-    """met4 and met5 straps the height of the core, TANKP at -x and TANKN at +x, ending in the
-    inductor's pads; met4 stops around the dummy unit's plates."""
-    # Magic loses a MIM's top plate where via4 sits over its via3: via4 stays off the cap layer
+    """met4 and met5 straps the height of the core, ending in the inductor's pads; met4 stops
+    around the dummy unit's plates."""
+    # Magic loses a MIM's top plate where a via4 sits over its via3: via4 stays off the cap layer
     keep_out = db.Region()
     for m in MIMS:
-        keep_out.insert(db.Box(nm(m[0]), nm(m[1]), nm(m[2]), nm(m[3])).enlarged(nm(0.5), nm(0.5)))
-    for s in (-1, 1):
-        xa, xb = sorted((s * STRAP[0], s * STRAP[1]))
-        box("met5", xa, y0, xb, y1)
-        edges = [y0] + [v for h in holes for v in (h[0] - 0.8, h[1] + 0.8)] + [y1]
-        for k in range(0, len(edges), 2):
-            box("met4", xa, edges[k], xb, edges[k + 1])
-            enc = VIA4_ENC_M5
-            for cx in array(xa + enc, xb - enc, VIA4, VIA4_SPACE):
-                for cy in array(edges[k] + enc, edges[k + 1] - enc, VIA4, VIA4_SPACE):
-                    cut = db.Box(nm(cx - VIA4 / 2), nm(cy - VIA4 / 2), nm(cx + VIA4 / 2), nm(cy + VIA4 / 2))
-                    if not keep_out.interacting(db.Region(cut)).is_empty():
-                        continue
-                    box("via4", cx - VIA4 / 2, cy - VIA4 / 2, cx + VIA4 / 2, cy + VIA4 / 2)
+        keep_out.insert(db.Box(nanometres(m[0]), nanometres(m[1]), nanometres(m[2]), nanometres(m[3]))
+                        .enlarged(nanometres(MIM_VIA4_CLEAR), nanometres(MIM_VIA4_CLEAR)))
+    for sign in (-1, 1):
+        left, right = sorted((sign * STRAP[0], sign * STRAP[1]))
+        box("met5", left, y0, right, y1)
+        edges = [y0] + [v for hole in holes for v in (hole[0] - 0.8, hole[1] + 0.8)] + [y1]
+        for bottom, top in zip(edges[0::2], edges[1::2]):
+            box("met4", left, bottom, right, top)
+            for x in centres(left + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
+                for y in centres(bottom + MET5_AROUND_VIA4, top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
+                    cut = db.Box(nanometres(x - VIA4 / 2), nanometres(y - VIA4 / 2),
+                                 nanometres(x + VIA4 / 2), nanometres(y + VIA4 / 2))
+                    if keep_out.interacting(db.Region(cut)).is_empty():
+                        box("via4", x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
 
 
 # PORTS
 
-def ports(y_pad):
+def ports(pad_y):
     for net, (xs, w) in TRUNKS.items():
         for x in xs:
             box("met3", x - w / 2, 0.0, x + w / 2, TRUNK_TOP[net])
         label("met3", xs[0], 0.5, net)
-    label("met5", -(STRAP[0] + STRAP[1]) / 2, y_pad, "TANKP")
-    label("met5", (STRAP[0] + STRAP[1]) / 2, y_pad, "TANKN")
+    label("met5", -(STRAP[0] + STRAP[1]) / 2, pad_y, "TANKP")
+    label("met5", (STRAP[0] + STRAP[1]) / 2, pad_y, "TANKN")
 
 
 def build():
     y = 3.0
-    tops = {}
-    for k, (band, bitb) in enumerate((("band0", "B0B"), ("band1", "B1B"), ("band2", "B2B"))):
-        tops[bitb] = bank_inverter(y + 5.0 * k, band, bitb)
-    y_bank = y + 15.0
-    holes = []
+    lines = {}
+    for k, (band, inverse) in enumerate((("BAND0", "B0B"), ("BAND1", "B1B"), ("BAND2", "B2B"))):
+        lines[inverse] = bank_inverter(y + 5.0 * k, band, inverse)
+    bank_y = y + 15.0
+    # bank, from the top: 2 1 2 0 D 2 1 2, each bit's centroid on the column's
     order = [2, 1, 2, 0, None, 2, 1, 2]
+    holes = []
     for k, bit in enumerate(order):
-        span = bank_unit(y_bank + 13.0 * (len(order) - 1 - k), bit)
+        span = bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit)
         if bit is None:
             holes.append(span)
-    y = y_bank + 13.0 * len(order) + 2.0
-    for bitb, x in BITB_X.items():
-        for s in (-1, 1):
-            box("met3", s * x - TRUNK_W / 2, tops[bitb] - 0.25, s * x + TRUNK_W / 2, y - 2.0)
-    y = varactors(y + 0.5) + 2.0
+    y = bank_y + UNIT_PITCH * len(order)
+    for inverse, x in BIAS_LINES.items():
+        for sign in (-1, 1):
+            box("met3", sign * x - LINE / 2, lines[inverse] - 0.25, sign * x + LINE / 2, y)
+    y = varactors(y + 2.5) + 2.0
     y = fixed_cap(y) + 2.0
-    pring, ps_low = pair(y + 1.0)
-    y = tail(pring[3] + 2.0, ps_low) + 2.0
-    tank_straps(y_bank - 1.0, y + 12.0, holes)
+    well, ps_low = pair(y + 1.0)
+    y = tail(well[3] + 2.0, ps_low) + 2.0
+    tank_straps(bank_y - 1.0, y + 12.0, holes)
     ports(y + 6.0)
 
 
 if __name__ == "__main__":
     build()
-    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    LY.write(os.path.join(out, "vco_core.gds"))
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    LAYOUT.write(os.path.join(folder, "vco_core.gds"))

@@ -122,3 +122,22 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   against 3.9850 (target 41) and 3.7922 against 3.7914 (target 49); the forced codes' frequencies read 0.5
   to 1.4 MHz lower at 5 ps (0.03 to 0.05 %), against band steps of 60 to 150 MHz and a 50 MHz count. Wall
   time 12.1 min at 2 ps and 5.4 min at 5 ps, four runs sharing the machine. The top bench keeps 5 ps.
+
+## Disabled state and device voltages
+
+- **The EN step overstressed the AC-coupled gates** (swing, ff_hot: varactor gate to channel 2.49 V).
+  With the footer under the NMOS pair off, the tank rested at VDD and fell about 1.4 V at enable; every
+  coupled node followed. Fix: the footer is gone, and EN turns the tail off instead. Rb and its copy return
+  to VRB, which XMRN passes from VBP while EN is high and XMRP pulls to VDD while EN is low, so the tail
+  gate rises to VDD and the tank rests where the NMOS pair's leakage meets the tail's (0.375 V at tt,
+  0.454 V at ff_hot): the step at either edge is a few hundred mV. XMRN is an NMOS because a PMOS pass
+  from VBP measured 12 Mohm at ss_cold, where VBP sits at 0.55 V.
+- **Start-up at ss_cold slowed to 49.4 ns** (startup, ss_cold, code 7, Rb 16 kohm) once the tail had to
+  wait for its gate to fall from VDD through Rb. Fix: Rb to 8 kohm (still 23 x the tank's single-ended
+  0.35 kohm): 41.8 ns.
+- **The steady swing overstresses devices too** (swing with both EN edges, attempt 1 of the
+  device-voltage row): dev_max_v 1.993 V at tt, 1.945 V at ss_cold, 2.193 V at ff_hot. At ff_hot the
+  voltage-limited tank swings about 0.9 V peak a side in code 0: the varactors' gates reach 2.02 V to
+  VTUNE at 1.5 V, an on bank switch's gate 2.08 V to its inner nodes (2.19 V when the common mode falls at
+  EN falling), an off switch's 2.04 to 2.12 V. A diode clamp from VRB onto the tail gates, meant to limit
+  the amplitude, changed nothing (vpp_mv 1451 at ff_hot before and after) and was removed.
