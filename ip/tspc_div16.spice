@@ -1,11 +1,4 @@
-* tspc_div16: DCLK / 16 at DIV16, four tspc_div2 stages in a ripple chain (each Q clocks the next stage).
-* A kit standard cell inverter, sky130_fd_sc_hd__inv_2, buffers the last Q to DIV16 for the logic.
-* The kit cell needs no .include here: signoff takes its netlist from the kit's own
-* $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (as it takes the device models),
-* and a plain ngspice run outside signoff must include that file itself.
-* EN low (with div_inv holding DCLK low): every stage's Q is pulled low, DIV16 is high, no current flows
-* (leakage: 1.5 nA at tt). Running: about 0.1 mA at tt from 2.4 to 2.8 GHz; with div_inv, it divides
-* correctly up to 3.4 GHz at ss_cold from a 0.4 V peak tank swing (block transients).
+* The kit inverter's netlist comes with the kit's models under signoff; a plain ngspice run includes it.
 .include tspc_div2.spice
 .subckt tspc_div16 VDD VSS EN DCLK DIV16
 * ENB for the stages' rest devices

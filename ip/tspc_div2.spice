@@ -1,9 +1,4 @@
-* tspc_div2: one true-single-phase-clock divide-by-2 stage, the 9-transistor TSPC flip-flop (a p-latch,
-* a precharged n-stage and an n-latch, all clocked by CLK alone) with its output Q fed back to its input, so
-* Q toggles on each rising edge of CLK. Q is the clock of the next stage.
-* RSTB low (EN low) with CLK held low puts the stage to rest: XMR pulls Q low, the p-latch then holds X high
-* and the n-stage holds Y precharged high, so every node is driven and no current flows.
-* Sizes are for the first stage (2.8 GHz at ss_cold); the later stages take the same subcircuit.
+* True single-phase-clock flip-flop with Q fed back: Q toggles on each rising CLK.
 .subckt tspc_div2 VDD VSS CLK Q ENB
 * p-latch: X = not Q while CLK is low
 XMP1 N1 Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,20 +1,3 @@
-* vco_buffer: the output buffer of athermaltune. Differential NMOS source followers driving OUTP and OUTN
-* (100 fF each, the next stage's load). Each follower's gate is AC-coupled from its tank node by a small
-* cap_mim_m3_1 and biased through res_high_po from VGB, a res_high_po divider of VDD (0.72 VDD) whose foot
-* is switched by EN. The sinks mirror VBN (vco_bias's nfet_01v8 W 2 L 1 diode at 20 uA) through a local
-* chain at the same L: a 2-copy sink off VBN (40 uA) into a PMOS mirror (x5) into a local 10-copy diode
-* VBNL at 200 uA, and 30 copies a side off VBNL (0.6 mA a side).
-* Why the local diode: the sinks' 1.1 pF of gate changes its channel charge whenever the buffer turns on;
-* hung on VBN directly, that kick moved VBN by about 90 mV for tens of ns and, through vco_bias's VBN copy,
-* dropped VBP by 170 mV at enable (seen in a first run). Now VBN carries only 2 copies' gate.
-* EN low: a PMOS switch opens VDF (the followers' drains and the PMOS mirror), VBNL is pulled to VSS and
-* the divider's foot opens, so the buffer draws no current (leakage only).
-* Current at tt: 2 x 0.6 mA (sinks) + 0.24 mA (mirror chain) + 18 uA (divider) = 1.46 mA, inside 2.0 mA.
-* Tank load: Cc (77 fF) in series with the follower's gate (about 15 fF: Cgd, Cgs bootstrapped by the
-* follower, the resistor's share) gives about 13 fF a side, 6.5 fF differential, plus the estimated
-* wire below: about 11 fF differential, inside the 0.05 pF budget for buffer and wiring.
-* Bias settling: the gates' 3 x RG x (Cc + Cg) = 3 x 40k x 92 fF = 11 ns; VGB's 3 x 20k x 0.2 pF = 12 ns;
-* VBNL slews its 1.3 pF with 0.2 mA in about 6 ns.
 .subckt vco_buffer VDD VSS EN VBN TANKP TANKN OUTP OUTN
 * coupling: 77 fF (6 x 6 um), about 5 x the follower's gate capacitance, so the gate gets about 0.85 of
 * the tank's swing while the tank sees only the series pair (about 13 fF a side)
