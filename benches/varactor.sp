@@ -6,7 +6,7 @@ Vp sp 0 sin(0.7 0.5 2.3g 0 0 0)
 Vn sn 0 sin(0.7 -0.5 2.3g 0 0 0)
 Rp sp tp 1
 Rn sn tn 1
-xvar tp tn vt vdd 0 varactor
+xvar tp tn vt vdd 0 vdd varactor
 .control
 set num_threads=1
 set wr_singlescale

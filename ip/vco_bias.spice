@@ -1,12 +1,4 @@
-* vco_bias: the IBIAS mirror to VBP and VBN.
-* IBIAS: 20 uA drawn out of the pin by the chip's reference, always through MP0's diode, so the pin sits
-* near VDD - 0.7 V and keeps its path when EN = 0 (EN does not reach this block: with EN low, this mirror's
-* 0.14 mA is all that the macro draws).
-* VBN: an NMOS diode at 20 uA (nfet_01v8 W 2 L 1), the gate for NMOS current sinks (buffer).
-* VBP: a PMOS diode at 100 uA, the tail's gate bias through Rb; a low-impedance node (review R5): 100 uA
-* and a 6.3 pF MIM reservoir, more than 10 x (Cc + Cg,tail) = 10 x 0.62 pF (40-copy tail), so the tail's
-* coupling charge and the bank's bias currents move it by a few mV.
-* Current: 20 (IBIAS) + 20 (MP1) + 100 (MP2) = 0.14 mA, inside the 0.15 mA budget.
+* With EN low this mirror's current (0.14 mA and the VB string's 7 to 14 uA) is all the macro draws.
 .subckt vco_bias VDD VSS IBIAS VBP VBN
 * IBIAS diode: L 1 for matching with MP1; W 4 keeps Vsg near 0.7 V at 20 uA
 XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,6 +11,8 @@ XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58
 * MP2: the VBP diode at 100 uA; same W and L per copy as the tail (vco_core XMTAIL, 3/0.35, m 40), so the
 * tail's rest current is 40 x 100 uA where the stack leaves it headroom
 XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* reservoir: 6.3 pF MIM (56 x 56 um), 10 x the tail gate's Cc + Cg (0.62 pF with the 40-copy tail)
-XCR VBP VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* reservoir: 12.5 pF MIM (79 x 79 um), 20 x the tail gate's Cc + Cg (0.62 pF with the 40-copy tail). At
+* enable both tail gates hand about 1.3 pC to VBP; on 6.3 pF that lifted VBP 90 mV at ss_cold and slowed
+* the tail's turn-on.
+XCR VBP VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 .ends vco_bias
