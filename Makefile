@@ -4,13 +4,14 @@
 #   make bench B=bands [C=tt]   one bench at one corner while designing
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 # the limits file is included by the configurations, not run on its own
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= bands
 C ?= tt
 
-.PHONY: top test pytest signoff bench pending clean varactor
+.PHONY: top test pytest gds layout-png signoff bench pending clean varactor
 
 # TOP
 # The two targets run side by side, each in its own folder.
@@ -35,7 +36,15 @@ signoff:
 pending:
 	@echo "signoff/pending (not met yet, or not built yet):"; cat signoff/pending
 
-test: pytest signoff
+# The drawn core's GDS is built before the configurations that read it.
+test: pytest gds signoff
+
+# LAYOUT
+gds:
+	$(PYTHON_EXE) layout/vco_core.py
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py
 
 bench:
 	signoff sim signoff/athermaltune.toml $(B) --corner $(C)

@@ -248,7 +248,8 @@ def main(argv):
         print_figure("tail_rest_ma", value * 1e3)
         (device, pair), (volts, when, nodes, case) = max(peaks.items(), key=lambda item: item[1][0])
         print(f"# worst device voltage: {device} {pair}, {nodes}, {case}, at {when * 1e9:.2f} ns")
-        print_figure("dev_max_v", volts, digits=4)
+        # five digits: a figure within a few tenths of a mV of the limit must not round onto it
+        print_figure("dev_max_v", volts, digits=5)
         case, value = furthest_from_one(balance)
         print(f"# tank balance furthest from 1: {case}")
         print_figure("tank_balance", value, digits=4)
