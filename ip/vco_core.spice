@@ -28,10 +28,6 @@ XCCD TANKP TGD sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRBD VRB TGD VSS sky130_fd_pr__res_high_po w=0.35 l=8.4
 XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=40 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* FIXED CAPACITANCE
-* 0.25 pF across the tank: the top band at about 2.8 GHz at tt, so the high-MIM corner keeps 2.5 GHz
-XCFIX TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
 * EN SWITCH
 * EN turns the tail off, not the pair: with EN low VRB sits at VDD and the NMOS pair holds the tank near
 * 0.4 V, a few hundred mV under its running common mode, so neither EN edge kicks the coupled gates far.

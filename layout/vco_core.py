@@ -346,15 +346,16 @@ LIP_X = (23.0, 23.5)
 RESISTOR_X = 38.0          # the bank's bias resistors, outside the straps
 BIAS_LINES = {"B2B": 66.0, "B1B": 68.0, "B0B": 70.0}
 LINE = 1.0
-# met3 trunks from the ports at the bottom edge: x centres and width
+# met3 trunks from the ports at the bottom edge (VRB from EN's switch): x centres and width
 TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
-    "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE),
+    "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE),
 }
+PORTS = ["VDD", "VSS", "EN", "VBP", "VTUNE", "BAND2", "BAND1", "BAND0"]
 TRUNK_TOP = {}
+TRUNK_BOTTOM = {"VRB": 0.0}
 PS_RISER = 7.0             # met3: tail drains to the PMOS sources
-NS_RISER = 5.0             # met3: NMOS sources to the footer
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
 TAIL_GATES = 15.2          # met1 spines
@@ -399,8 +400,8 @@ def with_dummies(gates, strips, outer):
 
 
 # CONTROL
-# The bank's bias inverters, one slice each at the foot of the bank column, kept apart from the
-# tank so that small control devices can be added or removed here alone.
+# The bank's bias inverters and EN's switch, one slice each at the foot of the bank column: the
+# small control devices, kept together and away from the tank so that they change here alone.
 
 def bank_inverter(y, band, inverse):
     """bank_inv: LVT PMOS from VBP on the left, NMOS to VSS on the right, gates on one met1 rail."""
@@ -433,6 +434,39 @@ def bank_inverter(y, band, inverse):
     for side in (-1, 1):
         stack(side * x, line, "met2", "met3", LINE - 0.1, 0.5)
     return line
+
+
+def en_switch(y):
+    """EN's switch at Rb's far end: VRB to VBP through an LVT NMOS (4/0.15) while EN is high, to VDD
+    through a PMOS (2/0.15) while EN is low; gates on one met1 rail from the EN trunk."""
+    pmos = mos_row(-3.0, y, 2.0, 0.15, [("EN", "bottom")], ["VDD", "VRB"], "p")
+    nmos = mos_row(2.0, y, 4.0, 0.15, [("EN", "bottom")], ["VRB", "VBP"], "nlvt")
+    well = ring_around([pmos], "n", ("top",))
+    substrate = ring_around([nmos], "p", ("top",))
+    # gates
+    low, high = nmos["rails"][("EN", "bottom")]
+    trunk = TRUNKS["EN"][0][0]
+    box("met1", trunk - 0.3, low, nmos["rail_x"][("EN", "bottom")][1], high)
+    stack(trunk, (low + high) / 2, "met1", "met3", 0.6, 0.45)
+    reach("EN", y)
+    # supplies
+    x = pmos["strip_x"][0]
+    box("met1", x - COLUMN / 2, pmos["column"][1] - 0.1, x + COLUMN / 2, ring_middle(well, "top") + COLUMN / 2)
+    stack(well[0] + 0.6, ring_middle(well, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VDD", ring_middle(well, "top"), well[0] + 0.6, sides=(-1,), h=0.3)
+    stack(substrate[2] - 0.6, ring_middle(substrate, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
+    source = (nmos["strip_x"][1], y + 3.0)
+    via1_at(*source)
+    to_trunk("VBP", source[1], source[0] - 0.2, sides=(1,), h=0.32)
+    # VRB: both drains, out to its trunk
+    level = y + 1.0
+    for x in (pmos["strip_x"][1], nmos["strip_x"][0]):
+        via1_at(x, level)
+    trunk = TRUNKS["VRB"][0][0]
+    wire("met2", trunk - LINE / 2, nmos["strip_x"][0] + 0.2, level, 0.4)
+    stack(trunk, level, "met2", "met3", LINE - 0.1, 0.45)
+    TRUNK_BOTTOM["VRB"] = level - 0.5
 
 
 # BANK
@@ -557,35 +591,14 @@ def pair_row(y, w, l, units, kind, source):
     return centred_row(y, w, l, gates, strips, kind)
 
 
-def footer(y):
-    """XMF: 20 fingers of 5/0.15 um from NS to VSS, gates on EN."""
-    strips = ["VSS" if k % 2 == 0 else "NS" for k in range(21)]
-    gates, strips = with_dummies([("EN", "bottom")] * 20, strips, "VSS")
-    row = centred_row(y, 5.0, 0.15, gates, strips, "nlvt")
-    ring = ring_around([row], "p")
-    middle = buses(row, ["VSS", "NS"])
-    to_trunk("VSS", middle["VSS"], 0.0, h=0.6)
-    for sign in (-1, 1):
-        stack(sign * NS_RISER, middle["NS"], "met2", "met3", 0.6, 0.6)
-    level = rail_out(row, ("EN", "bottom"), TRUNKS["EN"][0][0])
-    stack(TRUNKS["EN"][0][0], level, "met1", "met3", 0.6, 0.45)
-    reach("EN", level)
-    for side in ("top", "bottom"):
-        stack(0.0, ring_middle(ring, side), "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", ring_middle(ring, "bottom"), 0.0, h=0.45)
-    return middle["NS"], ring
-
-
 def pair(y):
-    """NMOS halves over one P-tap ring, PMOS halves in one n-well on PS. Gate rails meet on met1
+    """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet on met1
     spines, drain buses on met2 spines, and one via1 a side joins the two (the cross-connection)."""
-    footer_ns, footer_ring = footer(y)
-    nmos = pair_row(footer_ring[3] + 0.7 + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "NS")
+    nmos = pair_row(y + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
     substrate = ring_around([nmos], "p")
-    n_bus = buses(nmos, ["TANKP", "NS", "TANKN"], {"NS": (-NS_RISER - 0.3, NS_RISER + 0.3)})
-    for sign in (-1, 1):
-        stack(sign * NS_RISER, n_bus["NS"], "met2", "met3", 0.6, 0.6)
-        upright("met3", sign * NS_RISER, footer_ns, n_bus["NS"], 0.6)
+    n_bus = buses(nmos, ["VSS", "TANKP", "TANKN"])
+    to_trunk("VSS", n_bus["VSS"], nmos["x0"], sides=(-1,), h=0.6)
+    to_trunk("VSS", n_bus["VSS"], nmos["x1"], sides=(1,), h=0.6)
     stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", ring_middle(substrate, "bottom"), 0.0, h=0.45)
     pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
@@ -596,7 +609,7 @@ def pair(y):
         stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", 0.6, 0.45)
     crossing = (substrate[3] + well[1]) / 2
     p_bands = dict(zip(["TANKP", "PS", "TANKN"], bus_bands(pmos, 3)))
-    n_bands = dict(zip(["TANKP", "NS", "TANKN"], bus_bands(nmos, 3)))
+    n_bands = dict(zip(["VSS", "TANKP", "TANKN"], bus_bands(nmos, 3)))
     for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
         # gate spine
         p_rail = rail_out(pmos, (net, side), sign * PAIR_GATES)
@@ -626,21 +639,22 @@ def tail(y, ps_low):
     """The tail (A: TG on the top rails, drains on PS) and its balancing copy (B: TGD on the bottom
     rails, shorted to VDD) as two interleaved arrays in one n-well at VDD; Rb and its copy in one
     res_high_po row with a dummy at each end; Cc and its copy beside them under the straps."""
-    heads = resistor_row(-(16.8 + 2 * RESISTOR_HEAD) / 2, y, 16.8, 4)
+    length = 8.4
+    heads = resistor_row(-(length + 2 * RESISTOR_HEAD) / 2, y, length, 4)
     low_dummy, rb, rbd, high_dummy = heads
-    # dummies on VBP, each joined to its neighbour's VBP head
+    # dummies on VRB, each joined to its neighbour's VRB head
     for dummy in (low_dummy, high_dummy):
         box("met1", dummy[0][0], dummy[0][1], dummy[1][2], dummy[0][3])
     box("met1", low_dummy[0][0], low_dummy[0][1], low_dummy[0][2], rb[0][3])
     box("met1", rbd[1][0], rbd[1][1], rbd[1][2], high_dummy[1][3])
     level = {}
-    for name, head in (("dummy", low_dummy[1]), ("TG", rb[1]), ("TGD", rbd[0]), ("VBP", rbd[1])):
+    for name, head in (("low", low_dummy[0]), ("TG", rb[1]), ("TGD", rbd[0]), ("high", high_dummy[0])):
         level[name] = head_up(head)
-    trunk = TRUNKS["VBP"][0][0]
-    for name, head in (("dummy", low_dummy[1]), ("VBP", rbd[1])):
-        wire("met2", head[2], trunk, level[name], RESISTOR_W)
-        stack(trunk, level[name], "met2", "met3", 0.9, 0.45)
-    reach("VBP", level["VBP"])
+    trunk = TRUNKS["VRB"][0][0]
+    for name, head in (("low", low_dummy[0]), ("high", high_dummy[0])):
+        wire("met2", head[0], trunk - LINE / 2, level[name], RESISTOR_W)
+        stack(trunk, level[name], "met2", "met3", LINE - 0.1, 0.45)
+    reach("VRB", level["high"])
     wire("met2", rb[1][2], TAIL_GATES + 0.15, level["TG"], RESISTOR_W)
     wire("met2", rbd[0][0], -TAIL_GATES - 0.15, level["TGD"], RESISTOR_W)
     for sign, name in ((1, "TG"), (-1, "TGD")):
@@ -713,8 +727,9 @@ def tank_straps(y0, y1, holes):
 def ports(pad_y):
     for net, (xs, w) in TRUNKS.items():
         for x in xs:
-            box("met3", x - w / 2, 0.0, x + w / 2, TRUNK_TOP[net])
-        label("met3", xs[0], 0.5, net)
+            box("met3", x - w / 2, TRUNK_BOTTOM.get(net, 0.0), x + w / 2, TRUNK_TOP[net])
+    for net in PORTS:
+        label("met3", TRUNKS[net][0][0], 0.5, net)
     label("met5", -(STRAP[0] + STRAP[1]) / 2, pad_y, "TANKP")
     label("met5", (STRAP[0] + STRAP[1]) / 2, pad_y, "TANKN")
 
@@ -724,7 +739,8 @@ def build():
     lines = {}
     for k, (band, inverse) in enumerate((("BAND0", "B0B"), ("BAND1", "B1B"), ("BAND2", "B2B"))):
         lines[inverse] = bank_inverter(y + 5.0 * k, band, inverse)
-    bank_y = y + 15.0
+    en_switch(y + 15.0)
+    bank_y = y + 21.0
     # bank, from the top: 2 1 2 0 D 2 1 2, each bit's centroid on the column's
     order = [2, 1, 2, 0, None, 2, 1, 2]
     holes = []
