@@ -22,18 +22,18 @@ xdinv vdd 0 en tankp tankn dclk div_inv
 xdiv vdd 0 en dclk d16 tspc_div16
 
 * INNER NODES
-* Every net read inside a block is copied out here and nowhere else: once the core is drawn, its nets
-* take their extracted names (xcore.xvar.gp becomes xcore.xvar_gp).
+* Every net read inside a block is copied out here and nowhere else. The core is simulated extracted,
+* where its inner nets carry flat names (xvar_gp for xvar.gp), labelled in its layout.
 Eps ps 0 xcore.ps 0 1
 Etg tg 0 xcore.tg 0 1
 Etgd tgd 0 xcore.tgd 0 1
 Evrb vrb 0 xcore.vrb 0 1
-Evgp var_gp 0 xcore.xvar.gp 0 1
-Evgn var_gn 0 xcore.xvar.gn 0 1
-Eu2p u20_sp 0 xcore.xbank.xu20.sp 0 1
-Eu2n u20_sn 0 xcore.xbank.xu20.sn 0 1
-Eu0p u00_sp 0 xcore.xbank.xu00.sp 0 1
-Eu0n u00_sn 0 xcore.xbank.xu00.sn 0 1
+Evgp var_gp 0 xcore.xvar_gp 0 1
+Evgn var_gn 0 xcore.xvar_gn 0 1
+Eu2p u20_sp 0 xcore.xbank_xu20_sp 0 1
+Eu2n u20_sn 0 xcore.xbank_xu20_sn 0 1
+Eu0p u00_sp 0 xcore.xbank_xu00_sp 0 1
+Eu0n u00_sn 0 xcore.xbank_xu00_sn 0 1
 Ebgp buf_gp 0 xbuf.gp 0 1
 Ebgn buf_gn 0 xbuf.gn 0 1
 Ebdf buf_vdf 0 xbuf.vdf 0 1

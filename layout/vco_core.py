@@ -269,9 +269,10 @@ def ring_middle(ring, side):
     return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
 
 
-def mim(x0, y0, w, l, lip="left", top_plate=True):
-    """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (a strap,
-    or its own plate), and a met3 lip on one side for the bottom plate. Returns the lip."""
+def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0):
+    """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (its own
+    plate, or a finger over a strip at the left (-1) or right (+1) edge), and a met3 lip on one side
+    for the bottom plate. Returns the lip."""
     x1, y1 = x0 + w, y0 + l
     box("capm", x0, y0, x1, y1)
     MIMS.append((x0, y0, x1, y1))
@@ -283,11 +284,26 @@ def mim(x0, y0, w, l, lip="left", top_plate=True):
         plate[2] = x1 + LIP
         lip_box = (x1 + LIP_GAP, y0, plate[2], y1)
     box("met3", *plate)
-    cuts("via3", x0 + TOP_CONTACT_INSET, y0 + TOP_CONTACT_INSET, x1 - TOP_CONTACT_INSET,
-         y1 - TOP_CONTACT_INSET, VIA3, VIA3_SPACE)
+    left, right = x0 + TOP_CONTACT_INSET, x1 - TOP_CONTACT_INSET
+    if contacts < 0:
+        right = left + CONTACT_STRIP
+    elif contacts > 0:
+        left = right - CONTACT_STRIP
+    cuts("via3", left, y0 + TOP_CONTACT_INSET, right, y1 - TOP_CONTACT_INSET, VIA3, VIA3_SPACE)
     if top_plate:
         box("met4", x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET)
     return lip_box
+
+
+def tank_mim(sign, y0, size):
+    """A MIM hung on the tank outside its strap (TANKP side -1, TANKN side +1): via3 in a strip
+    along the inner edge under a met4 finger from the strap, the lip on the outer edge. Returns
+    the lip."""
+    x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
+    lip = mim(x0, y0, size, size, lip="right" if sign > 0 else "left", top_plate=False, contacts=-sign)
+    edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
+    box("met4", sign * (STRAP[1] - 0.5), y0 + PLATE_INSET, edge, y0 + size - PLATE_INSET)
+    return lip
 
 
 def lip_down(lip):
@@ -340,21 +356,24 @@ def head_up(head):
 
 # FLOOR PLAN
 # x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
-STRAP = (23.0, 36.0)       # 13 um: wide for the inductor's current, narrow for its load on VSS
-CAP_INNER = 24.0           # inner edge of every MIM hung on the tank
-LIP_X = (23.0, 23.5)
-RESISTOR_X = 38.0          # the bank's bias resistors, outside the straps
-BIAS_LINES = {"B2B": 66.0, "B1B": 68.0, "B0B": 70.0}
+STRAP = (23.0, 31.0)       # 8 um of met4 and met5: about 0.35 ohm end to end, against 7 ohm in the coil
+PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
+PAD_HEIGHT = 12.0
+CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
+CONTACT_STRIP = 1.0        # via3 along a tank MIM's inner edge, under a met4 finger from the strap
+RESISTOR_X = 44.5          # the bank's bias resistors, outside the MIMs
+VB_LINE = 70.0             # met3: VB up both sides of the bank
 LINE = 1.0
-# met3 trunks from the ports at the bottom edge (VRB from EN's switch): x centres and width
+# met3 trunks from the ports above the reservoirs: x centres and width
 TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
-    "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE),
+    "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
 }
 PORTS = ["VDD", "VSS", "EN", "VBP", "VTUNE", "BAND2", "BAND1", "BAND0"]
+TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
-TRUNK_BOTTOM = {"VRB": 0.0}
+TRUNK_BOTTOM = {}
 PS_RISER = 7.0             # met3: tail drains to the PMOS sources
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
@@ -399,48 +418,113 @@ def with_dummies(gates, strips, outer):
     return [("dummy", "top")] + gates + [("dummy", "top")], [outer] + strips + [outer]
 
 
-# CONTROL
-# The bank's bias inverters and EN's switch, one slice each at the foot of the bank column: the
-# small control devices, kept together and away from the tank so that they change here alone.
+# RESERVOIRS
+# XCB (VB) and XCRB (VRB to VBP) under the port ends of the trunks, away from the tank.
 
-def bank_inverter(y, band, inverse):
-    """bank_inv: LVT PMOS from VBP on the left, NMOS to VSS on the right, gates on one met1 rail."""
-    pmos = mos_row(-3.0, y, 1.0, 0.35, [(band, "bottom")], ["VBP", inverse], "plvt")
-    nmos = mos_row(2.0, y, 0.42, 0.15, [(band, "bottom")], [inverse, "VSS"], "n")
+def reservoirs():
+    """XCB on the left: its bottom plate meets the VSS trunk, its top plate rises on a met4 finger
+    to the left VB line. XCRB on the right: its bottom plate meets the VBP trunk, its top plate
+    reaches the VRB trunk over a met4 bridge."""
+    base = 1.0
+    mim(-70.0, base, 56.0, 56.0, lip="right", top_plate=True)
+    box("met3", -21.0, base + 55.0, -19.0, TRUNK_BASE)
+    box("met4", -VB_LINE - LINE / 2, base + 50.0, -VB_LINE + LINE / 2, TRUNK_BASE + 1.5)
+    cuts("via3", -VB_LINE - LINE / 2 + VIA3_AROUND, TRUNK_BASE + 0.2, -VB_LINE + LINE / 2 - VIA3_AROUND,
+         TRUNK_BASE + 1.3, VIA3, VIA3_SPACE)
+    mim(14.0, base, 32.0, 32.0, lip="right", top_plate=True)
+    vbp = TRUNKS["VBP"][0][0]
+    box("met3", vbp - LINE / 2, base + 31.0, vbp + LINE / 2, TRUNK_BASE)
+    vrb = TRUNKS["VRB"][0][0]
+    box("met4", vrb - LINE / 2, base + 9.0, 14.5, base + 11.0)
+    box("met3", vrb - LINE / 2, base + 8.5, vrb + LINE / 2, TRUNK_BASE)
+    cuts("via3", vrb - LINE / 2 + VIA3_AROUND, base + 9.1, vrb + LINE / 2 - VIA3_AROUND, base + 10.9, VIA3,
+         VIA3_SPACE)
+    # VB across to the right line
+    level = TRUNK_BASE + 0.6
+    wire("met2", -VB_LINE - LINE / 2, VB_LINE + LINE / 2, level, 0.5)
+    for sign in (-1, 1):
+        stack(sign * VB_LINE, level, "met2", "met3", LINE - 0.1, 0.5)
+
+
+# CONTROL
+# The VB string, EN's buffer and EN's switch, one slice each at the foot of the bank column: the
+# small control devices, kept together and away from the tank.
+
+def series(heads, inner):
+    """Joins a resistor_row into one chain, from the outer head (0 left, 1 right) of its top row to
+    the inner head of its bottom row."""
+    count = len(heads)
+    for k in range(count - 1):
+        side = inner if (count - 2 - k) % 2 == 0 else 1 - inner
+        low, high = heads[k][side], heads[k + 1][side]
+        box("met1", low[0], low[1], low[2], high[3])
+
+
+def vb_string(y):
+    """XRS1 to XRS10 in one res_high_po row: VBP at the bottom row's left head, VSS at the top
+    row's left head, VB at the joint between the fifth and sixth."""
+    length = 8.4
+    total = length + 2 * RESISTOR_HEAD
+    heads = resistor_row(-total / 2, y, length, 10)
+    for k in range(9):
+        side = 1 if k % 2 == 0 else 0
+        box("met1", heads[k][side][0], heads[k][side][1], heads[k][side][2], heads[k + 1][side][3])
+    level = head_up(heads[0][0])
+    to_trunk("VBP", level, heads[0][0][0], sides=(1,), h=0.5)
+    level = head_up(heads[9][0])
+    to_trunk("VSS", level, heads[9][0][2], sides=(-1,), h=0.5)
+    level = head_up(heads[5][1])
+    wire("met2", heads[5][1][0], VB_LINE + LINE / 2, level, RESISTOR_W)
+    stack(VB_LINE, level, "met2", "met3", LINE - 0.1, 0.5)
+    return heads[9][0][3]
+
+
+def inverter(y, gate, out, p_width, n_width):
+    """pfet_01v8 from VDD on the left, nfet_01v8 to VSS on the right, gates on one met1 rail.
+    Returns the rail's level and the output's met2 join."""
+    pmos = mos_row(-3.0, y, p_width, 0.15, [(gate, "bottom")], ["VDD", out], "p")
+    nmos = mos_row(2.0, y, n_width, 0.15, [(gate, "bottom")], [out, "VSS"], "n")
     well = ring_around([pmos], "n", ("top",))
     substrate = ring_around([nmos], "p", ("top",))
-    # gates
-    low, high = pmos["rails"][(band, "bottom")]
-    trunk = TRUNKS[band][0][0]
-    box("met1", pmos["rail_x"][(band, "bottom")][0], low, trunk + 0.3, high)
-    stack(trunk, (low + high) / 2, "met1", "met3", 0.6, 0.45)
-    reach(band, y)
-    # supplies
+    low, high = pmos["rails"][(gate, "bottom")]
+    box("met1", pmos["rail_x"][(gate, "bottom")][0], low, nmos["rail_x"][(gate, "bottom")][1], high)
     for row, ring, k in ((pmos, well, 0), (nmos, substrate, 1)):
         x = row["strip_x"][k]
         box("met1", x - COLUMN / 2, row["column"][1] - 0.1, x + COLUMN / 2, ring_middle(ring, "top") + COLUMN / 2)
-    stack(well[2] - 0.6, ring_middle(well, "top"), "met1", "met2", 0.6, 0.45)
-    to_trunk("VBP", ring_middle(well, "top"), well[2] - 0.6, sides=(1,), h=0.3)
+    stack(well[0] + 0.6, ring_middle(well, "top"), "met1", "met2", 0.6, 0.45)
+    to_trunk("VDD", ring_middle(well, "top"), well[0] + 0.6, sides=(-1,), h=0.3)
     stack(substrate[2] - 0.6, ring_middle(substrate, "top"), "met1", "met2", 0.6, 0.45)
     to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
-    # output to the bit's bias lines on both sides
     p_out, n_out = (pmos["strip_x"][1], y + 0.5), (nmos["strip_x"][0], sum(nmos["column"]) / 2)
     via1_at(*p_out)
     via1_at(*n_out)
     box("met2", p_out[0] - 0.2, min(p_out[1], n_out[1]) - 0.16, n_out[0] + 0.2, max(p_out[1], n_out[1]) + 0.16)
-    line = (p_out[1] + n_out[1]) / 2
-    x = BIAS_LINES[inverse]
-    wire("met2", -x - 0.5, x + 0.5, line, 0.5)
-    for side in (-1, 1):
-        stack(side * x, line, "met2", "met3", LINE - 0.1, 0.5)
-    return line
+    return (low + high) / 2, (p_out[0], n_out[0], (p_out[1] + n_out[1]) / 2), well
+
+
+def en_buffer(y):
+    """Two inverters, EN to EN_INV to EN_BUF; EN_BUF leaves on its own trunk for the varactors'
+    gate dividers."""
+    rail, first, well = inverter(y, "EN", "EN_INV", 1.0, 0.5)
+    trunk = TRUNKS["EN"][0][0]
+    box("met1", trunk - 0.3, rail - COLUMN / 2, -2.5, rail + COLUMN / 2)
+    stack(trunk, rail, "met1", "met3", 0.6, 0.45)
+    y2 = well[3] + NWELL_AROUND + 1.4 + NWELL_AROUND + TAP + RING_GAP
+    rail2, second, well2 = inverter(y2, "EN_INV", "EN_BUF", 4.0, 1.0)
+    # EN_INV up the axis to the second rail
+    upright("met2", 0.0, first[2] - 0.16, rail2 + 0.2, 0.32)
+    via1_at(0.0, rail2)
+    to_trunk("EN_BUF", second[2], second[0] - 0.2, sides=(-1,), h=0.32)
+    TRUNK_BOTTOM["EN_BUF"] = second[2] - 0.5
+    label("met3", TRUNKS["EN_BUF"][0][0], second[2] + 1.0, "en_buf")
+    return well2[3] + NWELL_AROUND
 
 
 def en_switch(y):
-    """EN's switch at Rb's far end: VRB to VBP through an LVT NMOS (4/0.15) while EN is high, to VDD
-    through a PMOS (2/0.15) while EN is low; gates on one met1 rail from the EN trunk."""
+    """EN's switch at Rb's far end: VRB to VBP through an LVT NMOS (3 x 4/0.15) while EN is high, to
+    VDD through a PMOS (2/0.15) while EN is low; gates on one met1 rail from the EN trunk."""
     pmos = mos_row(-3.0, y, 2.0, 0.15, [("EN", "bottom")], ["VDD", "VRB"], "p")
-    nmos = mos_row(2.0, y, 4.0, 0.15, [("EN", "bottom")], ["VRB", "VBP"], "nlvt")
+    nmos = mos_row(2.0, y, 4.0, 0.15, [("EN", "bottom")] * 3, ["VRB", "VBP", "VRB", "VBP"], "nlvt")
     well = ring_around([pmos], "n", ("top",))
     substrate = ring_around([nmos], "p", ("top",))
     # gates
@@ -456,60 +540,64 @@ def en_switch(y):
     to_trunk("VDD", ring_middle(well, "top"), well[0] + 0.6, sides=(-1,), h=0.3)
     stack(substrate[2] - 0.6, ring_middle(substrate, "top"), "met1", "met2", 0.6, 0.45)
     to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
-    source = (nmos["strip_x"][1], y + 3.0)
-    via1_at(*source)
-    to_trunk("VBP", source[1], source[0] - 0.2, sides=(1,), h=0.32)
-    # VRB: both drains, out to its trunk
-    level = y + 1.0
-    for x in (pmos["strip_x"][1], nmos["strip_x"][0]):
-        via1_at(x, level)
-    trunk = TRUNKS["VRB"][0][0]
-    wire("met2", trunk - LINE / 2, nmos["strip_x"][0] + 0.2, level, 0.4)
-    stack(trunk, level, "met2", "met3", LINE - 0.1, 0.45)
-    TRUNK_BOTTOM["VRB"] = level - 0.5
+    # VRB on the lower bus with the PMOS drain, VBP on the upper
+    vrb, vbp = TRUNKS["VRB"][0][0], TRUNKS["VBP"][0][0]
+    middle = buses(nmos, ["VRB", "VBP"], wider={"VRB": (vrb - LINE / 2, 0.0), "VBP": (0.0, vbp + LINE / 2)})
+    via1_at(pmos["strip_x"][1], middle["VRB"])
+    stack(vrb, middle["VRB"], "met2", "met3", LINE - 0.1, 0.45)
+    stack(vbp, middle["VBP"], "met2", "met3", LINE - 0.1, 0.45)
+    reach("VBP", middle["VBP"])
+    label("met3", vrb, TRUNK_BASE + 2.0, "vrb")
+    return max(well[3] + NWELL_AROUND, substrate[3])
 
 
 # BANK
 
-def bank_unit(y, bit):
-    """One unit: its TANKP MIM on the left, the switch on the axis, its TANKN MIM on the right and a
-    bias resistor outside each strap; bit None is the dummy unit."""
+def bank_unit(y, bit, name=None):
+    """One unit: its TANKP MIM left of the TANKP strap, the switch on the axis, its TANKN MIM right of
+    the TANKN strap and a bias resistor outside each MIM, from its plate node to VB; bit None is a
+    dummy unit."""
     dummy = bit is None
     cap_y = y + 1.6
     source, drain, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
-    switch = centred_row(y + 1.75, 9.5, 0.15, [(gate, "top")] * 2, [source, drain, source], "n")
+    # switch: 30 um as four 7.5 um fingers, within the unit's pitch
+    switch = centred_row(y + 2.75, 7.5, 0.15, [(gate, "top")] * 4, [source, drain, source, drain, source], "n")
     ring = ring_around([switch], "p")
-    left = mim(-CAP_INNER - 9.8, cap_y, 9.8, 9.8, lip="right", top_plate=dummy)
-    right = mim(CAP_INNER, cap_y, 9.8, 9.8, lip="left", top_plate=dummy)
-    lip_down(left)
-    lip_down(right)
+    outer = CAP_INNER + 9.8 + LIP
     if dummy:
         # plates, switch and gate all on VSS, off the tank
+        for sign in (-1, 1):
+            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - 9.8
+            lip = mim(x0, cap_y, 9.8, 9.8, lip="right" if sign > 0 else "left", top_plate=True)
+            lip_down(lip)
+            lip_up(lip)
+            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + 9.8 - PLATE_INSET)
+            box("met4", *lip)
         middle = buses(switch, ["VSS"])["VSS"]
-        wire("met2", -LIP_X[1], LIP_X[1], middle, 1.0)
+        wire("met2", -outer, outer, middle, 0.5)
         to_trunk("VSS", middle)
-        lip_up(left)
-        lip_up(right)
-        box("met4", -CAP_INNER - 9.8 + PLATE_INSET, cap_y, -LIP_X[0], cap_y + 9.8)
-        box("met4", LIP_X[0], cap_y, CAP_INNER + 9.8 - PLATE_INSET, cap_y + 9.8)
         low, high = switch["rails"][(gate, "top")]
         x = switch["rail_x"][(gate, "top")][0]
         box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
     else:
+        lip_down(tank_mim(-1, cap_y, 9.8))
+        lip_down(tank_mim(1, cap_y, 9.8))
         middle = buses(switch, ["SP", "SN"])
-        wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 1.0)
-        wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 1.0)
-        # bias resistors: 20 kohm from each plate node to the bit's inverse
+        wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 0.5)
+        wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 0.5)
+        if name:
+            label("met2", -10.0, middle["SP"], name + "_sp")
+            label("met2", 10.0, middle["SN"], name + "_sn")
+        # bias resistors: 20 kohm from each plate node to VB
         length = 21.0
         total = length + 2 * RESISTOR_HEAD
-        inverse = "B%dB" % bit
         left_heads = resistor_row(-RESISTOR_X - total, middle["SP"] - RESISTOR_W / 2, length, 1)[0]
         right_heads = resistor_row(RESISTOR_X, middle["SN"] - RESISTOR_W / 2, length, 1)[0]
         head_up(left_heads[1])
         head_up(right_heads[0])
         for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
             level = head_up(head)
-            x = side * BIAS_LINES[inverse]
+            x = side * VB_LINE
             wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
             stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
         trunk = TRUNKS[gate][0][0]
@@ -527,7 +615,8 @@ def bank_unit(y, bit):
 
 def varactors(y):
     """43 + 43 pfet_01v8 of 5/0.5 um in two rows of one n-well at VDD: A on GP (top rails), B on GN
-    (bottom rails), ABBA by column and swapped between the rows; coupling MIMs under the straps."""
+    (bottom rails), ABBA by column and swapped between the rows; coupling MIMs outside the straps,
+    the dividers' resistors under the rows."""
     first = "ABBA" * 10 + "ABB"
     second = first.translate(str.maketrans("AB", "BA"))
     rows = []
@@ -543,36 +632,42 @@ def varactors(y):
         for sign in (-1, 1):
             stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
         to_trunk("VDD", ring_middle(ring, side), -TRUNKS["VDD"][0][1])
-    # gate spines, gate resistors to VSS, coupling MIMs
+    # gate spines, lower resistors to VSS, upper resistors to EN_BUF, coupling MIMs
     resistor_y = ring[1] - 2.0
-    length = 4.4
+    length = 4.7
     total = length + 2 * RESISTOR_HEAD
+    upper = 16.0           # XRUP and XRUN as five 16 um bars in series
+    upper_total = upper + 2 * RESISTOR_HEAD
+    upper_y = resistor_y - 2.0 - 4 * RESISTOR_PITCH - RESISTOR_W
+    supply = []
     for net, side, sign in (("GP", "top", -1), ("GN", "bottom", 1)):
         rails = [rail_out(row, (net, side), sign * VARACTOR_GATES) for row in rows]
         heads = resistor_row(-17.4 if sign < 0 else 17.4 - total, resistor_y, length, 1)[0]
         gate_head, ground_head = (heads[0], heads[1]) if sign < 0 else (heads[1], heads[0])
-        upright("met1", sign * VARACTOR_GATES, resistor_y, max(rails) + COLUMN / 2, COLUMN)
+        chain = resistor_row(-21.5 if sign < 0 else 21.5 - upper_total, upper_y, upper, 5)
+        outer, inner = (0, 1) if sign < 0 else (1, 0)
+        series(chain, inner)
+        top_head = chain[-1][outer]
+        upright("met1", sign * VARACTOR_GATES, top_head[1], max(rails) + COLUMN / 2, COLUMN)
         box("met1", sign * VARACTOR_GATES, gate_head[1], gate_head[0] if sign < 0 else gate_head[2], gate_head[3])
+        supply.append(chain[0][inner])
         level = head_up(ground_head)
         wire("met2", ground_head[0] if sign < 0 else ground_head[2], sign * TRUNKS["VSS"][0][1], level, RESISTOR_W)
         stack(sign * TRUNKS["VSS"][0][1], level, "met2", "met3", 1.9, 0.5)
         stack(sign * VARACTOR_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * VARACTOR_GATES, sign * LIP_X[1], max(rails), 0.45)
+        wire("met2", sign * VARACTOR_GATES, sign * (CAP_INNER + 28.0 + LIP), max(rails), 0.45)
+        label("met1", sign * VARACTOR_GATES, resistor_y + 1.0, "xvar_" + net.lower())
+    # both dividers' top ends to EN_BUF
+    for head in supply:
+        level = head_up(head)
+    trunk = TRUNKS["EN_BUF"][0][0]
+    wire("met2", trunk - LINE / 2, supply[1][2], level, RESISTOR_W)
+    stack(trunk, level, "met2", "met3", LINE - 0.1, 0.5)
+    reach("EN_BUF", level)
     cap_y = y - 0.5
-    # wider than the strap: each has its own met4 plate, joined to the strap
-    lip_down(mim(-CAP_INNER - 28.0, cap_y, 28.0, 28.0, lip="right", top_plate=True))
-    lip_down(mim(CAP_INNER, cap_y, 28.0, 28.0, lip="left", top_plate=True))
+    lip_down(tank_mim(-1, cap_y, 28.0))
+    lip_down(tank_mim(1, cap_y, 28.0))
     return cap_y + 28.0
-
-
-def fixed_cap(y):
-    """XCFIX on the axis: its top plate bridges on met4 to the TANKP strap, its bottom plate's lip
-    rises through via3 to a met4 island on the TANKN strap."""
-    lip = mim(-5.5, y, 11.0, 11.0, lip="right", top_plate=True)
-    box("met4", -STRAP[0], y + 2.0, -5.5 + PLATE_INSET, y + 9.0)
-    lip_up(lip)
-    box("met4", lip[0], lip[1], STRAP[0] + 1.0, lip[3])
-    return y + 11.0
 
 
 # PAIR
@@ -682,6 +777,7 @@ def tail(y, ps_low):
             stack(sign * PS_RISER, middle["PS"], "met2", "met3", 0.6, 0.6)
     for sign in (-1, 1):
         upright("met3", sign * PS_RISER, ps_low, bus_bands(rows[0], 2)[1][1], 0.6)
+    label("met3", -PS_RISER, ps_low - 0.5 + (bus_bands(rows[0], 2)[1][1] - ps_low) / 2, "ps")
     for side in ("top", "bottom"):
         for sign in (-1, 1):
             stack(sign * (ring[2] - 0.8), ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
@@ -692,27 +788,26 @@ def tail(y, ps_low):
         rails = [rail_out(row, (net, side), sign * TAIL_GATES) for row in rows]
         upright("met1", sign * TAIL_GATES, level[net] - 0.25, max(rails) + COLUMN / 2, COLUMN)
         stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * TAIL_GATES, sign * LIP_X[1], max(rails), 0.45)
-    lip_down(mim(-CAP_INNER - 11.0, cap_y, 11.0, 11.0, lip="right", top_plate=False))
-    lip_down(mim(CAP_INNER, cap_y, 11.0, 11.0, lip="left", top_plate=False))
+        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER + 11.0 + LIP), max(rails), 0.45)
+        label("met1", sign * TAIL_GATES, level[net], net.lower())
+    lip_down(tank_mim(-1, cap_y, 11.0))
+    lip_down(tank_mim(1, cap_y, 11.0))
     return max(ring[3], cap_y + 11.0)
 
 
 # TANK STRAPS
 
-def tank_straps(y0, y1, holes):
-    """met4 and met5 straps the height of the core, ending in the inductor's pads; met4 stops
-    around the dummy unit's plates."""
+def tank_straps(y0, y1):
+    """met4 and met5 straps the height of the core, ending in the inductor's pads."""
     # Magic loses a MIM's top plate where a via4 sits over its via3: via4 stays off the cap layer
     keep_out = db.Region()
     for m in MIMS:
         keep_out.insert(db.Box(nanometres(m[0]), nanometres(m[1]), nanometres(m[2]), nanometres(m[3]))
                         .enlarged(nanometres(MIM_VIA4_CLEAR), nanometres(MIM_VIA4_CLEAR)))
     for sign in (-1, 1):
-        left, right = sorted((sign * STRAP[0], sign * STRAP[1]))
-        box("met5", left, y0, right, y1)
-        edges = [y0] + [v for hole in holes for v in (hole[0] - 0.8, hole[1] + 0.8)] + [y1]
-        for bottom, top in zip(edges[0::2], edges[1::2]):
+        for (inner, outer), bottom, top in ((STRAP, y0, y1 - PAD_HEIGHT), (PAD, y1 - PAD_HEIGHT, y1)):
+            left, right = sorted((sign * inner, sign * outer))
+            box("met5", left, bottom, right, top)
             box("met4", left, bottom, right, top)
             for x in centres(left + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
                 for y in centres(bottom + MET5_AROUND_VIA4, top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
@@ -724,40 +819,37 @@ def tank_straps(y0, y1, holes):
 
 # PORTS
 
-def ports(pad_y):
+def ports(pad_y, vb_top):
     for net, (xs, w) in TRUNKS.items():
         for x in xs:
-            box("met3", x - w / 2, TRUNK_BOTTOM.get(net, 0.0), x + w / 2, TRUNK_TOP[net])
+            box("met3", x - w / 2, TRUNK_BOTTOM.get(net, TRUNK_BASE), x + w / 2, TRUNK_TOP[net])
+    for sign in (-1, 1):
+        box("met3", sign * VB_LINE - LINE / 2, TRUNK_BASE, sign * VB_LINE + LINE / 2, vb_top)
+    label("met3", -VB_LINE, TRUNK_BASE + 2.0, "vb")
     for net in PORTS:
-        label("met3", TRUNKS[net][0][0], 0.5, net)
-    label("met5", -(STRAP[0] + STRAP[1]) / 2, pad_y, "TANKP")
-    label("met5", (STRAP[0] + STRAP[1]) / 2, pad_y, "TANKN")
+        label("met3", TRUNKS[net][0][0], TRUNK_BASE + 0.5, net)
+    label("met5", -(PAD[0] + PAD[1]) / 2, pad_y, "TANKP")
+    label("met5", (PAD[0] + PAD[1]) / 2, pad_y, "TANKN")
 
 
 def build():
-    y = 3.0
-    lines = {}
-    for k, (band, inverse) in enumerate((("BAND0", "B0B"), ("BAND1", "B1B"), ("BAND2", "B2B"))):
-        lines[inverse] = bank_inverter(y + 5.0 * k, band, inverse)
-    en_switch(y + 15.0)
-    bank_y = y + 21.0
+    reservoirs()
+    y = vb_string(TRUNK_BASE + 2.0) + 2.5
+    y = en_buffer(y + TAP + RING_GAP + NWELL_AROUND) + 1.4
+    y = en_switch(y + NWELL_AROUND + TAP + RING_GAP)
+    bank_y = y + 2.0
     # bank, from the top: 2 1 2 0 D 2 1 2, each bit's centroid on the column's
     order = [2, 1, 2, 0, None, 2, 1, 2]
-    holes = []
+    names = {0: "xbank_xu00", 2: "xbank_xu20"}
     for k, bit in enumerate(order):
-        span = bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit)
-        if bit is None:
-            holes.append(span)
+        bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
     y = bank_y + UNIT_PITCH * len(order)
-    for inverse, x in BIAS_LINES.items():
-        for sign in (-1, 1):
-            box("met3", sign * x - LINE / 2, lines[inverse] - 0.25, sign * x + LINE / 2, y)
-    y = varactors(y + 2.5) + 2.0
-    y = fixed_cap(y) + 2.0
+    vb_top = y - 2.0
+    y = varactors(y + 9.5) + 2.0
     well, ps_low = pair(y + 1.0)
     y = tail(well[3] + 2.0, ps_low) + 2.0
-    tank_straps(bank_y - 1.0, y + 12.0, holes)
-    ports(y + 6.0)
+    tank_straps(bank_y - 1.0, y + PAD_HEIGHT)
+    ports(y + PAD_HEIGHT / 2, vb_top)
 
 
 if __name__ == "__main__":
