@@ -11,7 +11,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= bands
 C ?= tt
 
-.PHONY: top test pytest gds layout-png signoff bench pending clean varactor
+.PHONY: top test pytest gds extracted layout-png signoff bench pending clean varactor
 
 # TOP
 # The two targets run side by side, each in its own folder.
@@ -36,12 +36,17 @@ signoff:
 pending:
 	@echo "signoff/pending (not met yet, or not built yet):"; cat signoff/pending
 
-# The drawn core's GDS is built before the configurations that read it.
-test: pytest gds signoff
+# The drawn core's GDS and netlist are built before the configurations that read them.
+test: pytest extracted signoff
 
 # LAYOUT
 gds:
 	$(PYTHON_EXE) layout/vco_core.py
+
+# Magic's netlist of the core, then its parallel transistors as m= instances for the benches
+extracted: gds
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py

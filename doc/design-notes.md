@@ -141,3 +141,31 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   VTUNE at 1.5 V, an on bank switch's gate 2.08 V to its inner nodes (2.19 V when the common mode falls at
   EN falling), an off switch's 2.04 to 2.12 V. A diode clamp from VRB onto the tail gates, meant to limit
   the amplitude, changed nothing (vpp_mv 1451 at ff_hot before and after) and was removed.
+- **Attempt 2** (swing with both EN edges, schematic): the bank's switches on one bias VB = 0.6 x VBP in
+  both states, so the inner nodes sit mid-way between the gate's two levels, switches to 2 x 15 um to keep
+  the on-resistance, and the varactors' gates biased near 0.12 V by a divider: dev_max_v 2.007 V at ff_hot.
+  The worst was then XMRN/XMRP's gate to VRB: a BAND step while EN is low kicks the tank and both tail
+  gates, and through Rb lifted VRB 27 mV above VDD.
+- **Attempt 3**: VB = 0.5 x VBP from a string of ten 8 kohm units with a 6.3 pF reservoir, 2 pF from VRB to
+  VBP, XMRN W 12 (it also empties that capacitor at enable), VBP's reservoir 12.5 pF. The bank inverters
+  are gone, so a band step moves no bias charge (settle_7to0_ns 27 ns at tt, from 100 ns). A shared tap
+  for the varactors' gate bias was rejected: an EN step puts about 1.4 pC into it, which would have held
+  the frequency off for over 100 ns; each gate has its own divider, run from a buffered EN so that the
+  macro draws nothing there with EN low. dev_max_v 1.918 V at tt, 1.875 V at ss_cold and 1.9802 V at
+  ff_hot (swing, schematic). At ff_hot the last 0.2 mV is XMRP's gate to source: its source is VDD (1.98 V)
+  and its gate is the EN pin, which undershoots by 0.16 mV at EN falling through the bench's 50 ohm.
+  Every other probed device stays at or under 1.96 V.
+
+## The drawn core
+
+- **Tank wiring four times the budget** (first layout, pex): TANKP and TANKN each carried 280 fF of
+  wiring, about 135 fF differential against the plan's 50 fF for buffer and wiring, and at ss_cold the
+  lowest band's swing fell to 0.38 V a side, under the 0.4 V that start-up needs. Most of it was metal 4 of
+  the straps lying over the capacitors' bottom plates (70 fF on each varactor coupling MIM). Fix: every
+  tank capacitor sits just outside its strap and is reached by a short metal-4 finger, and the straps are
+  8 um instead of 13 um (0.35 ohm end to end against the coil's 7 ohm): 122 fF a side. XCFIX (0.25 pF) left
+  the core to give back the rest.
+- **A via4 over a MIM's via3 left the top plate floating** in Magic's extraction, and LVS failed: the
+  straps keep their via4 0.5 um off every MIM.
+- **Magic counts metal 4 over a MIM's own area** as capacitance to the bottom plate (about 0.09 fF/um2),
+  on top of the MIM model; the cap layer shields it in silicon. Keeping metal 4 off the plates removed it.
