@@ -8,9 +8,9 @@ XMP1 VBN IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MN1: 5 x MN0, pulls 100 uA through the VBP diode
 XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MP2: the VBP diode at 100 uA; same W and L per copy as the tail (vco_core XMTAIL, 3/0.35, m 40), so the
-* tail's rest current is 40 x 100 uA where the stack leaves it headroom
-XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* MP2: the VBP diode at 100 uA, W 2 against a tail copy's 3 (L 0.35 both): VBP sits lower, which gives
+* the tail in triode at ss_cold 14 % more swing in the lowest band; the ratio is 60 where the stack allows
+XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reservoir: 12.5 pF MIM (79 x 79 um), 20 x the tail gate's Cc + Cg (0.62 pF with the 40-copy tail). At
 * enable both tail gates hand about 1.3 pC to VBP; on 6.3 pF that lifted VBP 90 mV at ss_cold and slowed
 * the tail's turn-on.

@@ -563,15 +563,15 @@ def bank_unit(y, bit, name=None):
     # switch: 30 um as four 7.5 um fingers, within the unit's pitch
     switch = centred_row(y + 2.75, 7.5, 0.15, [(gate, "top")] * 4, [source, drain, source, drain, source], "n")
     ring = ring_around([switch], "p")
-    outer = CAP_INNER + 9.8 + LIP
+    outer = CAP_INNER + 10.5 + LIP
     if dummy:
         # plates, switch and gate all on VSS, off the tank
         for sign in (-1, 1):
-            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - 9.8
-            lip = mim(x0, cap_y, 9.8, 9.8, lip="right" if sign > 0 else "left", top_plate=True)
+            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - 10.5
+            lip = mim(x0, cap_y, 10.5, 10.5, lip="right" if sign > 0 else "left", top_plate=True)
             lip_down(lip)
             lip_up(lip)
-            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + 9.8 - PLATE_INSET)
+            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + 10.5 - PLATE_INSET)
             box("met4", *lip)
         middle = buses(switch, ["VSS"])["VSS"]
         wire("met2", -outer, outer, middle, 0.5)
@@ -580,8 +580,8 @@ def bank_unit(y, bit, name=None):
         x = switch["rail_x"][(gate, "top")][0]
         box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
     else:
-        lip_down(tank_mim(-1, cap_y, 9.8))
-        lip_down(tank_mim(1, cap_y, 9.8))
+        lip_down(tank_mim(-1, cap_y, 10.5))
+        lip_down(tank_mim(1, cap_y, 10.5))
         middle = buses(switch, ["SP", "SN"])
         wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 0.5)
         wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 0.5)
@@ -608,7 +608,7 @@ def bank_unit(y, bit, name=None):
     level = ring_middle(ring, "bottom")
     stack(0.0, level, "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", level, 0.0, h=0.45)
-    return (cap_y, cap_y + 9.8)
+    return (cap_y, cap_y + 10.5)
 
 
 # VARACTORS
