@@ -169,3 +169,19 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   straps keep their via4 0.5 um off every MIM.
 - **Magic counts metal 4 over a MIM's own area** as capacitance to the bottom plate (about 0.09 fF/um2),
   on top of the MIM model; the cap layer shields it in silicon. Keeping metal 4 off the plates removed it.
+- **The extracted core simulated four times slower than the schematic** (startup at ss_cold: 428 s against
+  108 s): Magic writes each of the 266 fingers and copies as its own transistor, where the schematic has 26
+  instances with m=. layout/merge_parallel.py writes the same netlist with parallel transistors (same
+  model, nets, w and l) as one m= instance and their junction areas shared out; the benches of
+  signoff/athermaltune.toml simulate that netlist (`extracted`, which signoff matches against the
+  schematic), while signoff/vco_core.toml keeps Magic's own. Startup at ss_cold on both: final amplitude
+  0.9597 against 0.9595 V peak differential, 130 s against 428 s.
+- **The extracted bands sat too high once XCFIX was gone** (bands on the extracted core, bank unit 9.8 um):
+  f_low 2.036 GHz at ff_hot, over the 2.0 GHz row, with the top band at 3.0 GHz. Adding capacitance at
+  the bottom costs swing at ss_cold, where the lowest band is weakest: with a 10.8 um unit the code-7
+  swing at ss_cold fell to 0.34 V a side (startup, Magic's netlist), under the 0.4 V that start-up needs.
+  Fix: the bank unit to 10.5 um and VBP's diode to W 2 against the tail copy's 3, which lowers VBP and
+  gives the tail, in triode at ss_cold, more current: f_low 1.964 GHz at ff_hot (bands), 0.967 V peak
+  differential in code 7 at ss_cold with t90 36.2 ns (startup), pushing 128 MHz/V at ss_cold (all on the
+  extracted core, scratch runs of `signoff sim`). A diode of W 1.5 gave more swing but put the varactors'
+  gate to channel at 1.985 V at ff_hot.
