@@ -1,23 +1,3 @@
-"""Post script of the startup bench: enable to 90% of the final tank amplitude, worst code.
-
-Reads startup_code0.txt and startup_code7.txt, written by benches/startup.sp in $SIGNOFF_DIR (or the folder
-given as the first argument): one transient per code, EN rising at about 5 ns. Every time it uses comes
-from the record: EN's 50% crossing (half of the recorded v(vdd)) and the record's end.
-
-For each code:
-  final   the differential tank amplitude (TANKP - TANKN, half its cycles' mean peak-to-peak) over the
-          record's last 20 ns; each tank node's own amplitude over the same stretch must be >= 0.4 V peak
-          and the differential one >= 0.8 V peak, and the stretch's two 10 ns halves must agree within 3%
-          (settled). Otherwise the core did not start, or has not settled: no t90 figure, exit 1 (review
-          R8: a dead core's "final amplitude" is the injected noise).
-  t90     from EN's 50% crossing to the first time |TANKP - TANKN| reaches 90% of the final amplitude.
-  rest    the tail's average current in startup_rest.txt (1.5 ns with EN held high from the DC point: the
-          enabled core at rest), from 0.2 ns until the tank passes 10% of the smaller final swing
-          (at most 1.5 ns after EN): the stack's current before the oscillation has grown (review R3).
-  droop   VBP's mean over the 2 ns before EN less its lowest value after EN (review R5).
-Figures: t90_ns (largest of the codes), rest_ma (smallest: the stack's headroom is the question),
-vbp_droop_mv (largest).
-"""
 import os
 import pathlib
 import sys
@@ -25,8 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from waves import WaveError, column, crossings, mean_over, print_figure, read_table  # noqa: E402
-from swing import cycle_pp, rest_current  # noqa: E402
+from waves import (WaveError, column, crossings, cycle_pp, mean_over, print_figure, read_table,  # noqa: E402
+                   rest_current)
 
 RECORDS = {0: "startup_code0.txt", 7: "startup_code7.txt"}
 FINAL = 20e-9          # the final stretch: the record's last 20 ns
@@ -36,7 +16,6 @@ LEAST_DIFF = 0.8       # V peak differential
 LEVEL = 0.9            # t90's share of the final amplitude
 BEFORE = 2e-9          # VBP's reference: the 2 ns before EN
 REST_RECORD = "startup_rest.txt"
-GROWN = 0.10
 
 
 def amplitude(t, v, t_start, t_stop):

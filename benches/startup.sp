@@ -1,11 +1,4 @@
 startup: enable to 90% of the final tank amplitude at codes 0 and 7; rest current; VBP droop
-* The macro's leaf blocks joined as in ip/athermaltune.spice, with the core's VDD pin on its own source
-* (Vddc, same value), whose current is the tail's; the architecture's bench loads; VTUNE at 0.9 V, where
-* the calibration runs. Two transients of 120 ns, each enabling the macro at 5 ns (100 ps edge through
-* 50 ohm) from the DC point with EN low: the first at BAND = 0, the second at BAND = 7.
-* startup.py prints t90_ns (worst code), only if each code's final amplitude is >= 0.4 V peak on each tank
-* node and settled; rest_ma, the stack's current before the oscillation has grown; vbp_droop_mv, VBP's
-* largest drop after EN.
 .include ip/athermaltune.spice
 
 Vd vdd 0 {vdd}

@@ -1,24 +1,3 @@
-"""Post script of the swing bench: buffer swing, tail current, tank balance and device voltages.
-
-Reads, in $SIGNOFF_DIR (or the folder given as the first argument), the records of benches/swing.sp:
-swing_vt03.txt and swing_vt15.txt, one transient per VTUNE end, each with two enables (EN rises at code 0,
-falls, BAND steps to 7 while EN is low, EN rises at code 7, falls); and swing_rest.txt, 1.5 ns with EN held
-high from the DC point (the core at rest). Every time used comes from the record: EN's and BAND2's 50 %
-crossings (half of the recorded v(vdd)) and the record's end.
-
-Figures:
-  vpp_mv        smallest differential peak-to-peak at OUTP - OUTN over the four cases (two VTUNE ends,
-                codes 0 and 7), each the mean of its cycles' peak-to-peak over the last 20 ns before EN falls
-  tail_run_ma   largest average tail current (the core's VDD pin) over the four cases' windows
-  tail_rest_ma  the tail's average current in the rest record, from 0.2 ns until the tank's differential
-                swing passes 10 % of the smaller code-0 swing; fails if that leaves under 0.5 ns
-  dev_max_v     the largest voltage between two terminals of any probed device over both whole records:
-                both EN edges of each code, the rests and the steady windows
-  tank_balance  TANKN's peak-to-peak over TANKP's in the steady window, the case furthest from 1
-A case fails (no figure, exit 1) where its swing is not settled (the window's halves differ by more than
-5 %), where BAND did not move the frequency down, where the edges are missing or out of order, or where a
-record is missing or garbled.
-"""
 import os
 import pathlib
 import sys
@@ -26,7 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from waves import WaveError, column, crossings, frequency, mean_over, print_figure, read_table  # noqa: E402
+from waves import (WaveError, column, crossings, cycle_pp, frequency, mean_over, print_figure,  # noqa: E402
+                   read_table, rest_current)
 
 RECORDS = {"vt03": "swing_vt03.txt", "vt15": "swing_vt15.txt"}
 REST_RECORD = "swing_rest.txt"
@@ -34,9 +14,6 @@ WINDOW = 20e-9          # each case's measured stretch
 EDGE_GUARD = 0.5e-9     # the window ends this long before EN falls
 SETTLE_TOL = 0.05       # the window's two halves may differ by 5 % in swing
 LEAST_SETTLE = 30e-9    # a window starts at least this long after its EN rise
-REST_START = 0.2e-9
-REST_LEAST = 0.5e-9
-GROWN = 0.10
 
 # DEVICES
 # name: (kind, terminals); a terminal is a recorded vector, "0" is VSS. A MOSFET is checked gate to
@@ -61,27 +38,6 @@ DEVICES = {
 }
 PAIRS = {"mos": (("g", "s", "gate to source"), ("g", "d", "gate to drain"), ("d", "s", "drain to source")),
          "var": (("g", "c", "gate to channel"),)}
-
-
-def cycle_pp(t, v, t_start, t_stop, least_cycles=5):
-    """Mean peak-to-peak of v over the whole cycles between t_start and t_stop (cycles cut at the rising
-    crossings of v's mean level)."""
-    inside = (t >= t_start) & (t <= t_stop)
-    if np.count_nonzero(inside) < 10:
-        raise WaveError(f"fewer than 10 points between {t_start:g} and {t_stop:g} s")
-    level = float(np.mean(v[inside]))
-    edges = crossings(t, v, level, "rise")
-    edges = edges[(edges >= t_start) & (edges <= t_stop)]
-    if len(edges) < least_cycles + 1:
-        raise WaveError(f"{len(edges)} rising crossings between {t_start:g} and {t_stop:g} s: "
-                        f"fewer than {least_cycles + 1} (is it oscillating?)")
-    pps = []
-    for a, b in zip(edges[:-1], edges[1:]):
-        cycle = (t >= a) & (t <= b)
-        if np.count_nonzero(cycle) < 4:
-            raise WaveError(f"a cycle at {a:g} s has {np.count_nonzero(cycle)} points: too coarse a record")
-        pps.append(np.ptp(v[cycle]))
-    return float(np.mean(pps))
 
 
 def settled_pp(t, v, t_start, t_stop, what):
@@ -188,24 +144,6 @@ def furthest_from_one(values):
         raise WaveError("no cases to pick a balance from")
     case = max(values, key=lambda k: abs(values[k] - 1))
     return case, values[case]
-
-
-def rest_current(table, tank_pp0):
-    """The tail's average current in the rest record (EN high from the DC point), from REST_START until
-    the tank's swing passes GROWN of tank_pp0 (the code-0 swing, peak to peak)."""
-    t = column(table, "time")
-    en = column(table, "v(en)")
-    tank = column(table, "v(tankp)") - column(table, "v(tankn)")
-    itail = column(table, "itail")
-    if np.max(en) < 0.9 or np.min(en) < 0.9 * np.max(en):
-        raise WaveError("rest record: EN is not held high from the DC point")
-    inside = t >= REST_START
-    grown = np.nonzero(inside & (np.abs(tank) > GROWN * tank_pp0 / 2))[0]
-    stop = float(t[grown[0]]) if len(grown) else float(t[-1])
-    if stop - REST_START < REST_LEAST:
-        raise WaveError(f"rest record: the swing grew {stop * 1e9:.3g} ns after the DC point, "
-                        f"leaving no rest window")
-    return mean_over(t, itail, REST_START, stop)
 
 
 def measure(folder):

@@ -1,15 +1,4 @@
 swing: buffer swing at codes 0 and 7 and both VTUNE ends; tail current; device voltages across both EN edges
-* The macro's leaf blocks joined as in ip/athermaltune.spice, with the core's VDD pin on its own source
-* (Vddc, same value), whose current is the tail's. The architecture's bench loads.
-* Two transients, one at each VTUNE end (0.3 V, then 1.5 V), each from the DC point with EN low:
-*   2 ns    EN rises, code 0
-*   72 ns   EN falls
-*   90 ns   BAND steps to code 7 while EN is low
-*   110 ns  EN rises, code 7
-*   180 ns  EN falls
-*   200 ns  end
-* swing.py measures each code's last 20 ns before EN falls, and the device voltages over the whole record.
-* A short run with EN held high from the DC point (the enabled core at rest) gives the rest current.
 .include ip/athermaltune.spice
 
 Vd vdd 0 {vdd}

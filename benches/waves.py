@@ -177,6 +177,52 @@ def band_table(by_vtune, codes=tuple(range(8))):
             for code in codes}
 
 
+# SWING AND REST
+
+REST_START = 0.2e-9
+REST_LEAST = 0.5e-9
+GROWN = 0.10
+
+
+def cycle_pp(t, v, t_start, t_stop, least_cycles=5):
+    """Mean peak-to-peak of v over the whole cycles between t_start and t_stop (cycles cut at the rising
+    crossings of v's mean level)."""
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(inside) < 10:
+        raise WaveError(f"fewer than 10 points between {t_start:g} and {t_stop:g} s")
+    level = float(np.mean(v[inside]))
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(edges) < least_cycles + 1:
+        raise WaveError(f"{len(edges)} rising crossings between {t_start:g} and {t_stop:g} s: "
+                        f"fewer than {least_cycles + 1} (is it oscillating?)")
+    pps = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        cycle = (t >= a) & (t <= b)
+        if np.count_nonzero(cycle) < 4:
+            raise WaveError(f"a cycle at {a:g} s has {np.count_nonzero(cycle)} points: too coarse a record")
+        pps.append(np.ptp(v[cycle]))
+    return float(np.mean(pps))
+
+
+def rest_current(table, tank_pp0):
+    """The tail's average current in the rest record (EN high from the DC point), from REST_START until
+    the tank's swing passes GROWN of tank_pp0 (the code-0 swing, peak to peak)."""
+    t = column(table, "time")
+    en = column(table, "v(en)")
+    tank = column(table, "v(tankp)") - column(table, "v(tankn)")
+    itail = column(table, "itail")
+    if np.max(en) < 0.9 or np.min(en) < 0.9 * np.max(en):
+        raise WaveError("rest record: EN is not held high from the DC point")
+    inside = t >= REST_START
+    grown = np.nonzero(inside & (np.abs(tank) > GROWN * tank_pp0 / 2))[0]
+    stop = float(t[grown[0]]) if len(grown) else float(t[-1])
+    if stop - REST_START < REST_LEAST:
+        raise WaveError(f"rest record: the swing grew {stop * 1e9:.3g} ns after the DC point, "
+                        f"leaving no rest window")
+    return mean_over(t, itail, REST_START, stop)
+
+
 def _is_number(text):
     try:
         float(text)
