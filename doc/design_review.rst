@@ -39,8 +39,9 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - R5
      - The tail's coupling capacitor recharges through Rb at enable; a bare diode slews it in 75 ns.
      - high
-     - VBP is a 100 uA diode with a 6.3 pF reservoir, 10 x (Cc + Cg).
-     - startup prints vbp_droop_mv; startup_time at every corner in CI
+     - VBP is a 100 uA diode with a 12.5 pF reservoir, 20 x (Cc + Cg); Rb 8 kohm. With the tail switched
+       through VRB, the tail gates hand their charge to VBP at enable, so VBP rises a little instead.
+     - startup prints vbp_droop_mv (negative: a rise); startup_time at every corner in CI
    * - R6
      - A planted "MSB from 2 units" fault cannot fail band_overlap_mismatch.
      - medium
@@ -69,7 +70,8 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - C1
      - Bank switch biased at VDD while off: gate to drain about 2.3 V at full swing.
      - high
-     - Off switches biased at VBP from inverters on VBP (ip/cap_bank.spice).
+     - Off switches biased off VDD from the first circuit on; now every unit's switch sits on VB = VBP / 2
+       in both states (ip/cap_bank.spice).
      - swing prints dev_max_v over both EN edges; the project's device_voltage row in CI
    * - C2
      - The search compares counts at whatever VTUNE holds; with the loop closed the band may be wrong.
@@ -94,8 +96,10 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - S3
      - The EN step overstresses the AC-coupled gates: varactor gate to channel 2.49 V at ff_hot.
      - high
-     - Disabled state changed so that the tank does not sit at VDD while EN is low (ip/vco_core.spice).
-     - swing's dev_max_v over both EN edges, codes 0 and 7, both VTUNE ends; device_voltage row in CI
+     - EN turns the tail off through Rb's far end (VRB) instead of a footer, so the tank rests near 0.4 V;
+       varactor gates biased near 0.12 V; bank on VB. Three recorded attempts (doc/design-notes.md).
+     - device_voltage row in CI: met at tt and ss_cold; at ff_hot it stays in signoff/pending, where an
+       EN-gated PMOS sees the 1.98 V supply itself and the bench's EN undershoots by 0.16 mV
    * - S4
      - The plan biased an off bank switch at VDD; the circuit already used VBP.
      - low
@@ -120,5 +124,6 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - T3
      - A forced code's frequency depends on the code before it for 100 ns or more.
      - low
-     - See doc/design-notes.md for the node and its time constant.
-     - bands' settle_ns takes the 7-to-0 step
+     - The node is VBP (20 ns time constant), loaded by the bank's bias inverters. The inverters are
+       gone: the units sit on VB in both states, so a band step moves no bias charge.
+     - bands prints settle_7to0_ns (100 ns at tt before, about 20 to 35 ns after)
