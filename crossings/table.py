@@ -11,6 +11,7 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 EXIT = re.compile(r"^signoff sim exit status: (\d+)\s*$")
 VERDICT = re.compile(r"^row (\w[\w.+-]*), (met|missed|not measured|measured)(?: on the schematic)?: (.*)$")
 HEADER = ["row", "where", "value", "unit", "netlist"]
+WITHOUT_CORE = {"divloop"}
 
 
 class RunFailed(Exception):
@@ -185,6 +186,9 @@ def bench_section(bench, corners, runs, rows):
         lines += ["", "Failed runs:", ""]
         lines += [f"- {corner}: {reason.replace('|', '/')}" for corner, reason in failed]
     netlists = sorted({n for corner in corners for n in runs[corner].get("netlist", ())})
+    # signoff labels a run "schematic" when any block in it is; every bench but divloop holds the drawn core
+    if netlists == ["schematic"] and bench not in WITHOUT_CORE:
+        netlists = ["the drawn core extracted, the other blocks schematic"]
     if netlists:
         lines += ["", f"Netlists of the rows' figures: {', '.join(netlists)}."]
     return lines + [""]

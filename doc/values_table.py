@@ -8,6 +8,8 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("signoff/athermaltune.limits.toml", "signoff/athermaltune.toml")
+# signoff labels a run "schematic" when any block in it is; every bench but divloop holds the drawn core
+WITHOUT_CORE = {"divloop"}
 
 
 def rows_of(paths):
@@ -53,6 +55,8 @@ def main(argv):
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row["figure"].split(".")[0]
         netlist = ", ".join(sorted(netlists.get(row["name"], []))) or "none"
+        if netlist == "schematic" and bench not in WITHOUT_CORE:
+            netlist = "extracted core, schematic rest"
         print(f"| {row['name']}{stretch} | {limit} {unit} | {' | '.join(cells)} | {netlist} | {bench} |")
     return 0
 
