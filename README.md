@@ -34,7 +34,66 @@ stays within a device's 1.98 V on either side of the gate.
 
 ## Results
 
-RESULTS
+Every bench of signoff/athermaltune.toml simulates the drawn core as extracted (capacitance only, from
+Magic's netlist with its parallel transistors merged) inside the other blocks' schematics, except divloop,
+which holds div_inv alone. The figures are from `signoff run signoff/athermaltune.toml` as `.ci/run` ran
+it on a clean clone on 2026-12-25 (its spec/values.csv made this table through doc/values_table.py). Each
+is the worst of its corner over its `at` points (targets 41 and 49) or mismatch samples (8, at tt). "not
+run": the row holds at tt alone; "not built": its bench does not exist yet.
+
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| band_low | <= 2 GHz | 1.902 | 1.854 | 1.964 | extracted core, schematic rest | bands |
+| band_high | >= 2.5 GHz | 3.016 | 3.082 | 2.986 | extracted core, schematic rest | bands |
+| band_overlap | >= 30 % | 47.25 | 40.48 | 52.21 | extracted core, schematic rest | bands |
+| band_overlap_mismatch | >= 30 % | 47.06 | not run | not run | extracted core, schematic rest | overlap_mm |
+| function_typ | <= 1  | 1 | not run | not run | extracted core, schematic rest | top |
+| function | <= 1  | 1 | 1 | 1 | extracted core, schematic rest | top |
+| calibration_time | <= 1.5 us | 1.347 | 1.347 | 1.347 | extracted core, schematic rest | top |
+| supply_current | <= 9 mA | 4.334 | not run | not run | extracted core, schematic rest | top |
+| startup_time | <= 50 ns | 17.56 | 36.19 | 13.25 | extracted core, schematic rest | startup |
+| divider_startup | <= 100 ns | 23.57 | 41.27 | 20.08 | extracted core, schematic rest | divstart |
+| inverter_loop_margin | >= 45 deg | 76.8 | 61.96 | 85.42 | schematic | divloop |
+| buffer_swing | >= 400 mV | 1191 | 852.4 | 1402 | extracted core, schematic rest | swing |
+| pushing | <= 250 MHz/V | 64.8 | 128 | 16.24 | extracted core, schematic rest | pushing |
+| model_agreement | <= 2 % | not built | not built | not built | none | model |
+| logic_bench | <= 0  | not built | not run | not run | none | logic |
+| logic_reset | <= 0  | not built | not run | not run | none | logic |
+| flow_setup_slack | >= 0 ns | not built | not run | not run | none | flow |
+| flow_hold_slack | >= 0 ns | not built | not run | not run | none | flow |
+| flow_violations | <= 0  | not built | not run | not run | none | flow |
+| phase_noise (stretch) | <= -115 dBc/Hz | -123 | -123.5 | -123 | extracted core, schematic rest | pnoise |
+| ripple_spur (stretch) | <= -30 dBc | not built | not built | not built | none | model |
+| device_voltage | <= 1.98 V | 1.946 | 1.91 | 1.982 | extracted core, schematic rest | swing |
+
+device_voltage is the project's own row: the largest voltage between two terminals of any probed device,
+across both EN edges, codes 0 and 7 and both VTUNE ends (swing). At ff_hot it reads 1.982 V and stays in
+signoff/pending: the worst there is div_inv's first NMOS, drain to source, as EN falls (its footer node
+dips below VSS while X1 is pulled to VDD), and an EN-gated PMOS's gate to source is the 1.98 V supply
+itself plus 0.2 mV of the EN pin's undershoot.
+
+The drawn core (signoff/vco_core.toml, the same run): DRC clean in KLayout and Magic, LVS match, 141 x
+282 um, and core_startup_time on Magic's own netlist of 17.0 / 38.9 / 13.0 ns at tt / ss_cold / ff_hot (SIGNOFF PASS). The layout fault (the pair's
+cross-connection without its via) fails LVS, the bank fault (bit 1 of one unit, in schematic and layout)
+fails band_overlap_mismatch, and the Rb fault (Rb returned to VDD) fails its own start-up check.
+
+Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of 28 / 45 / 45 ns
+at tt / ss_cold / ff_hot, where 45 ns is the whole hold of the step from code 2 to 3 at VTUNE 0.3 V, which
+had not stayed within 1 MHz by its end; every other step settles within 34 ns, and the 7-to-0 step
+(settle_7to0_ns) within 28 / 34 / 19 ns, the tail's running and rest currents (swing: 2.61 and 2.48 mA at tt, 1.66
+and 0.89 mA at ss_cold, 3.34 and 3.99 mA at ff_hot), TANKN over TANKP amplitude (swing, tank_balance:
+0.960 / 1.038 / 0.961), and VBP's change at enable (startup: a rise of under 1 mV). The varactor's
+large-signal range by eq. 6 is 192 fF differential at tt (varactor bench, `signoff sim`, schematic). The
+phase-noise figure is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. The crossings
+of the ranges are in doc/crossings.md (`make crossings`, extracted core).
+
+CI's wall time in that run: 1991 s in all on 8 cores, of which `signoff run` took 1443 s for
+athermaltune and 491 s for vco_core, and pytest 53 s; `make crossings` ran beside it on the same
+machine for most of that time.
+
+Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that list.
+Design failures met on the way are in doc/design-notes.md; the review findings with the test or run for
+each are in doc/design_review.rst.
 
 ## Sign-off
 

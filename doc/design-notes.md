@@ -185,3 +185,7 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   differential in code 7 at ss_cold with t90 36.2 ns (startup), pushing 128 MHz/V at ss_cold (all on the
   extracted core, scratch runs of `signoff sim`). A diode of W 1.5 gave more swing but put the varactors'
   gate to channel at 1.985 V at ff_hot.
+- **Not understood yet**: in the CI run on the extracted core, the step from code 2 to code 3 at VTUNE
+  0.3 V did not stay within 1 MHz of its final frequency within its 45 ns hold at ss_cold and ff_hot
+  (bands, settle_ns 45 ns), where every other step settles within 34 ns. Nothing beyond the bench's own
+  8-period frequency was looked at; the logic's count step is 50 MHz, so calibration (function) is met.
