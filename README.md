@@ -87,9 +87,9 @@ large-signal range by eq. 6 is 192 fF differential at tt (varactor bench, `signo
 phase-noise figure is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. The crossings
 of the ranges are in doc/crossings.md (`make crossings`, extracted core).
 
-CI's wall time in that run: 1991 s in all on 8 cores, of which `signoff run` took 1443 s for
-athermaltune and 491 s for vco_core, and pytest 53 s; `make crossings` ran beside it on the same
-machine for most of that time.
+CI's wall time, from a second clean-clone run of .ci/run on the design as committed here (its figures
+equal the table's): 1510 s in all on 8 cores, of which `signoff run` took 1066 s for athermaltune (the
+spec check 857 s, the planted faults 209 s) and 406 s for vco_core, and pytest 35 s.
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that list.
 Design failures met on the way are in doc/design-notes.md; the review findings with the test or run for
