@@ -11,7 +11,8 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= bands
 C ?= tt
 
-.PHONY: top test pytest gds extracted layout-png signoff bench pending clean varactor
+.PHONY: top test pytest gds extracted layout-png signoff bench pending clean varactor tuning-record \
+	calibration-record datasheet-plots
 
 # TOP
 # The two targets run side by side, each in its own folder.
@@ -61,6 +62,27 @@ clean:
 varactor:
 	signoff sim signoff/athermaltune.toml varactor --corner tt --out build/signoff/varactor_tt
 	signoff sim signoff/athermaltune.toml varactor --corner ss_cold --out build/signoff/varactor_ss_cold
+
+# RECORDS
+# Too long for CI, so they run the model at the three corners' parameter sets in tests/cases/ (as the
+# model bench printed them) and are recorded in doc/.
+CORNERS := tt ss_cold ff_hot
+
+tuning-record:
+	@{ echo "# athermaltune: the model's tuning curves"; echo; \
+	  echo "Written by \`make tuning-record\` (model/tuning_record.py), every band in 0.01 V steps of VTUNE at each"; \
+	  echo "corner's parameter set in tests/cases/."; \
+	  for corner in $(CORNERS); do echo; echo "## $$corner"; echo; \
+	    $(PYTHON) model/tuning_record.py tests/cases/model_params_$$corner.txt || exit 1; done; } > doc/tuning_curves.md.new
+	mv doc/tuning_curves.md.new doc/tuning_curves.md
+
+calibration-record:
+	$(PYTHON) benches/calibration_record.py
+
+# The datasheet's plots from a signoff run's records (RUN: its spec folder)
+RUN ?= build/signoff/athermaltune/spec
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # CROSSINGS
 # The shortest bench of each block once at each crossing corner of crossings/athermaltune.toml, outside

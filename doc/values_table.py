@@ -1,11 +1,8 @@
-"""Print the README's table of results from a signoff run's spec/values.csv.
-
-Usage: python3 doc/values_table.py build/signoff/athermaltune/spec/values.csv
-"""
 import csv
 import sys
 import tomllib
 
+USAGE = "usage: python3 doc/values_table.py build/signoff/athermaltune/spec/values.csv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("signoff/athermaltune.limits.toml", "signoff/athermaltune.toml")
 # signoff labels a run "schematic" when any block in it is; every bench but divloop holds the drawn core
@@ -34,7 +31,7 @@ def read_values(path):
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     values, netlists = read_values(argv[1])
     print("| row | limit | tt | ss_cold | ff_hot | netlist | bench |")

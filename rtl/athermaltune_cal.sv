@@ -25,7 +25,9 @@ module athermaltune_cal (
     always @(posedge clk_ref or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
-    wire reset_n = reset_sync[1];// INPUT SYNCHRONISERS
+    wire reset_n = reset_sync[1];
+
+    // INPUT SYNCHRONISERS
     reg [1:0] en_sync, force_sync;
     always @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
@@ -36,7 +38,9 @@ module athermaltune_cal (
             force_sync <= {force_sync[0], force_band};
         end
     wire en_s    = en_sync[1];
-    wire force_s = force_sync[1];// SEARCH SEQUENCE
+    wire force_s = force_sync[1];
+
+    // SEARCH SEQUENCE
     reg [2:0] state;
     reg [4:0] timer;
     reg [1:0] trial_bit;        // the bit on trial: 2, 1, 0

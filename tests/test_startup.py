@@ -1,9 +1,3 @@
-"""Short tests of benches/startup.py on synthetic records with known answers.
-
-The tank's differential envelope is a logistic growth from noise, A / (1 + 999 exp(-(t - t_en) / tau)):
-it reaches 90% of A at t_en + tau ln(9 x 999) = t_en + 9.104 tau, and |TANKP - TANKN| = envelope x |sin|
-first reaches 0.9 A within half a period after that.
-"""
 import math
 import pathlib
 import subprocess
@@ -62,6 +56,7 @@ def run(folder):
 
 
 def closed_form_ns(tau):
+    # A logistic envelope A / (1 + 999 exp(-t / tau)) reaches 0.9 A at tau ln(9 x 999).
     return tau * math.log(9 * 999) * 1e9
 
 

@@ -1,4 +1,3 @@
-"""Short tests of benches/swing.py on synthetic records with known answers."""
 import pathlib
 import subprocess
 import sys
