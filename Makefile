@@ -24,14 +24,19 @@ top:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration whole, with its wall time; the pending list last. A configuration that ends in
-# SIGNOFF FAIL or ERROR fails the target.
+# Each configuration whole and side by side, each into its own log, printed in turn with its wall time
+# once all have ended; the pending list last. A configuration that ends in SIGNOFF FAIL or ERROR fails
+# the target.
 signoff:
-	@status=0; for cfg in $(RUNS); do \
-	  start=$$(date +%s); \
-	  signoff run $$cfg || status=1; \
-	  echo "wall time of $$cfg: $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for cfg in $(RUNS); do \
+	  name=$$(basename $$cfg .toml); \
+	  ( start=$$(date +%s); signoff run $$cfg > build/ci/$$name.log 2>&1; code=$$?; \
+	    echo "wall time of $$cfg: $$(( $$(date +%s) - start )) s" >> build/ci/$$name.log; exit $$code ) & \
+	  pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for cfg in $(RUNS); do cat build/ci/$$(basename $$cfg .toml).log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

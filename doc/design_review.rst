@@ -86,13 +86,16 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - S1
      - The flow times clk_ref and div_clk as related clocks: 0.1 ns of setup on the crossing paths.
      - high
-     - Crossing paths bounded by set_max_delay 5 ns, no hold between the clocks; div_clk at 5.5 ns.
-     - not built yet (flow bench; signoff/pending)
+     - Crossing paths bounded by set_max_delay -ignore_clock_latency 5 ns, no hold check between the
+       clocks, one path group each (flow/constraint.sdc); div_clk at 5.5 ns.
+     - flow bench in CI: flow_setup_slack and flow_hold_slack; flow/run.py fails unless both crossing
+       groups are reported at both corners
    * - S2
      - The model counts the off bank twice: 2.2 to 2.5 % high at code 7.
      - high
-     - A bit's weight is on minus off capacitance.
-     - not built yet (model bench; signoff/pending)
+     - A bit's weight is its capacitance with the switch on minus that with it off, from block runs at
+       the tank's amplitude (benches/model.py).
+     - model_agreement in CI, 16 band edges with code 7 at both VTUNE ends, every corner
    * - S3
      - The EN step overstresses the AC-coupled gates: varactor gate to channel 2.49 V at ff_hot.
      - high
@@ -108,19 +111,20 @@ ff_hot on the extracted core; the README gives the figures of that run.
    * - S5
      - The bank fault cannot move the model's only compared figure.
      - medium
-     - The model prints its own least overlap, held by a row of the project's.
-     - not built yet (model bench; signoff/pending)
+     - The model prints its own least overlap, held by the project's row model_overlap (>= 30 %).
+     - the bank fault's second [[fault]] entry, bank_bit1_model_overlap, in CI
    * - T1
      - A supply term fitted to static pushing misjudges the 20 MHz ripple spur by about 25 dB.
      - medium
-     - Separate static and ripple terms in the model.
-     - not built yet (model bench; signoff/pending)
+     - Separate static (Cs) and ripple (Cr) terms in the model, split by a first-order low-pass.
+     - the model bench prints transistor_spur_dbc beside spur_dbc and both pushing figures at every
+       corner in CI
    * - T2
      - The README said the search ends on the nearest band; it ends on the lowest band whose count
        reaches the target.
      - low
      - README says what the search does.
-     - function at ff_hot, target 49, prints 1
+     - function at target 49 prints 1 at every corner (code 2 chosen, code 3 nearer)
    * - T3
      - A forced code's frequency depends on the code before it for 100 ns or more.
      - low

@@ -7,6 +7,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("signoff/athermaltune.limits.toml", "signoff/athermaltune.toml")
 # signoff labels a run "schematic" when any block in it is; every bench but divloop holds the drawn core
 WITHOUT_CORE = {"divloop"}
+SOURCES = {
+    "model": "model, fitted to the extracted core",
+    "logic": "RTL with the model (Icarus)",
+    "flow": "routed logic (OpenROAD)",
+}
+# command benches that run once, with no process corner
+NO_CORNERS = {"logic", "flow"}
 
 
 def rows_of(paths):
@@ -34,25 +41,30 @@ def main(argv):
         print(USAGE, file=sys.stderr)
         return 2
     values, netlists = read_values(argv[1])
-    print("| row | limit | tt | ss_cold | ff_hot | netlist | bench |")
+    print("| row | limit | tt | ss_cold | ff_hot | source | bench |")
     print("|---|---|---|---|---|---|---|")
     for row in rows_of(CONFIGS):
         limit = f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
         unit = row.get("unit", "")
         # mismatch rows sample at the typical corner only
         runs_at = row.get("corners", ["tt"] if "samples" in row else list(CORNERS))
+        bench = row["figure"].split(".")[0]
         cells = []
         for corner in CORNERS:
             found = values.get((row["name"], corner))
+            if not found and bench in NO_CORNERS:
+                cells.append("no corner")
+                continue
             if not found:
                 cells.append("not run" if corner not in runs_at else "not built")
                 continue
             worst = max(found) if "max" in row else min(found)
             cells.append(f"{worst:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
-        bench = row["figure"].split(".")[0]
         netlist = ", ".join(sorted(netlists.get(row["name"], []))) or "none"
-        if netlist == "schematic" and bench not in WITHOUT_CORE:
+        if bench in SOURCES:
+            netlist = SOURCES[bench]
+        elif netlist == "schematic" and bench not in WITHOUT_CORE:
             netlist = "extracted core, schematic rest"
         print(f"| {row['name']}{stretch} | {limit} {unit} | {' | '.join(cells)} | {netlist} | {bench} |")
     return 0

@@ -154,7 +154,8 @@ def _figures(out):
 
 
 def test_bench_on_clean_logic_and_on_inverted_compare(tmp_path):
-    """The whole bench on the logic as it is, and on a copy with the planted inverted compare (tt sets)."""
+    """The bench at the tt sets on the logic as it is and on a copy with the planted inverted compare; CI's
+    signoff run takes every set."""
     for corner in logic.CORNERS:
         source = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
         assert source.is_file(), f"{source} is missing: the bench runs on the parameters the model bench printed"
@@ -168,7 +169,8 @@ def test_bench_on_clean_logic_and_on_inverted_compare(tmp_path):
                               str(ROOT / "tests" / "faults" / "logic_inverted_compare.patch")],
                              capture_output=True, text=True)
     assert patched.returncode == 0, f"the fault no longer applies\n{patched.stdout}{patched.stderr}"
-    clean = subprocess.Popen([sys.executable, str(ROOT / "benches" / "logic.py"), "--out", str(tmp_path / "clean")],
+    clean = subprocess.Popen([sys.executable, str(ROOT / "benches" / "logic.py"), "--corners", "tt",
+                              "--out", str(tmp_path / "clean")],
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=ROOT)
     fault = subprocess.Popen([sys.executable, str(copy / "benches" / "logic.py"), "--corners", "tt",
                               "--out", str(tmp_path / "fault")],
@@ -178,5 +180,5 @@ def test_bench_on_clean_logic_and_on_inverted_compare(tmp_path):
     assert fault.returncode == 0, fault_out[-3000:]
     figures = _figures(clean_out)
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, clean_out[-3000:]
-    assert figures["checks"] > 2000, "fewer checks than the bench was written to make"
+    assert figures["checks"] > 900, "fewer checks than the bench was written to make"
     assert _figures(fault_out)["failures"] > 0, "the bench passed the logic with its compare inverted"

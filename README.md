@@ -36,12 +36,15 @@ stays within a device's 1.98 V on either side of the gate.
 
 Every bench of signoff/athermaltune.toml simulates the drawn core as extracted (capacitance only, from
 Magic's netlist with its parallel transistors merged) inside the other blocks' schematics, except divloop,
-which holds div_inv alone. The figures are from `signoff run signoff/athermaltune.toml` as `.ci/run` ran
-it on a clean clone on 2026-12-25 (its spec/values.csv made this table through doc/values_table.py). Each
-is the worst of its corner over its `at` points (targets 41 and 49) or mismatch samples (8, at tt). "not
-run": the row holds at tt alone; "not built": its bench does not exist yet.
+which holds div_inv alone. The model's figures come from the real-number model (model/) with its
+parameters fitted by the model bench to the extracted core at the same corner; the logic's from Icarus
+and the stock OpenROAD flow. The figures are from `signoff run signoff/athermaltune.toml` as `.ci/run`
+ran it on a clean clone of commit c286246 on 2026-12-25 (its spec/values.csv made this table through
+doc/values_table.py). Each is the worst of its corner over its `at` points (targets 41 and 49) or
+mismatch samples (8, at tt). "not run": the row holds at tt alone; "no corner": the bench runs once,
+with no process corner. doc/datasheet.md gives the characteristics with minimum, typical and maximum.
 
-| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+| row | limit | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
 | band_low | <= 2 GHz | 1.902 | 1.854 | 1.964 | extracted core, schematic rest | bands |
 | band_high | >= 2.5 GHz | 3.016 | 3.082 | 2.986 | extracted core, schematic rest | bands |
@@ -56,15 +59,16 @@ run": the row holds at tt alone; "not built": its bench does not exist yet.
 | inverter_loop_margin | >= 45 deg | 76.8 | 61.96 | 85.42 | schematic | divloop |
 | buffer_swing | >= 400 mV | 1191 | 852.4 | 1402 | extracted core, schematic rest | swing |
 | pushing | <= 250 MHz/V | 64.8 | 128 | 16.24 | extracted core, schematic rest | pushing |
-| model_agreement | <= 2 % | not built | not built | not built | none | model |
-| logic_bench | <= 0  | not built | not run | not run | none | logic |
-| logic_reset | <= 0  | not built | not run | not run | none | logic |
-| flow_setup_slack | >= 0 ns | not built | not run | not run | none | flow |
-| flow_hold_slack | >= 0 ns | not built | not run | not run | none | flow |
-| flow_violations | <= 0  | not built | not run | not run | none | flow |
+| model_agreement | <= 2 % | 1.46 | 1.203 | 1.353 | model, fitted to the extracted core | model |
+| logic_bench | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
+| logic_reset | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
+| flow_setup_slack | >= 0 ns | 0.9891 | no corner | no corner | routed logic (OpenROAD) | flow |
+| flow_hold_slack | >= 0 ns | 0.1513 | no corner | no corner | routed logic (OpenROAD) | flow |
+| flow_violations | <= 0  | 0 | no corner | no corner | routed logic (OpenROAD) | flow |
 | phase_noise (stretch) | <= -115 dBc/Hz | -123 | -123.5 | -123 | extracted core, schematic rest | pnoise |
-| ripple_spur (stretch) | <= -30 dBc | not built | not built | not built | none | model |
+| ripple_spur (stretch) | <= -30 dBc | -37.21 | -30.27 | -38.71 | model, fitted to the extracted core | model |
 | device_voltage | <= 1.98 V | 1.946 | 1.91 | 1.982 | extracted core, schematic rest | swing |
+| model_overlap | >= 30 % | 46.92 | 40.73 | 51.39 | model, fitted to the extracted core | model |
 
 device_voltage is the project's own row: the largest voltage between two terminals of any probed device,
 across both EN edges, codes 0 and 7 and both VTUNE ends (swing). At ff_hot it reads 1.982 V and stays in
@@ -72,10 +76,20 @@ signoff/pending: the worst there is div_inv's first NMOS, drain to source, as EN
 dips below VSS while X1 is pulled to VDD), and an EN-gated PMOS's gate to source is the 1.98 V supply
 itself plus 0.2 mV of the EN pin's undershoot.
 
-The drawn core (signoff/vco_core.toml, the same run): DRC clean in KLayout and Magic, LVS match, 141 x
-282 um, and core_startup_time on Magic's own netlist of 17.0 / 38.9 / 13.0 ns at tt / ss_cold / ff_hot (SIGNOFF PASS). The layout fault (the pair's
-cross-connection without its via) fails LVS, the bank fault (bit 1 of one unit, in schematic and layout)
-fails band_overlap_mismatch, and the Rb fault (Rb returned to VDD) fails its own start-up check.
+The model meets its agreement row with 1.46 / 1.20 / 1.35 % (worst of the 16 band edges, at tt /
+ss_cold / ff_hot), and its own band table keeps 40.7 % of overlap at worst (model_overlap, the project's
+row). Its ripple spur is -37.2 / -30.3 / -38.7 dBc, beside -37.3 / -30.3 / -38.6 dBc from the extracted
+core's own 20 MHz transient; doc/datasheet.md says where the stretch row would miss. The logic bench
+runs every target from 36 to 58 at the three corners' parameter sets and at +-15 % of every capacitance
+(3057 checks), and the flow routes the logic on sky130hd with 0.99 ns of setup and 0.15 ns of hold slack
+at worst over its slow and fast corners.
+
+The drawn core (signoff/vco_core.toml, the same CI run): DRC clean in KLayout and Magic, LVS match, 141 x
+282 um, and core_startup_time on Magic's own netlist of 17.0 / 38.9 / 13.0 ns at tt / ss_cold / ff_hot
+(SIGNOFF PASS). Planted faults, each caught in that run: the layout fault (the pair's cross-connection
+without its via) fails LVS; the bank fault (bit 1 of one unit, in schematic and layout) fails
+band_overlap_mismatch and, as a second entry, model_overlap; the Rb fault (Rb returned to VDD) fails its
+own start-up check; and the inverted compare in the logic fails logic_bench.
 
 Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of 28 / 45 / 45 ns
 at tt / ss_cold / ff_hot, where 45 ns is the whole hold of the step from code 2 to 3 at VTUNE 0.3 V, which
@@ -99,9 +113,11 @@ each are in doc/design_review.rst.
 
 The project needs `signoff`, the sign-off tool installed on the machine, with ngspice, Icarus Verilog and
 ngspice's ivlng library for d_cosim, Magic, Netgen and KLayout for the drawn core, the klayout Python
-module in $PYTHON_EXE (default /opt/eda/bin/python3), and the SKY130 kit under $PDK_ROOT. Its last line is the verdict,
-and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
-list, which is not a sign-off.
+module in $PYTHON_EXE (default /opt/eda/bin/python3), OpenROAD-flow-scripts in $FLOW_HOME (default
+/opt/orfs/flow) with OpenROAD and Yosys for the logic's flow, and the SKY130 kit under $PDK_ROOT.
+signoff's last line is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that
+everything that failed is on the pending list, which is not a sign-off. The datasheet's plot scripts
+use matplotlib, which CI does not need.
 
 ## Two commands
 
@@ -112,7 +128,11 @@ On a fresh machine with those tools:
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing, `make gds` draws the core into
 build/gds/vco_core.gds, `make layout-png` redraws doc/vco_core_layout.png, and `make crossings` runs the
-crossings of the specification's ranges outside CI and writes doc/crossings.md.
+crossings of the specification's ranges outside CI and writes doc/crossings.md. Two records too long for
+CI use the model at the three corners' parameter sets in tests/cases/: `make tuning-record` writes every
+band's tuning curve in 0.01 V steps (doc/tuning_curves.md), and `make calibration-record` the band that
+the search picks for every target from 36 to 58 (doc/calibration.md). `make datasheet-plots RUN=...`
+redraws the datasheet's plots from a `signoff run`'s records.
 
 ## Ports of the macro (ip/athermaltune.spice)
 
@@ -130,8 +150,8 @@ Calibration contract: the search compares frequencies at whatever VTUNE holds, s
 and VTUNE is held at 0.9 V, settled, from before EN rises until DONE; the loop closes after DONE. The
 search ends on the lowest band whose count over the window reaches the target, that is the lowest band at
 or above f_target = target x 50 MHz within one count. That is the band nearest f_target or its
-neighbour: at ff_hot, target 49, it picks code 1 at 2.529 GHz where code 2 at 2.412 GHz is nearer, which
-the specification's one band of error allows.
+neighbour: at ff_hot, target 49 (2.45 GHz), it picks code 2 at 2.531 GHz where code 3 at 2.410 GHz is
+nearer (top bench, CI run), which the specification's one band of error allows.
 
 The logic (rtl/athermaltune_cal.sv): clk_ref, rst_n, en, div_clk (DIV16), target[6:0] (f_target x 20 ns),
 force_band and band_in[2:0] (a manual band), band[2:0], done. After en rises it synchronises (2
@@ -144,9 +164,14 @@ above the target: 66 periods, 1.32 us. It does not search while force_band is hi
   tspc_div2, tspc_div16, tank_inductor) and the macro athermaltune.spice
 - layout/: the core's klayout.db script and the script that draws its picture
 - crossings/: the crossings configuration (outside signoff/, so CI does not run it) and its table script
-- doc/: design notes, the review table, the crossings' record and the layout's picture
+- doc/: the datasheet (doc/datasheet.md) with its plots and their scripts, design notes, the review
+  table, and the records (crossings, tuning curves, calibration)
+- model/: the real-number model of the macro (athermaltune_model.sv) and its tuning-curve record script
+- flow/: the stock OpenROAD flow of the logic on sky130hd (config.mk, constraint.sdc, run.py)
 - rtl/: the calibration logic
-- benches/: the ngspice decks and their measurement scripts
+- benches/: the ngspice decks and their measurement scripts, the model bench (model.py with its decks and
+  Icarus bench) and the logic bench (logic.py, logic_tb.sv)
 - signoff/: the two configurations (athermaltune, vco_core), the locked limits' copies and the pending list
-- tests/: pytest tests of the measurements and the logic; tests/cases/ (inputs the project writes);
+- tests/: pytest tests of the measurements, the model, the logic and the flow's report reading;
+  tests/cases/ (inputs the project writes, and the model's parameter sets from the model bench);
   tests/faults/ (deliberate test bugs, as patches)

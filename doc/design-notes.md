@@ -189,3 +189,28 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   0.3 V did not stay within 1 MHz of its final frequency within its 45 ns hold at ss_cold and ff_hot
   (bands, settle_ns 45 ns), where every other step settles within 34 ns. Nothing beyond the bench's own
   8-period frequency was looked at; the logic's count step is 50 MHz, so calibration (function) is met.
+
+## Model
+
+- **The first model read 2.31 % off at tt** (model bench, `signoff sim`, worst of the 16 band edges, over
+  the 2 % row). Cause: the bank's and the varactor's block runs used their schematics alone, without
+  the extracted core's wiring on the varactor gates (about 62 fF a side) and on the bank units' inner
+  nodes, which C0 cannot hold because it changes with the code and with VTUNE. Fix: the block runs read
+  those capacitors from the extracted netlist and add them, each bit's share spread over its units. The
+  worst edge is then 1.46 / 1.20 / 1.35 % at tt / ss_cold / ff_hot.
+- **Eq. 6 overstates a capacitance that changes within a cycle**: rms(i) / rms(dv/dt) weighs the peaks of
+  the current. At 0.9 V it gives 165.5 fF for the varactor where the current's fundamental gives 154.0 fF,
+  so the model reads 0.7 to 1.5 % high at nearly every edge (worst at code 0 and VTUNE 0.3 V). A
+  capacitance from the fundamental gave a worst edge of 0.63 % on the same tt records. We keep eq. 6,
+  the topology reference's definition, since the row is met with it.
+- **No first-order corner fits the supply term at ss_cold**: there the pushing at 20 MHz (122 MHz/V) lags
+  the static pushing (132 MHz/V) by more than a single pole allows. The bench then takes the corner from
+  VB's return to its rest level after enable in the code-0 run (0.45 MHz) and sets Cr so that the
+  model's 20 MHz response has the transistors' magnitude; the parameter file says so. At tt and ff_hot
+  the corner comes from the phase of the 20 MHz response (65 and 36 MHz).
+
+## Logic bench
+
+- **The force rule's fault slipped past the first logic bench**: a search started while FORCE is high
+  shows only in the stored code, which band does not show while FORCE holds it. The bench now also
+  checks that the stored band is unchanged when FORCE falls.
