@@ -101,9 +101,13 @@ large-signal range by eq. 6 is 192 fF differential at tt (varactor bench, `signo
 phase-noise figure is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. The crossings
 of the ranges are in doc/crossings.md (`make crossings`, extracted core).
 
-CI's wall time, from a second clean-clone run of .ci/run on the design as committed here (its figures
-equal the table's): 1510 s in all on 8 cores, of which `signoff run` took 1066 s for athermaltune (the
-spec check 857 s, the planted faults 209 s) and 406 s for vco_core, and pytest 35 s.
+CI's wall time, from a second clean-clone run of .ci/run (commit 430f702, the design of the table, with
+equal figures): 2254 s on 8 cores, over the 30-minute aim. pytest took 87 s, and the two configurations
+ran side by side: athermaltune in 2163 s (the spec check 1499 s, the planted faults 663 s) and vco_core
+in 794 s. The first run, with the configurations one after the other, took 2282 s (athermaltune 1705 s,
+vco_core 414 s), so the machine's 8 cores are the limit, not the order. The longest runs are bands
+(about 850 s a corner), top (450 to 540 s a run) and the model bench (350 s a corner), and the bank
+fault's second entry reruns the model bench at every corner.
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that list.
 Design failures met on the way are in doc/design-notes.md; the review findings with the test or run for
