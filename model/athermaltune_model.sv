@@ -1,4 +1,4 @@
-// Real-number model of the athermaltune macro: frequency from the tank's capacitance, phase, OUTP/OUTN and DIV16.
+// Real-number model of the athermaltune macro, from the tank's capacitance to OUTP, OUTN and DIV16.
 `timescale 1ps/1fs
 
 module athermaltune_model (

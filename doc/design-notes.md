@@ -189,6 +189,11 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   0.3 V did not stay within 1 MHz of its final frequency within its 45 ns hold at ss_cold and ff_hot
   (bands, settle_ns 45 ns), where every other step settles within 34 ns. Nothing beyond the bench's own
   8-period frequency was looked at; the logic's count step is 50 MHz, so calibration (function) is met.
+- **VB still moves after enable** (model bench, code-0 core runs on the extracted core): the bank's bias
+  returns to its rest level with a time constant of 250 to 360 ns after EN rises, so C0 is taken at 80 to
+  100 ns while VB is still settling, and the first windows of a calibration see a bank that is still
+  drifting. The model meets its row with this, and the drift was not followed further. It may be the
+  same cause as the slow 2-to-3 step above.
 
 ## Model
 
