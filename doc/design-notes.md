@@ -115,13 +115,21 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   it, or a separate bias for the bank's off level, which costs current and area. The logic's 40 ns before
   each window is enough at its 50 MHz count step; a finer search would need one of the two.
 
-## Time step of the top bench
+## Time steps
 
 - **CI time.** The top bench at tt with its maximum step at 2 ps and at 5 ps (`signoff sim` of the
   schematic, targets 41 and 49): cal_error_bands 0 and cal_time_us 1.34711 in all four runs; idd_ma 3.9849
   against 3.9850 (target 41) and 3.7922 against 3.7914 (target 49); the forced codes' frequencies read 0.5
   to 1.4 MHz lower at 5 ps (0.03 to 0.05 %), against band steps of 60 to 150 MHz and a 50 MHz count. Wall
   time 12.1 min at 2 ps and 5.4 min at 5 ps, four runs sharing the machine. The top bench keeps 5 ps.
+- **bands and overlap_mm at a longer step** (`signoff sim` at tt on the extracted core, 2.5 ps against
+  5 ps, all four runs sharing the machine with 18 ngspice processes). bands: band edges within 0.3 MHz
+  and overlap 47.254 against 47.244 %, but settle_ns read 28.36 ns at 2.5 ps (28.36 ns in CI at 2 ps)
+  and 44.99 ns at 5 ps, where a step no longer stayed within 1 MHz. A 5 ps step moves a frequency by
+  about 0.03 %, which is the 1 MHz of the settling figure, so bands keeps 2 ps. overlap_mm: 47.055 to
+  47.375 % at 2.5 ps and 47.061 to 47.382 % at 5 ps, each sample's run 17 % shorter at 5 ps under that
+  load (the seeded noise source's 10 ps points cap the gain). overlap_mm could take 5 ps, and keeps 2 ps
+  until a CI run with the change is recorded.
 
 ## Disabled state and device voltages
 
