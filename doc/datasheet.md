@@ -96,8 +96,13 @@ The logic (rtl/athermaltune_cal.sv, sky130hd standard cells):
 other blocks. "model" is the real-number model (model/athermaltune_model.sv) with its parameters from
 the model bench at the same corner. Corners: tt is typical at 1.8 V and 27 C; ss_cold is slow devices
 with high MIM and resistors at 1.62 V and -40 C; ff_hot is fast devices with low MIM and resistors at
-1.98 V and 85 C. The frequencies at 1.62 V and 1.98 V hold the corner's own supply. Pushing is at 1.71 and
-1.89 V at every corner.
+1.98 V and 85 C. Each corner's figures are at its own supply, except pushing, which is taken between
+1.71 and 1.89 V at every corner.
+
+The largest voltage across a device reads 1.982 V at ff_hot, over the 1.98 V that every device must keep
+to. The worst there is div_inv's first NMOS, drain to source, as EN falls, and an EN-gated PMOS's gate to
+source is the 1.98 V supply itself plus the EN pin's undershoot. It stays open in signoff/pending after
+three recorded attempts (doc/design-notes.md).
 
 The logic routed by the kit's stock OpenROAD flow on sky130hd: worst setup slack 0.989 ns (slow
 corner, ss 100 C 1.60 V Liberty; the count into clk_ref has 1.26 ns under its 5 ns bound) and 3.889 ns
