@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2) v(x2.tankp) v(x2.tankn) v(c0) v(c1) v(c2) v(vlo) v(vhi)
-tran 2p 150n 0 2p
+tran 5p 150n 0 5p
 wrdata pushing.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2) v(x2.tankp) v(x2.tankn) v(c0) v(c1) v(c2) v(vlo) v(vhi)
 .endc
 .end

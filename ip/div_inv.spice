@@ -6,8 +6,12 @@
 * shortest L 0.35
 XMN1 X1 IN NF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 X1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* EN footer: 3 x MN1, so its drop moves the trip point by a few tens of mV
-XMNF NF EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* EN footer: W 1, so NF rests some tens of mV above VSS under the inverter's current and X1's
+* overshoot above VDD never puts more than VDD across MN1
+XMNF NF EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* footer bypass: 0.2 pF holds NF as EN falls, where the footer's gate edge pulled a bare NF 0.14 V under
+* VSS while X1 rose to VDD
+XCF NF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * EN low: X1 to VDD (minimum size; it only holds the node, no current once the footer is off)
 XMPU X1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * second inverter: drives about 10 fF (the first TSPC stage's clock gates and wire) full swing at 2.8 GHz
