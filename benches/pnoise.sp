@@ -48,7 +48,7 @@ wrdata pnoise_noise.txt inoise_spectrum
 * EN back to its edge at 2 ns: the oscillator's carrier and amplitude
 alter venh dc = 0
 save v(x1.tankp) v(x1.tankn)
-tran 2p 100n 0 2p
+tran 5p 100n 0 5p
 wrdata pnoise_tran.txt v(x1.tankp) v(x1.tankn)
 .endc
 .end
