@@ -54,6 +54,16 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   Fix: second inverter from 1/2 um to 1.5/3 um; correct to 3.4 GHz.
 - **Dummy load on TANKN did not match**: a bare 2 x 2 um MIM gave 9.2 fF with no loss against TANKP's
   10.65 fF with 45 uS. Fix: a 2.24 um MIM in series with res_high_po 0.35 x 0.6 um: 10.65 fF with 43 uS.
+- **The first NMOS overstressed as EN fell** (swing with both EN edges, review U10): 1.982 V drain to
+  source at ff_hot and 2.087 V at ff, 1.98 V, -40 C. Cause: the footer's gate edge pulled its bare drain
+  node NF 0.14 V under VSS (0.2 V at -40 C) in the same cycle in which X1 rose to VDD, and in steady
+  oscillation X1 already overshoots VDD by a few mV through the pair's Miller capacitance while NF sits
+  at VSS. Tried: a charge-cancelling NMOS on NF driven from an inverted EN (2.027 V at ff, 1.98 V, -40 C)
+  and a 0.2 pF bypass on NF alone (1.990 V there). Fix: the bypass and the footer narrowed from 6 to 1 um,
+  so NF rests 15 to 125 mV above VSS (mean about 60 mV) under the inverter's own current: 1.961 V at ff,
+  1.98 V, -40 C, 1.910 V at ff devices with res and cap high and 1.893 V at ff_hot (swing, `signoff sim`,
+  crossings configuration for the first two), with divider_startup 42.2 ns at ss_cold (41.3 ns before)
+  and inverter_loop_margin 73.4 / 61.1 / 83.0 deg at tt / ss_cold / ff_hot.
 
 ## Whole-circuit bench and logic
 
