@@ -7,8 +7,9 @@
 XCP TANKP SP sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XCN TANKN SN sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 * switch: 30 um at L 0.15; its source sits at VB, so it gets 1.6 x the width of a switch from 0 V for
-* the same on-resistance at ss_cold
-XMS SP BIT SN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* the same on-resistance at ss_cold. Five fingers of 6 um give SP and SN three strips each, so both plate
+* nodes carry the same junction.
+XMS SP BIT SN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=5 ad=1.40 as=1.40 pd=7.67 ps=7.67
 * drain and source bias: 20 kohm each (0.35 x 21 um); 3RC = 3 x 20k x 0.25 pF = 15 ns
 XRP SP VB VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRN SN VB VSS sky130_fd_pr__res_high_po w=0.35 l=21

@@ -269,7 +269,7 @@ def ring_middle(ring, side):
     return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
 
 
-def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0):
+def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None):
     """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (its own
     plate, or a finger over a strip at the left (-1) or right (+1) edge), and a met3 lip on one side
     for the bottom plate. Returns the lip."""
@@ -289,20 +289,27 @@ def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0):
         right = left + CONTACT_STRIP
     elif contacts > 0:
         left = right - CONTACT_STRIP
-    cuts("via3", left, y0 + TOP_CONTACT_INSET, right, y1 - TOP_CONTACT_INSET, VIA3, VIA3_SPACE)
+    low, high = y0 + TOP_CONTACT_INSET, y1 - TOP_CONTACT_INSET
+    if finger:
+        low, high = (y0 + y1 - finger) / 2 + 0.2, (y0 + y1 + finger) / 2 - 0.2
+    cuts("via3", left, low, right, high, VIA3, VIA3_SPACE)
     if top_plate:
         box("met4", x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET)
     return lip_box
 
 
-def tank_mim(sign, y0, size):
+def tank_mim(sign, y0, size, finger):
     """A MIM hung on the tank outside its strap (TANKP side -1, TANKN side +1): via3 in a strip
-    along the inner edge under a met4 finger from the strap, the lip on the outer edge. Returns
-    the lip."""
+    along the inner edge under a met4 finger from the strap, and the bottom plate's lip on the same
+    inner edge, the plate's full height. Returns the lip."""
     x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
-    lip = mim(x0, y0, size, size, lip="right" if sign > 0 else "left", top_plate=False, contacts=-sign)
+    lip = mim(x0, y0, size, size, lip="left" if sign > 0 else "right", top_plate=False, contacts=-sign,
+              finger=finger)
+    # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance: the finger
+    # is kept no taller than its via3 need.
     edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
-    box("met4", sign * (STRAP[1] - 0.5), y0 + PLATE_INSET, edge, y0 + size - PLATE_INSET)
+    middle = y0 + size / 2
+    box("met4", sign * (STRAP[1] - 0.5), middle - finger / 2, edge, middle + finger / 2)
     return lip
 
 
@@ -380,6 +387,12 @@ PAIR_DRAINS = 17.5         # met2 spines
 TAIL_GATES = 15.2          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
 UNIT_PITCH = 13.0
+BANK_MIM = 10.5            # cap_bank's XCP and XCN side
+BANK_SWITCH = (5, 6.0)     # cap_bank's XMS: fingers (odd) and finger width
+FINGER = (5.0, 10.0)       # met4 from the strap to a tank MIM's via3: bank and Cc, varactor coupling
+UNDER_STRAP = 2.5          # plate-node met2 under the strap, under the trunks, and where they end
+OVER_TRUNKS = 3.5
+TRUNK_EDGE = 8.8
 
 
 def reach(net, y):
@@ -559,40 +572,50 @@ def bank_unit(y, bit, name=None):
     dummy unit."""
     dummy = bit is None
     cap_y = y + 1.6
+    middle = cap_y + BANK_MIM / 2
     source, drain, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
-    # switch: 30 um as four 7.5 um fingers, within the unit's pitch
-    switch = centred_row(y + 2.75, 7.5, 0.15, [(gate, "top")] * 4, [source, drain, source, drain, source], "n")
+    # switch: an odd finger count, so SP and SN strips mirror each other about the axis
+    fingers = BANK_SWITCH[0]
+    switch = centred_row(middle - BANK_SWITCH[1] / 2, BANK_SWITCH[1], 0.15, [(gate, "top")] * fingers,
+                         [source, drain] * ((fingers + 1) // 2), "n")
     ring = ring_around([switch], "p")
-    outer = CAP_INNER + 10.5 + LIP
+    outer = CAP_INNER + BANK_MIM + LIP
     if dummy:
         # plates, switch and gate all on VSS, off the tank
         for sign in (-1, 1):
-            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - 10.5
-            lip = mim(x0, cap_y, 10.5, 10.5, lip="right" if sign > 0 else "left", top_plate=True)
+            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - BANK_MIM
+            lip = mim(x0, cap_y, BANK_MIM, BANK_MIM, lip="right" if sign > 0 else "left", top_plate=True)
             lip_down(lip)
             lip_up(lip)
-            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + 10.5 - PLATE_INSET)
+            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + BANK_MIM - PLATE_INSET)
             box("met4", *lip)
-        middle = buses(switch, ["VSS"])["VSS"]
-        wire("met2", -outer, outer, middle, 0.5)
-        to_trunk("VSS", middle)
+        level = buses(switch, ["VSS"])["VSS"]
+        wire("met2", -outer, outer, level, 0.5)
+        to_trunk("VSS", level)
         low, high = switch["rails"][(gate, "top")]
         x = switch["rail_x"][(gate, "top")][0]
         box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
     else:
-        lip_down(tank_mim(-1, cap_y, 10.5))
-        lip_down(tank_mim(1, cap_y, 10.5))
-        middle = buses(switch, ["SP", "SN"])
-        wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 0.5)
-        wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 0.5)
+        # plate to switch on met2: narrow under the strap and the trunks, which it couples to, and the
+        # row's height beside the switch
+        for sign in (-1, 1):
+            lip_down(tank_mim(sign, cap_y, BANK_MIM, FINGER[0]))
+        buses(switch, ["SP", "SN"], wider={"SP": (switch["x0"] - 0.6, switch["x1"]),
+                                           "SN": (switch["x0"], switch["x1"] + 0.6)})
+        low, high = switch["column"][0] + 0.15, switch["column"][1] - 0.15
+        for sign in (-1, 1):
+            inner = switch["x1"] + 0.4 if sign > 0 else -switch["x0"] + 0.4
+            box("met2", sign * inner, low, sign * TRUNK_EDGE, high)
+            box("met2", sign * TRUNK_EDGE, middle - OVER_TRUNKS / 2, sign * STRAP[0], middle + OVER_TRUNKS / 2)
+            box("met2", sign * STRAP[0], middle - UNDER_STRAP / 2, sign * (RESISTOR_X + 2.0), middle + UNDER_STRAP / 2)
         if name:
-            label("met2", -10.0, middle["SP"], name + "_sp")
-            label("met2", 10.0, middle["SN"], name + "_sn")
+            label("met2", -10.0, middle, name + "_sp")
+            label("met2", 10.0, middle, name + "_sn")
         # bias resistors: 20 kohm from each plate node to VB
         length = 21.0
         total = length + 2 * RESISTOR_HEAD
-        left_heads = resistor_row(-RESISTOR_X - total, middle["SP"] - RESISTOR_W / 2, length, 1)[0]
-        right_heads = resistor_row(RESISTOR_X, middle["SN"] - RESISTOR_W / 2, length, 1)[0]
+        left_heads = resistor_row(-RESISTOR_X - total, middle - RESISTOR_W / 2, length, 1)[0]
+        right_heads = resistor_row(RESISTOR_X, middle - RESISTOR_W / 2, length, 1)[0]
         head_up(left_heads[1])
         head_up(right_heads[0])
         for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
@@ -608,7 +631,7 @@ def bank_unit(y, bit, name=None):
     level = ring_middle(ring, "bottom")
     stack(0.0, level, "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", level, 0.0, h=0.45)
-    return (cap_y, cap_y + 10.5)
+    return (cap_y, cap_y + BANK_MIM)
 
 
 # VARACTORS
@@ -665,8 +688,8 @@ def varactors(y):
     stack(trunk, level, "met2", "met3", LINE - 0.1, 0.5)
     reach("EN_BUF", level)
     cap_y = y - 0.5
-    lip_down(tank_mim(-1, cap_y, 28.0))
-    lip_down(tank_mim(1, cap_y, 28.0))
+    lip_down(tank_mim(-1, cap_y, 28.0, FINGER[1]))
+    lip_down(tank_mim(1, cap_y, 28.0, FINGER[1]))
     return cap_y + 28.0
 
 
@@ -790,8 +813,8 @@ def tail(y, ps_low):
         stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
         wire("met2", sign * TAIL_GATES, sign * (CAP_INNER + 11.0 + LIP), max(rails), 0.45)
         label("met1", sign * TAIL_GATES, level[net], net.lower())
-    lip_down(tank_mim(-1, cap_y, 11.0))
-    lip_down(tank_mim(1, cap_y, 11.0))
+    lip_down(tank_mim(-1, cap_y, 11.0, FINGER[0]))
+    lip_down(tank_mim(1, cap_y, 11.0, FINGER[0]))
     return max(ring[3], cap_y + 11.0)
 
 
@@ -845,6 +868,9 @@ def build():
         bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
     y = bank_y + UNIT_PITCH * len(order)
     vb_top = y - 2.0
+    # Every trunk crosses every unit's plate nodes, four a side, so SP and SN load alike.
+    for net in ("EN", "VBP", "BAND2", "BAND1", "BAND0"):
+        reach(net, vb_top)
     y = varactors(y + 9.5) + 2.0
     well, ps_low = pair(y + 1.0)
     y = tail(well[3] + 2.0, ps_low) + 2.0
