@@ -651,10 +651,11 @@ def varactors(y):
     for row in rows:
         stack(TRUNKS["VTUNE"][0][0], buses(row, ["VTUNE"])["VTUNE"], "met2", "met3", LINE - 0.1, 1.0)
     TRUNK_TOP["VTUNE"] = rows[0]["y1"]
-    for side in ("top", "bottom"):
+    # well ring straight up to the VDD trunks, held 0.15 um clear of the gate rails' met2
+    for side, shift in (("top", 0.055), ("bottom", -0.055)):
         for sign in (-1, 1):
-            stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
-        to_trunk("VDD", ring_middle(ring, side), -TRUNKS["VDD"][0][1])
+            stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side) + shift, "met1", "met3", 0.6, 0.45)
+        reach("VDD", ring_middle(ring, side))
     # gate spines, lower resistors to VSS, upper resistors to EN_BUF, coupling MIMs
     resistor_y = ring[1] - 2.0
     length = 4.7
@@ -677,8 +678,23 @@ def varactors(y):
         level = head_up(ground_head)
         wire("met2", ground_head[0] if sign < 0 else ground_head[2], sign * TRUNKS["VSS"][0][1], level, RESISTOR_W)
         stack(sign * TRUNKS["VSS"][0][1], level, "met2", "met3", 1.9, 0.5)
-        stack(sign * VARACTOR_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * VARACTOR_GATES, sign * (CAP_INNER + 28.0 + LIP), max(rails), 0.45)
+        # gate rails doubled on met2, fed from a met2 band as tall as the rails' span from the coupling
+        # MIM's inner lip
+        for row in rows:
+            low, high = row["rails"][(net, side)]
+            left, right = row["rail_x"][(net, side)]
+            if sign < 0:
+                left = -VARACTOR_GATES
+            else:
+                right = VARACTOR_GATES
+            box("met2", left, low, right, high)
+            cuts("via1", left + (0.4 if sign < 0 else 0.1), low + 0.085, right - (0.4 if sign > 0 else 0.1),
+                 high - 0.085, VIA1, VIA1_SPACE)
+        low = min(row["rails"][(net, side)][0] for row in rows)
+        high = max(row["rails"][(net, side)][1] for row in rows)
+        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (CAP_INNER + LIP), high)
+        cuts("via1", sign * VARACTOR_GATES - VIA1 / 2, low + 0.1, sign * VARACTOR_GATES + VIA1 / 2, high - 0.1,
+             VIA1, VIA1_SPACE)
         label("met1", sign * VARACTOR_GATES, resistor_y + 1.0, "xvar_" + net.lower())
     # both dividers' top ends to EN_BUF
     for head in supply:
