@@ -377,7 +377,9 @@ TRUNKS = {
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
     "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
 }
-PORTS = ["VDD", "VSS", "EN", "VBP", "VTUNE", "BAND2", "BAND1", "BAND0"]
+# port stubs: net, bottom and height of its met4; the supplies' carry the tail's current on either side
+PORT_STUBS = [("VSS", 63.0, 3.0), ("VDD", 66.5, 3.0), ("VTUNE", 70.0, 1.0), ("EN", 71.5, 1.0),
+              ("VBP", 70.0, 1.0), ("BAND2", 71.5, 1.0), ("BAND1", 73.0, 1.0), ("BAND0", 74.5, 1.0)]
 TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
 TRUNK_BOTTOM = {}
@@ -865,10 +867,18 @@ def ports(pad_y, vb_top):
     for sign in (-1, 1):
         box("met3", sign * VB_LINE - LINE / 2, TRUNK_BASE, sign * VB_LINE + LINE / 2, vb_top)
     label("met3", -VB_LINE, TRUNK_BASE + 2.0, "vb")
-    for net in PORTS:
-        label("met3", TRUNKS[net][0][0], TRUNK_BASE + 0.5, net)
-    label("met5", -(PAD[0] + PAD[1]) / 2, pad_y, "TANKP")
-    label("met5", (PAD[0] + PAD[1]) / 2, pad_y, "TANKN")
+    # each port on met4 from its trunk out to the cell's side, over the control slices
+    edge = VB_LINE + LINE / 2
+    for net, bottom, h in PORT_STUBS:
+        for x in TRUNKS[net][0]:
+            sign = 1 if x > 0 else -1
+            w = TRUNKS[net][1]
+            box("met4", x - sign * w / 2, bottom, sign * edge, bottom + h)
+            cuts("via3", x - w / 2 + VIA3_AROUND, bottom + VIA3_AROUND, x + w / 2 - VIA3_AROUND,
+                 bottom + h - VIA3_AROUND, VIA3, VIA3_SPACE)
+            label("met4", sign * (edge - 0.5), bottom + h / 2, net)
+    label("met4", -(PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKP")
+    label("met4", (PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKN")
 
 
 def build():
