@@ -215,11 +215,19 @@ def bus_bands(row, count):
     return [(low + k * (h + BUS_GAP), low + k * (h + BUS_GAP) + h) for k in range(count)]
 
 
-def buses(row, order, wider=None):
+def buses(row, order, wider=None, heights=None):
     """met2 buses across the row, one a net in order from the bottom, via1 on that net's strips;
-    wider[net] carries a bus out to (x_left, x_right)."""
+    wider[net] carries a bus out to (x_left, x_right); heights, if given, sets each bus's height,
+    0.2 um apart."""
     out = {}
-    for net, (y0, y1) in zip(order, bus_bands(row, len(order))):
+    bands = bus_bands(row, len(order))
+    if heights:
+        low = row["column"][0] + 0.15
+        bands = []
+        for h in heights:
+            bands.append((low, low + h))
+            low += h + 0.2
+    for net, (y0, y1) in zip(order, bands):
         left, right = row["x0"], row["x1"]
         if wider and net in wider:
             left, right = min(left, wider[net][0]), max(right, wider[net][1])
@@ -228,7 +236,7 @@ def buses(row, order, wider=None):
             if strip == net:
                 cuts("via1", x - VIA1 / 2, y0 + VIA1_AROUND - 0.03, x + VIA1 / 2, y1 - VIA1_AROUND + 0.03,
                      VIA1, VIA1_SPACE)
-        out[net] = (y0 + y1) / 2
+        out[net] = (y0, y1)
     return out
 
 
@@ -363,7 +371,7 @@ def head_up(head):
 
 # FLOOR PLAN
 # x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
-STRAP = (23.0, 31.0)       # 8 um of met4 and met5: about 0.35 ohm end to end, against 7 ohm in the coil
+STRAP = (24.0, 31.0)       # 7 um of met4 and met5: about 0.4 ohm end to end, against 7 ohm in the coil
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
@@ -384,11 +392,16 @@ TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
 TRUNK_BOTTOM = {}
 PS_RISER = 7.0             # met3: tail drains to the PMOS sources
+PS_WIDTH = 1.6
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
+DRAIN_SPINE = 1.2
+PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 15.2          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
 UNIT_PITCH = 13.0
+TAIL_COPIES = 40           # XMTAIL's m, and XMTD's
+TAIL_ROWS = 2
 BANK_MIM = 10.5            # cap_bank's XCP and XCN side
 BANK_SWITCH = (5, 6.0)     # cap_bank's XMS: fingers (odd) and finger width
 FINGER = (5.0, 10.0)       # met4 from the strap to a tank MIM's via3: bank and Cc, varactor coupling
@@ -557,7 +570,8 @@ def en_switch(y):
     to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
     # VRB on the lower bus with the PMOS drain, VBP on the upper
     vrb, vbp = TRUNKS["VRB"][0][0], TRUNKS["VBP"][0][0]
-    middle = buses(nmos, ["VRB", "VBP"], wider={"VRB": (vrb - LINE / 2, 0.0), "VBP": (0.0, vbp + LINE / 2)})
+    middle = {net: sum(band) / 2 for net, band in
+              buses(nmos, ["VRB", "VBP"], wider={"VRB": (vrb - LINE / 2, 0.0), "VBP": (0.0, vbp + LINE / 2)}).items()}
     via1_at(pmos["strip_x"][1], middle["VRB"])
     stack(vrb, middle["VRB"], "met2", "met3", LINE - 0.1, 0.45)
     stack(vbp, middle["VBP"], "met2", "met3", LINE - 0.1, 0.45)
@@ -591,7 +605,7 @@ def bank_unit(y, bit, name=None):
             lip_up(lip)
             box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + BANK_MIM - PLATE_INSET)
             box("met4", *lip)
-        level = buses(switch, ["VSS"])["VSS"]
+        level = sum(buses(switch, ["VSS"])["VSS"]) / 2
         wire("met2", -outer, outer, level, 0.5)
         to_trunk("VSS", level)
         low, high = switch["rails"][(gate, "top")]
@@ -651,7 +665,7 @@ def varactors(y):
         rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, gates, strips, "p"))
     ring = ring_around(rows, "n")
     for row in rows:
-        stack(TRUNKS["VTUNE"][0][0], buses(row, ["VTUNE"])["VTUNE"], "met2", "met3", LINE - 0.1, 1.0)
+        stack(TRUNKS["VTUNE"][0][0], sum(buses(row, ["VTUNE"])["VTUNE"]) / 2, "met2", "met3", LINE - 0.1, 1.0)
     TRUNK_TOP["VTUNE"] = rows[0]["y1"]
     # well ring straight up to the VDD trunks, held 0.15 um clear of the gate rails' met2
     for side, shift in (("top", 0.055), ("bottom", -0.055)):
@@ -694,7 +708,7 @@ def varactors(y):
                  high - 0.085, VIA1, VIA1_SPACE)
         low = min(row["rails"][(net, side)][0] for row in rows)
         high = max(row["rails"][(net, side)][1] for row in rows)
-        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (CAP_INNER + LIP), high)
+        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (CAP_INNER - LIP_GAP), high)
         cuts("via1", sign * VARACTOR_GATES - VIA1 / 2, low + 0.1, sign * VARACTOR_GATES + VIA1 / 2, high - 0.1,
              VIA1, VIA1_SPACE)
         label("met1", sign * VARACTOR_GATES, resistor_y + 1.0, "xvar_" + net.lower())
@@ -728,50 +742,68 @@ def pair_row(y, w, l, units, kind, source):
 
 
 def pair(y):
-    """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet on met1
-    spines, drain buses on met2 spines, and one via1 a side joins the two (the cross-connection)."""
-    nmos = pair_row(y + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
+    """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet
+    on met1 spines, drains on met2 spines, and one via1 a side joins the two (the cross-connection).
+    Each NMOS strip carries two fingers' share of the tail's current, more than a bus band's via1 can
+    take, so every strip has via1 its full length: VSS strips reach down over the gate rail to a met2
+    bus over the tap ring, drain strips reach up through via2 to a met3 bus each."""
+    nmos = pair_row(y + 1.0 + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
     substrate = ring_around([nmos], "p")
-    n_bus = buses(nmos, ["VSS", "TANKP", "TANKN"])
-    to_trunk("VSS", n_bus["VSS"], nmos["x0"], sides=(-1,), h=0.6)
-    to_trunk("VSS", n_bus["VSS"], nmos["x1"], sides=(1,), h=0.6)
+    low, high = nmos["column"]
+    middle = (low + high) / 2
+    halves = {"TANKP": (low, middle - 0.15), "TANKN": (middle + 0.15, high)}
+    ground = (nmos["y0"] - 1.95, nmos["y0"] - 0.75)
+    for x, net in zip(nmos["strip_x"], nmos["strips"]):
+        cuts("via1", x - VIA1 / 2, low + VIA1_AROUND, x + VIA1 / 2, high - VIA1_AROUND, VIA1, VIA1_SPACE)
+        if net == "VSS":
+            box("met2", x - COLUMN / 2, ground[1] - 0.1, x + COLUMN / 2, high)
+        else:
+            box("met2", x - COLUMN / 2, low, x + COLUMN / 2, high)
+            cuts("via2", x - VIA2 / 2, halves[net][0] + VIA1_AROUND, x + VIA2 / 2, halves[net][1] - VIA1_AROUND,
+                 VIA2, VIA2_SPACE)
+    edge = nmos["x1"]
+    box("met2", -TRUNKS["VSS"][0][1], ground[0], TRUNKS["VSS"][0][1], ground[1])
+    for sign in (-1, 1):
+        stack(sign * TRUNKS["VSS"][0][1], sum(ground) / 2, "met2", "met3", 1.9, ground[1] - ground[0])
+    reach("VSS", ground[1])
     stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", ring_middle(substrate, "bottom"), 0.0, h=0.45)
     pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
     well = ring_around([pmos], "n")
-    p_bus = buses(pmos, ["TANKP", "PS", "TANKN"])
+    # PS narrower than the drains: each drain bus carries its side's whole current to the spine
+    p_bands = buses(pmos, ["TANKP", "PS", "TANKN"], heights=PMOS_BUSES)
     for sign in (-1, 1):
-        stack(sign * PS_RISER, p_bus["PS"], "met2", "met3", 0.6, 0.6)
-        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", 0.6, 0.45)
+        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", PS_WIDTH, p_bands["PS"][1] - p_bands["PS"][0])
+        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH, 0.45)
     crossing = (substrate[3] + well[1]) / 2
-    p_bands = dict(zip(["TANKP", "PS", "TANKN"], bus_bands(pmos, 3)))
-    n_bands = dict(zip(["VSS", "TANKP", "TANKN"], bus_bands(nmos, 3)))
     for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
         # gate spine
         p_rail = rail_out(pmos, (net, side), sign * PAIR_GATES)
         n_rail = rail_out(nmos, (net, side), sign * PAIR_GATES)
         upright("met1", sign * PAIR_GATES, min(p_rail, n_rail) - COLUMN / 2, max(p_rail, n_rail) + COLUMN / 2, COLUMN)
+        # NMOS drains: met3 over the row, down to met2 past its end
+        n_low, n_high = halves[net]
+        box("met3", sign * (edge + 2.8), n_low, -sign * edge, n_high)
+        via("met2", "met3", min(sign * (edge + 0.7), sign * (edge + 2.8)), n_low,
+            max(sign * (edge + 0.7), sign * (edge + 2.8)), n_high)
         # drain spine
         p_low, p_high = p_bands[net]
-        n_low, n_high = n_bands[net]
-        box("met2", sign * PAIR_DRAINS, p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
-        box("met2", sign * PAIR_DRAINS, n_low, nmos["x1"] if sign > 0 else nmos["x0"], n_high)
-        upright("met2", sign * PAIR_DRAINS, min(p_low, n_low), max(p_high, n_high), 0.5)
+        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
+        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), n_low, sign * (edge + 0.7), n_high)
+        upright("met2", sign * PAIR_DRAINS, n_low, p_high, DRAIN_SPINE)
         # cross-connection: a met2 stub from the drain spine over the gate spine
         wire("met2", sign * PAIR_DRAINS, sign * (PAIR_GATES - 0.25), crossing, 0.45)
         via1_at(sign * PAIR_GATES, crossing)
         upright("met1", sign * PAIR_GATES, crossing - 0.3, crossing + 0.3, COLUMN)
         # riser to the strap
         inner = sign * (STRAP[0] + 0.2)
-        level = (n_low + n_high) / 2
-        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, level, 0.6)
-        via("met2", "met4", min(inner, inner + sign * 1.4), level - 0.5, max(inner, inner + sign * 1.4), level + 0.5)
-    return well, p_bus["PS"]
+        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, (n_low + n_high) / 2, n_high - n_low)
+        via("met2", "met4", min(inner, inner + sign * 1.4), n_low, max(inner, inner + sign * 1.4), n_high)
+    return well, p_bands["PS"]
 
 
 # TAIL
 
-def tail(y, ps_low):
+def tail(y, ps_band):
     """The tail (A: TG on the top rails, drains on PS) and its balancing copy (B: TGD on the bottom
     rails, shorted to VDD) as two interleaved arrays in one n-well at VDD; Rb and its copy in one
     res_high_po row with a dummy at each end; Cc and its copy beside them under the straps."""
@@ -798,7 +830,9 @@ def tail(y, ps_low):
         upright("met1", sign * TAIL_GATES, level[name] - 0.25, level[name] + 0.25, COLUMN)
     # arrays
     rows = []
-    for k, order in enumerate(("AB" * 10, "BA" * 10)):
+    units = TAIL_COPIES // (2 * TAIL_ROWS)
+    for k in range(TAIL_ROWS):
+        order = ("AB" if k % 2 == 0 else "BA") * units
         gates, strips = [], ["VDD"]
         for unit in order:
             if unit == "A":
@@ -808,28 +842,30 @@ def tail(y, ps_low):
                 gates += [("TGD", "bottom")] * 2
                 strips += ["VDD", "VDD"]
         gates, strips = with_dummies(gates, strips, "VDD")
-        rows.append(centred_row(y + 5.8 + 4.4 * (1 - k), 3.0, 0.35, gates, strips, "plvt"))
+        rows.append(centred_row(y + 5.8 + 4.4 * (TAIL_ROWS - 1 - k), 3.0, 0.35, gates, strips, "plvt"))
     ring = ring_around(rows, "n")
     for row in rows:
-        middle = buses(row, ["VDD", "PS"])
-        to_trunk("VDD", middle["VDD"], row["x0"], sides=(-1,), h=0.6)
-        to_trunk("VDD", middle["VDD"], row["x1"], sides=(1,), h=0.6)
+        bands = buses(row, ["VDD", "PS"])
+        h = bands["VDD"][1] - bands["VDD"][0]
+        to_trunk("VDD", sum(bands["VDD"]) / 2, row["x0"], sides=(-1,), h=h)
+        to_trunk("VDD", sum(bands["VDD"]) / 2, row["x1"], sides=(1,), h=h)
         for sign in (-1, 1):
-            stack(sign * PS_RISER, middle["PS"], "met2", "met3", 0.6, 0.6)
+            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", PS_WIDTH, bands["PS"][1] - bands["PS"][0])
+    top = bus_bands(rows[0], 2)[1][1]
     for sign in (-1, 1):
-        upright("met3", sign * PS_RISER, ps_low, bus_bands(rows[0], 2)[1][1], 0.6)
-    label("met3", -PS_RISER, ps_low - 0.5 + (bus_bands(rows[0], 2)[1][1] - ps_low) / 2, "ps")
+        upright("met3", sign * PS_RISER, ps_band[0], top, PS_WIDTH)
+    label("met3", -PS_RISER, (ps_band[0] + top) / 2, "ps")
     for side in ("top", "bottom"):
         for sign in (-1, 1):
             stack(sign * (ring[2] - 0.8), ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
             to_trunk("VDD", ring_middle(ring, side), sign * (ring[2] - 0.8), sides=(sign,), h=0.45)
     # gate spines down to Rb's heads and out to Cc's lips
-    cap_y = rows[1]["y0"] - 1.5
+    cap_y = rows[-1]["y0"] - 1.5
     for net, side, sign in (("TG", "top", 1), ("TGD", "bottom", -1)):
         rails = [rail_out(row, (net, side), sign * TAIL_GATES) for row in rows]
         upright("met1", sign * TAIL_GATES, level[net] - 0.25, max(rails) + COLUMN / 2, COLUMN)
         stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER + 11.0 + LIP), max(rails), 0.45)
+        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER - LIP_GAP), max(rails), 0.45)
         label("met1", sign * TAIL_GATES, level[net], net.lower())
     lip_down(tank_mim(-1, cap_y, 11.0, FINGER[0]))
     lip_down(tank_mim(1, cap_y, 11.0, FINGER[0]))
@@ -898,8 +934,8 @@ def build():
     for net in ("EN", "VBP", "BAND2", "BAND1", "BAND0"):
         reach(net, vb_top)
     y = varactors(y + 9.5) + 2.0
-    well, ps_low = pair(y + 1.0)
-    y = tail(well[3] + 2.0, ps_low) + 2.0
+    well, ps_band = pair(y + 1.0)
+    y = tail(well[3] + 2.0, ps_band) + 2.0
     tank_straps(bank_y - 1.0, y + PAD_HEIGHT)
     ports(y + PAD_HEIGHT / 2, vb_top)
 
