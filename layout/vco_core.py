@@ -277,7 +277,7 @@ def ring_middle(ring, side):
     return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
 
 
-def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None):
+def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None, reach=LIP):
     """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (its own
     plate, or a finger over a strip at the left (-1) or right (+1) edge), and a met3 lip on one side
     for the bottom plate. Returns the lip."""
@@ -286,10 +286,10 @@ def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None):
     MIMS.append((x0, y0, x1, y1))
     plate = [x0 - PLATE_AROUND, y0 - PLATE_AROUND, x1 + PLATE_AROUND, y1 + PLATE_AROUND]
     if lip == "left":
-        plate[0] = x0 - LIP
+        plate[0] = x0 - reach
         lip_box = (plate[0], y0, x0 - LIP_GAP, y1)
     else:
-        plate[2] = x1 + LIP
+        plate[2] = x1 + reach
         lip_box = (x1 + LIP_GAP, y0, plate[2], y1)
     box("met3", *plate)
     left, right = x0 + TOP_CONTACT_INSET, x1 - TOP_CONTACT_INSET
@@ -312,7 +312,7 @@ def tank_mim(sign, y0, size, finger):
     inner edge, the plate's full height. Returns the lip."""
     x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
     lip = mim(x0, y0, size, size, lip="left" if sign > 0 else "right", top_plate=False, contacts=-sign,
-              finger=finger)
+              finger=finger, reach=TANK_LIP)
     # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance: the finger
     # is kept no taller than its via3 need.
     edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
@@ -375,6 +375,7 @@ STRAP = (24.0, 31.0)       # 7 um of met4 and met5: about 0.4 ohm end to end, ag
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
+TANK_LIP = 1.0             # a tank MIM's plate past its inner edge
 CONTACT_STRIP = 1.0        # via3 along a tank MIM's inner edge, under a met4 finger from the strap
 RESISTOR_X = 44.5          # the bank's bias resistors, outside the MIMs
 VB_LINE = 70.0             # met3: VB up both sides of the bank
@@ -399,6 +400,7 @@ DRAIN_SPINE = 1.2
 PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 15.2          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
+RAIL_WIDENING = (1.0, 0.45)  # varactor gate rails' met2 past their met1: outer, inner
 UNIT_PITCH = 13.0
 TAIL_COPIES = 40           # XMTAIL's m, and XMTD's
 TAIL_ROWS = 2
@@ -662,15 +664,14 @@ def varactors(y):
     for k, order in enumerate((first, second)):
         gates = [("GP", "top") if unit == "A" else ("GN", "bottom") for unit in order]
         gates, strips = with_dummies(gates, ["VTUNE"] * (len(order) + 1), "VTUNE")
-        rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, gates, strips, "p"))
+        rows.append(centred_row(y + 9.2 - k * 7.4, 5.0, 0.5, gates, strips, "p"))
     ring = ring_around(rows, "n")
     for row in rows:
         stack(TRUNKS["VTUNE"][0][0], sum(buses(row, ["VTUNE"])["VTUNE"]) / 2, "met2", "met3", LINE - 0.1, 1.0)
     TRUNK_TOP["VTUNE"] = rows[0]["y1"]
-    # well ring straight up to the VDD trunks, held 0.15 um clear of the gate rails' met2
-    for side, shift in (("top", 0.055), ("bottom", -0.055)):
-        for sign in (-1, 1):
-            stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side) + shift, "met1", "met3", 0.6, 0.45)
+    # well ring up to a VDD trunk at the far end of each side's widened gate rail
+    for side, sign in (("top", 1), ("bottom", -1)):
+        stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side) + sign * 0.055, "met1", "met3", 0.6, 0.45)
         reach("VDD", ring_middle(ring, side))
     # gate spines, lower resistors to VSS, upper resistors to EN_BUF, coupling MIMs
     resistor_y = ring[1] - 2.0
@@ -704,6 +705,16 @@ def varactors(y):
             else:
                 right = VARACTOR_GATES
             box("met2", left, low, right, high)
+            # the outer rail's met2 widens over the well ring, the inner one into the rows' gap
+            outer = row is rows[0] if side == "top" else row is rows[-1]
+            widening = RAIL_WIDENING[0] if outer else RAIL_WIDENING[1]
+            wide = (left, right)
+            if outer:
+                wide = (left, TRUNKS["VDD"][0][1] - 0.6) if sign < 0 else (-TRUNKS["VDD"][0][1] + 0.6, right)
+            if side == "top":
+                box("met2", wide[0], high, wide[1], high + widening)
+            else:
+                box("met2", wide[0], low - widening, wide[1], low)
             cuts("via1", left + (0.4 if sign < 0 else 0.1), low + 0.085, right - (0.4 if sign > 0 else 0.1),
                  high - 0.085, VIA1, VIA1_SPACE)
         low = min(row["rails"][(net, side)][0] for row in rows)
