@@ -30,7 +30,6 @@ VIA3_SPACE = 0.20
 VIA3_AROUND = 0.09
 VIA4 = 0.80
 VIA4_SPACE = 0.80
-MET4_AROUND_VIA4 = 0.19
 MET5_AROUND_VIA4 = 0.31
 IMPLANT_AROUND = 0.125
 LVTN_AROUND = 0.18
@@ -44,7 +43,6 @@ TOP_CONTACT_INSET = 0.40   # via3 inside the cap layer
 LIP_GAP = 0.50             # bottom plate's via2 clear of the cap layer
 LIP = 1.00
 PLATE_INSET = 0.195        # a MIM's own met4 top plate inside the cap layer
-MIM_VIA4_CLEAR = 0.50
 RESISTOR_W = 0.35          # res_high_po body
 RESISTOR_HEAD = 2.08       # contact head at each end of the body
 RESISTOR_LICON = (0.19, 2.00)
@@ -74,7 +72,6 @@ CUTS = {
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
 TOP = LAYOUT.create_cell("vco_core")
-MIMS = []
 
 
 # DRAWING
@@ -215,19 +212,11 @@ def bus_bands(row, count):
     return [(low + k * (h + BUS_GAP), low + k * (h + BUS_GAP) + h) for k in range(count)]
 
 
-def buses(row, order, wider=None, heights=None):
+def buses(row, order, wider=None):
     """met2 buses across the row, one a net in order from the bottom, via1 on that net's strips;
-    wider[net] carries a bus out to (x_left, x_right); heights, if given, sets each bus's height,
-    0.2 um apart."""
+    wider[net] carries a bus out to (x_left, x_right)."""
     out = {}
-    bands = bus_bands(row, len(order))
-    if heights:
-        low = row["column"][0] + 0.15
-        bands = []
-        for h in heights:
-            bands.append((low, low + h))
-            low += h + 0.2
-    for net, (y0, y1) in zip(order, bands):
+    for net, (y0, y1) in zip(order, bus_bands(row, len(order))):
         left, right = row["x0"], row["x1"]
         if wider and net in wider:
             left, right = min(left, wider[net][0]), max(right, wider[net][1])
@@ -283,7 +272,6 @@ def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None, reach
     for the bottom plate. Returns the lip."""
     x1, y1 = x0 + w, y0 + l
     box("capm", x0, y0, x1, y1)
-    MIMS.append((x0, y0, x1, y1))
     plate = [x0 - PLATE_AROUND, y0 - PLATE_AROUND, x1 + PLATE_AROUND, y1 + PLATE_AROUND]
     if lip == "left":
         plate[0] = x0 - reach
@@ -780,8 +768,16 @@ def pair(y):
     stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
     pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
     well = ring_around([pmos], "n")
-    # PS narrower than the drains: each drain bus carries its side's whole current to the spine
-    p_bands = buses(pmos, ["TANKP", "PS", "TANKN"], heights=PMOS_BUSES)
+    # PS narrower than the drains: each drain bus carries its side's whole current to its spine
+    p_bands = {}
+    low = pmos["column"][0] + 0.15
+    for net, h in zip(("TANKP", "PS", "TANKN"), PMOS_BUSES):
+        p_bands[net] = (low, low + h)
+        box("met2", pmos["x0"], low, pmos["x1"], low + h)
+        for x, strip in zip(pmos["strip_x"], pmos["strips"]):
+            if strip == net:
+                cuts("via1", x - VIA1 / 2, low + 0.055, x + VIA1 / 2, low + h - 0.055, VIA1, VIA1_SPACE)
+        low += h + 0.2
     for sign in (-1, 1):
         stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", PS_WIDTH, p_bands["PS"][1] - p_bands["PS"][0])
         stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH, 0.45)
@@ -887,22 +883,13 @@ def tail(y, ps_band):
 
 def tank_straps(y0, y1):
     """met4 and met5 straps the height of the core, ending in the inductor's pads."""
-    # Magic loses a MIM's top plate where a via4 sits over its via3: via4 stays off the cap layer
-    keep_out = db.Region()
-    for m in MIMS:
-        keep_out.insert(db.Box(nanometres(m[0]), nanometres(m[1]), nanometres(m[2]), nanometres(m[3]))
-                        .enlarged(nanometres(MIM_VIA4_CLEAR), nanometres(MIM_VIA4_CLEAR)))
     for sign in (-1, 1):
         for (inner, outer), bottom, top in ((STRAP, y0, y1 - PAD_HEIGHT), (PAD, y1 - PAD_HEIGHT, y1)):
             left, right = sorted((sign * inner, sign * outer))
             box("met5", left, bottom, right, top)
             box("met4", left, bottom, right, top)
-            for x in centres(left + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
-                for y in centres(bottom + MET5_AROUND_VIA4, top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
-                    cut = db.Box(nanometres(x - VIA4 / 2), nanometres(y - VIA4 / 2),
-                                 nanometres(x + VIA4 / 2), nanometres(y + VIA4 / 2))
-                    if keep_out.interacting(db.Region(cut)).is_empty():
-                        box("via4", x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
+            cuts("via4", left + MET5_AROUND_VIA4, bottom + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4,
+                 top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE)
 
 
 # PORTS
