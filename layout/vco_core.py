@@ -779,7 +779,7 @@ def pair(y):
                 cuts("via1", x - VIA1 / 2, low + 0.055, x + VIA1 / 2, low + h - 0.055, VIA1, VIA1_SPACE)
         low += h + 0.2
     for sign in (-1, 1):
-        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", PS_WIDTH, p_bands["PS"][1] - p_bands["PS"][0])
+        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", 2 * PS_WIDTH, p_bands["PS"][1] - p_bands["PS"][0])
         stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH, 0.45)
     crossing = (substrate[3] + well[1]) / 2
     for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
@@ -853,11 +853,13 @@ def tail(y, ps_band):
     ring = ring_around(rows, "n")
     for row in rows:
         bands = buses(row, ["VDD", "PS"])
-        h = bands["VDD"][1] - bands["VDD"][0]
-        to_trunk("VDD", sum(bands["VDD"]) / 2, row["x0"], sides=(-1,), h=h)
-        to_trunk("VDD", sum(bands["VDD"]) / 2, row["x1"], sides=(1,), h=h)
+        # past the row's ends the VDD wires widen, for nine via2 at each trunk
+        supply = bands["VDD"][0] + 0.85
+        box("met2", row["x0"] - 0.5, bands["VDD"][0], row["x1"] + 0.5, bands["VDD"][1])
+        to_trunk("VDD", supply, row["x0"] - 0.4, sides=(-1,), h=1.7)
+        to_trunk("VDD", supply, row["x1"] + 0.4, sides=(1,), h=1.7)
         for sign in (-1, 1):
-            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", PS_WIDTH, bands["PS"][1] - bands["PS"][0])
+            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", 2 * PS_WIDTH, bands["PS"][1] - bands["PS"][0])
     top = bus_bands(rows[0], 2)[1][1]
     for sign in (-1, 1):
         upright("met3", sign * PS_RISER, ps_band[0], top, PS_WIDTH)
