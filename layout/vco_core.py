@@ -359,7 +359,7 @@ def head_up(head):
 
 # FLOOR PLAN
 # x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
-STRAP = (24.0, 31.0)       # 7 um of met4 and met5: about 0.4 ohm end to end, against 7 ohm in the coil
+STRAP = (24.4, 31.0)       # 6.6 um of met4 and met5: 0.43 ohm end to end, against 7 ohm in the coil
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
@@ -381,7 +381,7 @@ TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
 TRUNK_BOTTOM = {}
 PS_RISER = 7.0             # met3: tail drains to the PMOS sources
-PS_WIDTH = 1.6
+PS_WIDTH = (0.8, 3.2)      # riser, and its via2 stacks on the PS buses
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
 DRAIN_SPINE = 1.2
@@ -744,23 +744,28 @@ def pair(y):
     """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet
     on met1 spines, drains on met2 spines, and one via1 a side joins the two (the cross-connection).
     Each NMOS strip carries two fingers' share of the tail's current, more than a bus band's via1 can
-    take, so every strip has via1 its full length: VSS strips reach down over the gate rail to a met2
-    bus over the tap ring, drain strips reach up through via2 to a met3 bus each."""
+    take, so every strip has via1 its full length: VSS strips reach over both gate rails to met2 buses
+    on the tap ring, joined past the row's ends, and drain strips reach up through via2 to a met3 bus
+    each."""
     nmos = pair_row(y + 1.0 + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
     substrate = ring_around([nmos], "p")
     low, high = nmos["column"]
     middle = (low + high) / 2
     halves = {"TANKP": (low, middle - 0.15), "TANKN": (middle + 0.15, high)}
     ground = (nmos["y0"] - 1.95, nmos["y0"] - 0.75)
+    roof = (nmos["y1"] + 0.75, nmos["y1"] + 1.6)
     for x, net in zip(nmos["strip_x"], nmos["strips"]):
         cuts("via1", x - VIA1 / 2, low + VIA1_AROUND, x + VIA1 / 2, high - VIA1_AROUND, VIA1, VIA1_SPACE)
         if net == "VSS":
-            box("met2", x - COLUMN / 2, ground[1] - 0.1, x + COLUMN / 2, high)
+            box("met2", x - COLUMN / 2, ground[1] - 0.1, x + COLUMN / 2, roof[0] + 0.1)
         else:
             box("met2", x - COLUMN / 2, low, x + COLUMN / 2, high)
             cuts("via2", x - VIA2 / 2, halves[net][0] + VIA1_AROUND, x + VIA2 / 2, halves[net][1] - VIA1_AROUND,
                  VIA2, VIA2_SPACE)
     edge = nmos["x1"]
+    box("met2", -(edge + 1.2), roof[0], edge + 1.2, roof[1])
+    for sign in (-1, 1):
+        box("met2", sign * (edge + 0.2), ground[0], sign * (edge + 1.2), roof[1])
     box("met2", -TRUNKS["VSS"][0][1], ground[0], TRUNKS["VSS"][0][1], ground[1])
     for sign in (-1, 1):
         stack(sign * TRUNKS["VSS"][0][1], sum(ground) / 2, "met2", "met3", 1.9, ground[1] - ground[0])
@@ -779,8 +784,8 @@ def pair(y):
                 cuts("via1", x - VIA1 / 2, low + 0.055, x + VIA1 / 2, low + h - 0.055, VIA1, VIA1_SPACE)
         low += h + 0.2
     for sign in (-1, 1):
-        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", 2 * PS_WIDTH, p_bands["PS"][1] - p_bands["PS"][0])
-        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH, 0.45)
+        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", PS_WIDTH[1], p_bands["PS"][1] - p_bands["PS"][0])
+        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH[0], 0.45)
     crossing = (substrate[3] + well[1]) / 2
     for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
         # gate spine
@@ -789,23 +794,25 @@ def pair(y):
         upright("met1", sign * PAIR_GATES, min(p_rail, n_rail) - COLUMN / 2, max(p_rail, n_rail) + COLUMN / 2, COLUMN)
         # NMOS drains: met3 over the row, down to met2 past its end
         n_low, n_high = halves[net]
-        box("met3", sign * (edge + 2.8), n_low, -sign * edge, n_high)
-        via("met2", "met3", min(sign * (edge + 0.7), sign * (edge + 2.8)), n_low,
-            max(sign * (edge + 0.7), sign * (edge + 2.8)), n_high)
+        box("met3", sign * (edge + 3.8), n_low, -sign * edge, n_high)
+        via("met2", "met3", min(sign * (edge + 1.6), sign * (edge + 3.8)), n_low,
+            max(sign * (edge + 1.6), sign * (edge + 3.8)), n_high)
         # drain spine
         p_low, p_high = p_bands[net]
         box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
-        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), n_low, sign * (edge + 0.7), n_high)
-        upright("met2", sign * PAIR_DRAINS, n_low, p_high, DRAIN_SPINE)
+        path = ((n_low + n_high) / 2 - DRAIN_SPINE / 2, (n_low + n_high) / 2 + DRAIN_SPINE / 2)
+        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), path[0], sign * (edge + 1.6), path[1])
+        upright("met2", sign * PAIR_DRAINS, path[0], p_high, DRAIN_SPINE)
         # cross-connection: a met2 stub from the drain spine over the gate spine
         wire("met2", sign * PAIR_DRAINS, sign * (PAIR_GATES - 0.25), crossing, 0.45)
         via1_at(sign * PAIR_GATES, crossing)
         upright("met1", sign * PAIR_GATES, crossing - 0.3, crossing + 0.3, COLUMN)
         # riser to the strap
         inner = sign * (STRAP[0] + 0.2)
-        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, (n_low + n_high) / 2, n_high - n_low)
-        via("met2", "met4", min(inner, inner + sign * 1.4), n_low, max(inner, inner + sign * 1.4), n_high)
-    return well, p_bands["PS"]
+        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, sum(path) / 2, DRAIN_SPINE)
+        via("met2", "met4", min(inner, inner + sign * 1.4), path[0], max(inner, inner + sign * 1.4), path[1])
+    # the PS risers start under the TANKP bus, so that both drain buses lie under them alike
+    return well, (p_bands["TANKP"][0], p_bands["PS"][1])
 
 
 # TAIL
@@ -859,10 +866,10 @@ def tail(y, ps_band):
         to_trunk("VDD", supply, row["x0"] - 0.4, sides=(-1,), h=1.7)
         to_trunk("VDD", supply, row["x1"] + 0.4, sides=(1,), h=1.7)
         for sign in (-1, 1):
-            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", 2 * PS_WIDTH, bands["PS"][1] - bands["PS"][0])
+            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", PS_WIDTH[1], bands["PS"][1] - bands["PS"][0])
     top = bus_bands(rows[0], 2)[1][1]
     for sign in (-1, 1):
-        upright("met3", sign * PS_RISER, ps_band[0], top, PS_WIDTH)
+        upright("met3", sign * PS_RISER, ps_band[0], top, PS_WIDTH[0])
     label("met3", -PS_RISER, (ps_band[0] + top) / 2, "ps")
     for side in ("top", "bottom"):
         for sign in (-1, 1):
