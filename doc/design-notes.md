@@ -173,8 +173,9 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   tank capacitor sits just outside its strap and is reached by a short metal-4 finger, and the straps are
   8 um instead of 13 um (0.35 ohm end to end against the coil's 7 ohm): 122 fF a side. XCFIX (0.25 pF) left
   the core to give back the rest.
-- **A via4 over a MIM's via3 left the top plate floating** in Magic's extraction, and LVS failed: the
-  straps keep their via4 0.5 um off every MIM.
+- **A via4 over a MIM's via3 left the top plate floating** in Magic's extraction, and LVS failed. Every
+  tank MIM now lies outside the straps and is reached by a met4 finger, so no via4 sits over a MIM and
+  the straps carry no keep-out.
 - **Magic counts metal 4 over a MIM's own area** as capacitance to the bottom plate (about 0.09 fF/um2),
   on top of the MIM model; the cap layer shields it in silicon. Keeping metal 4 off the plates removed it.
 - **The extracted core simulated four times slower than the schematic** (startup at ss_cold: 428 s against
@@ -202,6 +203,93 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   100 ns while VB is still settling, and the first windows of a calibration see a bank that is still
   drifting. The model meets its row with this, and the drift was not followed further. It may be the
   same cause as the slow 2-to-3 step above.
+
+- **Tank branches through 11 ohm of met2** (review U1, first drawn core): the bank units' and the
+  varactor coupling MIMs' bottom plates had their lips on the outer edge, reached through 0.5 x 42.5 um
+  and 0.45 x 41.7 um of met2, and one unit's wiring alone had Q 26 at 2.5 GHz. Fix: each tank MIM has
+  its lip on the inner edge, the plate's full height on met3, with two via3 columns under a short met4
+  finger from the strap on the same edge; the plate node runs on met2 to the switch, narrow (2.5 um)
+  under the strap and the trunks (3.5 um), whose coupling it would otherwise add, and the row's height
+  beside the switch. The varactor gate rails are doubled on met2 and fed by a met2 band the rails' span
+  tall. Hand calculation below: 1.71 ohm a bank unit's side and 1.04 ohm a varactor side.
+- **Tail current through single vias** (review U2): one via2 a side from the tail to the pair, four via1
+  on each NMOS drain and 0.5 um drain spines, against the kit's 0.48 mA a via2, 0.29 mA a via1 and
+  2.8 mA/um of met2 at 90 C. Sized now for 5.6 mA (4 mA at ff_hot and 40 % more): table below. The NMOS
+  strips carry 1.4 mA each, more than a bus band's via1 can take in a 3.75 um finger, so each strip has
+  via1 its full length; VSS strips leave both ways over the gate rails to met2 buses on the tap ring,
+  and drain strips climb through via2 to a met3 bus each.
+- **The bank switch loaded SP more than SN** (review U3): its strips ran SP SN SP SN SP, 8.78 um2 of
+  junction against 5.85. Five fingers of 6 um now give each node three strips and 7.02 um2, and every
+  trunk crosses every unit (EN, VBP and BAND2..0 run on to the bank's top), since the trunks that
+  stopped early crossed only SN: the top unit's SP carried 1.6 fF more before.
+- **Extra coupling on the tank from the new plate nodes**: the first redraw put TANKP at 140 fF, from
+  met4 fingers the plate's full height over the lip and the cap layer (which Magic counts as plate to
+  plate) and from met2 under the strap. Fingers 5 um and 10 um tall, the plate nodes narrow under the
+  strap, and straps of 6.6 um instead of 8 (0.48 ohm end to end over 180 um, against 0.40) bring
+  TANKP and TANKN to 123.0 and 122.9 fF, against 123.7 and 123.1 fF before (sums of the capacitors on
+  each net in Magic's netlist, build/extracted/vco_core.spice). The plate nodes carry 25.7 to 25.9 fF
+  each, against about 20 fF before; an off unit shows about three quarters of that on the tank.
+- **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
+  the cell's side over the control slices (VDD and VSS on both sides, 3 um wide), and TANKP and TANKN
+  are labelled on the pads' met4 at the top edge.
+
+### Branch resistance at 2.5 GHz
+
+The kit's values are from libs.tech/magic/sky130A.tech: 0.125 ohm/sq for met1 and met2, 0.047 for met3
+and met4, 0.029 for met5, and 9.3, 4.5, 3.41, 3.41 and 0.38 ohm for an mcon, via1, via2, via3 and via4.
+A bank unit's side is 220 fF (289 ohm), and Q of 100 needs 2.9 ohm at most; a varactor side needs
+1.5 ohm at most.
+
+| bank unit side | drawn | ohm |
+|---|---|---|
+| met4 finger, strap to via3 | 2.4 um long, 5 um wide | 0.02 |
+| via3 onto the top plate | 22 | 0.16 |
+| via2 from the plate's lip | 25 in a 0.5 um lip, 7 of them under the node's met2, the rest reached along the lip | 0.19 |
+| met2 to the switch | 7.1 um at 2.5 um, 15.6 um at 3.5 um, 6.9 um at 5.0 um: 8.7 squares | 1.08 |
+| bus in the row, via1 onto three strips | 21 via1 | 0.26 |
+| total | | 1.71 (Q 169) |
+
+| varactor side | drawn | ohm |
+|---|---|---|
+| met4 finger | 2.4 um long, 10 um wide | 0.01 |
+| via3 | 48 | 0.07 |
+| via2 from the lip | 69, 19 under the node's met2 | 0.12 |
+| met2 to the gate spine | 11.9 um at 7.7 um | 0.19 |
+| two gate rails, fed from one end | met1 0.29 um with met2 1.29 um (outer) and 0.74 um (inner) over 35.6 um of gates, a third of the end-to-end value, plus a 1.8 um lead: 1.08 and 1.66 ohm | 0.65 |
+| total | | 1.04 |
+
+A via row along a 0.5 um met2 lip is a ladder of 0.25 ohm/um and 3.41 ohm a via every 0.4 um, which
+reaches about 2.3 um either side of the node's met2. The devices' own contacts are not wiring and are
+left to the circuit: a varactor finger has one poly contact (152 ohm in the kit's table) at one end of
+10 squares of poly (482 ohm, a third of it seen), about 7.3 ohm a side over 43 fingers, which the
+model does not see (rgatemod = 0 in sky130_fd_pr__pfet_01v8), and the bank switch's 51 diffusion
+contacts a side add about 3.6 ohm (185 ohm each).
+
+### Direct current at 90 C
+
+Limits from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, Iavg_max at Tj = 90 C): 2.8 mA/um for
+met1 and met2, 6.8 mA/um for met3 and met4; 0.36, 0.29, 0.48, 0.48 mA for an mcon, via1, via2 and via3.
+The tail's current is taken as 5.6 mA, 2.8 mA a side, and every branch over 0.1 mA is listed.
+
+| branch | mA | drawn | limit, mA |
+|---|---|---|---|
+| VDD or VSS port, either side alone | 5.6 | met4 3 um; 21 (VDD) and 28 (VSS) via3 | 20.4; 10.1 and 13.4 |
+| VDD trunk, VSS trunk (met3) | 5.6 | 1.6 um, 2 um | 10.9, 13.6 |
+| tail row's VDD wire to a trunk | 1.4 | met2 1.7 um, 9 via2 | 4.8, 4.3 |
+| tail row's VDD and PS buses | 1.4 | met2 0.93 um | 2.6 |
+| tail row's PS to its riser | 1.4 | 7 via2 | 3.4 |
+| tail or PMOS strip | 0.28 | 2 via1 (PMOS drain strips 3) | 0.58 (0.87) |
+| PS riser | 2.8 | met3 0.8 um | 5.4 |
+| PMOS PS bus to its riser | 2.8 | 7 via2 | 3.4 |
+| PMOS PS bus, either way from a riser | 1.4 | met2 0.79 um | 2.2 |
+| PMOS drain bus | 2.8 | met2 1.2 um | 3.4 |
+| drain spine, NMOS drain path | 2.8 | met2 1.2 um | 3.4 |
+| NMOS strip (drain or VSS) | 1.4 | 9 via1, 9 mcon | 2.6, 3.2 |
+| NMOS drain strip to its met3 bus | 1.4 | 3 via2 (6 a side, 2.8 mA) | 1.44 (2.9) |
+| NMOS drain bus down to met2 | 2.8 | 15 via2 | 7.2 |
+| NMOS VSS strip's met2, each way | 0.7 | 0.29 um | 0.81 |
+| NMOS VSS buses and their joins | 2.8, 1.4 | met2 1.2 um under, 0.85 um over, joins 1 um | 3.4, 2.4, 2.8 |
+| VSS bus to a trunk | 2.8 | 8 via2 | 3.8 |
 
 ## Model
 
