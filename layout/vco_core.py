@@ -880,8 +880,9 @@ def tail(y, ps_band):
     for net, side, sign in (("TG", "top", 1), ("TGD", "bottom", -1)):
         rails = [rail_out(row, (net, side), sign * TAIL_GATES) for row in rows]
         upright("met1", sign * TAIL_GATES, level[net] - 0.25, max(rails) + COLUMN / 2, COLUMN)
-        stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER - LIP_GAP), max(rails), 0.45)
+        across = min(rails, key=lambda rail: abs(rail - cap_y - 5.5))
+        stack(sign * TAIL_GATES, across, "met1", "met2", COLUMN + 0.1, 0.45)
+        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER - LIP_GAP), across, 0.45)
         label("met1", sign * TAIL_GATES, level[net], net.lower())
     lip_down(tank_mim(-1, cap_y, 11.0, FINGER[0]))
     lip_down(tank_mim(1, cap_y, 11.0, FINGER[0]))
