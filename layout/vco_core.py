@@ -359,7 +359,7 @@ def head_up(head):
 
 # FLOOR PLAN
 # x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
-STRAP = (24.4, 31.0)       # 6.6 um of met4 and met5: 0.43 ohm end to end, against 7 ohm in the coil
+STRAP = (24.5, 31.0)       # 6.5 um of met4 and met5: 0.49 ohm end to end, against 7 ohm in the coil
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
@@ -384,7 +384,7 @@ PS_RISER = 7.0             # met3: tail drains to the PMOS sources
 PS_WIDTH = (0.8, 3.2)      # riser, and its via2 stacks on the PS buses
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
-DRAIN_SPINE = 1.2
+DRAIN_SPINE = 1.1
 PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 15.2          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
@@ -751,7 +751,8 @@ def pair(y):
     substrate = ring_around([nmos], "p")
     low, high = nmos["column"]
     middle = (low + high) / 2
-    halves = {"TANKP": (low, middle - 0.15), "TANKN": (middle + 0.15, high)}
+    # each drain's met3 reaches over its gate rail, for four via2 a strip
+    halves = {"TANKP": (low - 0.35, middle - 0.15), "TANKN": (middle + 0.15, high + 0.35)}
     ground = (nmos["y0"] - 1.95, nmos["y0"] - 0.75)
     roof = (nmos["y1"] + 0.75, nmos["y1"] + 1.6)
     for x, net in zip(nmos["strip_x"], nmos["strips"]):
@@ -759,7 +760,7 @@ def pair(y):
         if net == "VSS":
             box("met2", x - COLUMN / 2, ground[1] - 0.1, x + COLUMN / 2, roof[0] + 0.1)
         else:
-            box("met2", x - COLUMN / 2, low, x + COLUMN / 2, high)
+            box("met2", x - COLUMN / 2, min(low, halves[net][0]), x + COLUMN / 2, max(high, halves[net][1]))
             cuts("via2", x - VIA2 / 2, halves[net][0] + VIA1_AROUND, x + VIA2 / 2, halves[net][1] - VIA1_AROUND,
                  VIA2, VIA2_SPACE)
     edge = nmos["x1"]
