@@ -217,7 +217,7 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   2.8 mA/um of met2 at 90 C. Sized now for 5.6 mA (4 mA at ff_hot and 40 % more): table below. The NMOS
   strips carry 1.4 mA each, more than a bus band's via1 can take in a 3.75 um finger, so each strip has
   via1 its full length; VSS strips leave both ways over the gate rails to met2 buses on the tap ring,
-  and drain strips climb through via2 to a met3 bus each.
+  and drain strips climb through via2 to a met3 bus each, which reaches over its gate rail.
 - **The bank switch loaded SP more than SN** (review U3): its strips ran SP SN SP SN SP, 8.78 um2 of
   junction against 5.85. Five fingers of 6 um now give each node three strips and 7.02 um2, and every
   trunk crosses every unit (EN, VBP and BAND2..0 run on to the bank's top), since the trunks that
@@ -225,8 +225,8 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **Extra coupling on the tank from the new plate nodes**: the first redraw put TANKP at 140 fF, from
   met4 fingers the plate's full height over the lip and the cap layer (which Magic counts as plate to
   plate) and from met2 under the strap. Fingers 5 um and 10 um tall, the plate nodes narrow under the
-  strap, and straps of 6.6 um instead of 8 (0.48 ohm end to end over 180 um, against 0.40) bring
-  TANKP and TANKN to 123.0 and 122.9 fF, against 123.7 and 123.1 fF before (sums of the capacitors on
+  strap, and straps of 6.5 um instead of 8 (0.49 ohm end to end over 180 um, against 0.40) bring
+  TANKP and TANKN to 123.3 and 123.0 fF, against 123.7 and 123.1 fF before (sums of the capacitors on
   each net in Magic's netlist, build/extracted/vco_core.spice). The plate nodes carry 25.7 to 25.9 fF
   each, against about 20 fF before; an off unit shows about three quarters of that on the tank.
 - **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
@@ -245,7 +245,7 @@ A bank unit's side is 220 fF (289 ohm), and Q of 100 needs 2.9 ohm at most; a va
 | met4 finger, strap to via3 | 2.4 um long, 5 um wide | 0.02 |
 | via3 onto the top plate | 22 | 0.16 |
 | via2 from the plate's lip | 25 in a 0.5 um lip, 7 of them under the node's met2, the rest reached along the lip | 0.19 |
-| met2 to the switch | 7.1 um at 2.5 um, 15.6 um at 3.5 um, 6.9 um at 5.0 um: 8.7 squares | 1.08 |
+| met2 to the switch | 7.0 um at 2.5 um, 15.7 um at 3.5 um, 6.9 um at 5.0 um: 8.7 squares | 1.08 |
 | bus in the row, via1 onto three strips | 21 via1 | 0.26 |
 | total | | 1.71 (Q 169) |
 
@@ -283,10 +283,10 @@ The tail's current is taken as 5.6 mA, 2.8 mA a side, and every branch over 0.1 
 | PMOS PS bus to its riser | 2.8 | 7 via2 | 3.4 |
 | PMOS PS bus, either way from a riser | 1.4 | met2 0.79 um | 2.2 |
 | PMOS drain bus | 2.8 | met2 1.2 um | 3.4 |
-| drain spine, NMOS drain path | 2.8 | met2 1.2 um | 3.4 |
+| drain spine, NMOS drain path | 2.8 | met2 1.1 um | 3.1 |
 | NMOS strip (drain or VSS) | 1.4 | 9 via1, 9 mcon | 2.6, 3.2 |
-| NMOS drain strip to its met3 bus | 1.4 | 3 via2 (6 a side, 2.8 mA) | 1.44 (2.9) |
-| NMOS drain bus down to met2 | 2.8 | 15 via2 | 7.2 |
+| NMOS drain strip to its met3 bus | 1.4 | 4 via2 (8 a side, 2.8 mA) | 1.9 (3.8) |
+| NMOS drain bus down to met2 | 2.8 | 20 via2 | 9.6 |
 | NMOS VSS strip's met2, each way | 0.7 | 0.29 um | 0.81 |
 | NMOS VSS buses and their joins | 2.8, 1.4 | met2 1.2 um under, 0.85 um over, joins 1 um | 3.4, 2.4, 2.8 |
 | VSS bus to a trunk | 2.8 | 8 via2 | 3.8 |
