@@ -301,8 +301,8 @@ def tank_mim(sign, y0, size, finger):
     x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
     lip = mim(x0, y0, size, size, lip="left" if sign > 0 else "right", top_plate=False, contacts=-sign,
               finger=finger, reach=TANK_LIP)
-    # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance: the finger
-    # is kept no taller than its via3 need.
+    # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance, so the
+    # finger is no taller than its via3 need.
     edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
     middle = y0 + size / 2
     box("met4", sign * (STRAP[1] - 0.5), middle - finger / 2, edge, middle + finger / 2)
@@ -374,7 +374,8 @@ TRUNKS = {
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
     "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
 }
-# port stubs: net, bottom and height of its met4; the supplies' carry the tail's current on either side
+# port stubs: net, bottom and height of its met4
+# VDD's and VSS's carry the tail's current from either side alone.
 PORT_STUBS = [("VSS", 63.0, 3.0), ("VDD", 66.5, 3.0), ("VTUNE", 70.0, 1.0), ("EN", 71.5, 1.0),
               ("VBP", 70.0, 1.0), ("BAND2", 71.5, 1.0), ("BAND1", 73.0, 1.0), ("BAND0", 74.5, 1.0)]
 TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
@@ -602,8 +603,8 @@ def bank_unit(y, bit, name=None):
         x = switch["rail_x"][(gate, "top")][0]
         box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
     else:
-        # plate to switch on met2: narrow under the strap and the trunks, which it couples to, and the
-        # row's height beside the switch
+        # Each plate node runs on met2, narrow under the strap and the trunks, which it couples to, and
+        # the row's height beside the switch.
         for sign in (-1, 1):
             lip_down(tank_mim(sign, cap_y, BANK_MIM, FINGER[0]))
         buses(switch, ["SP", "SN"], wider={"SP": (switch["x0"] - 0.6, switch["x1"]),
@@ -774,7 +775,7 @@ def pair(y):
     stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
     pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
     well = ring_around([pmos], "n")
-    # PS narrower than the drains: each drain bus carries its side's whole current to its spine
+    # PS narrower than the drains, whose buses carry their side's whole current to the spines
     p_bands = {}
     low = pmos["column"][0] + 0.15
     for net, h in zip(("TANKP", "PS", "TANKN"), PMOS_BUSES):
