@@ -373,6 +373,7 @@ TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
     "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
+    "EN_CMP": ([8.2], LINE),
 }
 # port stubs: net, bottom and height of its met4
 # VDD's and VSS's carry the tail's current from either side alone.
@@ -387,15 +388,18 @@ PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
 DRAIN_SPINE = 1.1
 PMOS_BUSES = (1.2, 0.79, 1.2)
-TAIL_GATES = 15.2          # met1 spines
+TAIL_GATES = 16.0          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
 RAIL_WIDENING = (1.0, 0.45)  # varactor gate rails' met2 past their met1: outer, inner
 UNIT_PITCH = 13.0
-TAIL_COPIES = 40           # XMTAIL's m, and XMTD's
+TAIL_COPIES = 44           # XMTAIL's m, and XMTD's
 TAIL_ROWS = 2
-BANK_MIM = 10.5            # cap_bank's XCP and XCN side
+BANK_MIM = 10.3            # cap_bank's XCP and XCN side
+FIXED_MIM = 10.9           # XCFP and XCFN side
+CHARGE_MIMS = (20.3, 20.2)  # XCQP and XCQB side
 BANK_SWITCH = (5, 6.0)     # cap_bank's XMS: fingers (odd) and finger width
 FINGER = (5.0, 10.0)       # met4 from the strap to a tank MIM's via3: bank and Cc, varactor coupling
+FIXED_PLATE = (5.0, 2.5)   # XCFP's and XCFN's plate node: across the axis, under the straps
 UNDER_STRAP = 2.5          # plate-node met2 under the strap, under the trunks, and where they end
 OVER_TRUNKS = 3.5
 TRUNK_EDGE = 8.8
@@ -463,6 +467,33 @@ def reservoirs():
     wire("met2", -VB_LINE - LINE / 2, VB_LINE + LINE / 2, level, 0.5)
     for sign in (-1, 1):
         stack(sign * VB_LINE, level, "met2", "met3", LINE - 0.1, 0.5)
+
+
+def charge_return():
+    """XCQP and XCQB right of XCRB, their bottom plates on EN_CMP: XCQP's top plate meets VBP at XCRB's
+    lip over a met4 bridge, XCQB's the right VB line, run down to it."""
+    base = 2.0
+    x0 = 48.5
+    vbp_y, vb_y = base, base + CHARGE_MIMS[0] + 2.7
+    for size, y0 in zip(CHARGE_MIMS, (vbp_y, vb_y)):
+        lip = mim(x0, y0, size, size, lip="left", top_plate=True)
+        lip_down(lip)
+    box("met2", x0 - LIP, vbp_y, x0 - LIP_GAP, vb_y + CHARGE_MIMS[1])
+    # XCRB's lip is VBP
+    box("met4", 46.5, vbp_y + 6.0, x0 + 1.0, vbp_y + 10.0)
+    cuts("via3", 46.5 + VIA3_AROUND, vbp_y + 6.1, 47.0 - VIA3_AROUND, vbp_y + 9.9, VIA3, VIA3_SPACE)
+    # VB: met4 up from the plate to the right VB line's foot, under the port stubs
+    right = x0 + CHARGE_MIMS[1] - 0.3
+    box("met4", right - 2.0, vb_y + CHARGE_MIMS[1] - 3.0, right, TRUNK_BASE + 2.0)
+    box("met4", right - 2.0, TRUNK_BASE, VB_LINE + LINE / 2, TRUNK_BASE + 2.0)
+    cuts("via3", VB_LINE - LINE / 2 + VIA3_AROUND, TRUNK_BASE + 1.0, VB_LINE + LINE / 2 - VIA3_AROUND,
+         TRUNK_BASE + 2.0 - VIA3_AROUND, VIA3, VIA3_SPACE)
+    # EN_CMP over to its trunk above XCRB
+    trunk = TRUNKS["EN_CMP"][0][0]
+    level = vb_y + CHARGE_MIMS[1] - 1.0
+    wire("met2", trunk - LINE / 2, x0 - LIP_GAP, level, 0.5)
+    stack(trunk, level, "met2", "met3", LINE - 0.1, 0.5)
+    TRUNK_BOTTOM["EN_CMP"] = level - 0.5
 
 
 # CONTROL
@@ -571,74 +602,78 @@ def en_switch(y):
     return max(well[3] + NWELL_AROUND, substrate[3])
 
 
+def en_complement(y):
+    """EN_CMP, EN inverted for XCQP and XCQB, on its own trunk down to them."""
+    rail, out, well = inverter(y, "EN", "EN_CMP", 1.0, 0.5)
+    trunk = TRUNKS["EN"][0][0]
+    box("met1", trunk - 0.3, rail - COLUMN / 2, -2.5, rail + COLUMN / 2)
+    stack(trunk, rail, "met1", "met3", 0.6, 0.45)
+    to_trunk("EN_CMP", out[2], out[1] - 0.2, sides=(1,), h=0.32)
+    label("met3", TRUNKS["EN_CMP"][0][0], TRUNK_BASE + 2.0, "en_cmp")
+    return well[3] + NWELL_AROUND
+
+
 # BANK
 
 def bank_unit(y, bit, name=None):
     """One unit: its TANKP MIM left of the TANKP strap, the switch on the axis, its TANKN MIM right of
-    the TANKN strap and a bias resistor outside each MIM, from its plate node to VB; bit None is a
-    dummy unit."""
-    dummy = bit is None
+    the TANKN strap and a bias resistor outside each MIM, from its plate node to VB."""
     cap_y = y + 1.6
     middle = cap_y + BANK_MIM / 2
-    source, drain, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
+    gate = "BAND%d" % bit
     # switch: an odd finger count, so SP and SN strips mirror each other about the axis
     fingers = BANK_SWITCH[0]
     switch = centred_row(middle - BANK_SWITCH[1] / 2, BANK_SWITCH[1], 0.15, [(gate, "top")] * fingers,
-                         [source, drain] * ((fingers + 1) // 2), "n")
+                         ["SP", "SN"] * ((fingers + 1) // 2), "n")
     ring = ring_around([switch], "p")
-    outer = CAP_INNER + BANK_MIM + LIP
-    if dummy:
-        # plates, switch and gate all on VSS, off the tank
-        for sign in (-1, 1):
-            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - BANK_MIM
-            lip = mim(x0, cap_y, BANK_MIM, BANK_MIM, lip="right" if sign > 0 else "left", top_plate=True)
-            lip_down(lip)
-            lip_up(lip)
-            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + BANK_MIM - PLATE_INSET)
-            box("met4", *lip)
-        level = sum(buses(switch, ["VSS"])["VSS"]) / 2
-        wire("met2", -outer, outer, level, 0.5)
-        to_trunk("VSS", level)
-        low, high = switch["rails"][(gate, "top")]
-        x = switch["rail_x"][(gate, "top")][0]
-        box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
-    else:
-        # Each plate node runs on met2, narrow under the strap and the trunks, which it couples to, and
-        # the row's height beside the switch.
-        for sign in (-1, 1):
-            lip_down(tank_mim(sign, cap_y, BANK_MIM, FINGER[0]))
-        buses(switch, ["SP", "SN"], wider={"SP": (switch["x0"] - 0.6, switch["x1"]),
-                                           "SN": (switch["x0"], switch["x1"] + 0.6)})
-        low, high = switch["column"][0] + 0.15, switch["column"][1] - 0.15
-        for sign in (-1, 1):
-            inner = switch["x1"] + 0.4 if sign > 0 else -switch["x0"] + 0.4
-            box("met2", sign * inner, low, sign * TRUNK_EDGE, high)
-            box("met2", sign * TRUNK_EDGE, middle - OVER_TRUNKS / 2, sign * STRAP[0], middle + OVER_TRUNKS / 2)
-            box("met2", sign * STRAP[0], middle - UNDER_STRAP / 2, sign * (RESISTOR_X + 2.0), middle + UNDER_STRAP / 2)
-        if name:
-            label("met2", -10.0, middle, name + "_sp")
-            label("met2", 10.0, middle, name + "_sn")
-        # bias resistors: 20 kohm from each plate node to VB
-        length = 21.0
-        total = length + 2 * RESISTOR_HEAD
-        left_heads = resistor_row(-RESISTOR_X - total, middle - RESISTOR_W / 2, length, 1)[0]
-        right_heads = resistor_row(RESISTOR_X, middle - RESISTOR_W / 2, length, 1)[0]
-        head_up(left_heads[1])
-        head_up(right_heads[0])
-        for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
-            level = head_up(head)
-            x = side * VB_LINE
-            wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
-            stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
-        trunk = TRUNKS[gate][0][0]
-        level = rail_out(switch, (gate, "top"), trunk)
-        stack(trunk, level, "met1", "met3", 0.6, 0.45)
-        reach(gate, level)
+    # Each plate node runs on met2, narrow under the strap and the trunks, which it couples to, and
+    # the row's height beside the switch.
+    for sign in (-1, 1):
+        lip_down(tank_mim(sign, cap_y, BANK_MIM, FINGER[0]))
+    buses(switch, ["SP", "SN"], wider={"SP": (switch["x0"] - 0.6, switch["x1"]),
+                                       "SN": (switch["x0"], switch["x1"] + 0.6)})
+    low, high = switch["column"][0] + 0.15, switch["column"][1] - 0.15
+    for sign in (-1, 1):
+        inner = switch["x1"] + 0.4 if sign > 0 else -switch["x0"] + 0.4
+        box("met2", sign * inner, low, sign * TRUNK_EDGE, high)
+        box("met2", sign * TRUNK_EDGE, middle - OVER_TRUNKS / 2, sign * STRAP[0], middle + OVER_TRUNKS / 2)
+        box("met2", sign * STRAP[0], middle - UNDER_STRAP / 2, sign * (RESISTOR_X + 2.0), middle + UNDER_STRAP / 2)
+    if name:
+        label("met2", -10.0, middle, name + "_sp")
+        label("met2", 10.0, middle, name + "_sn")
+    # bias resistors: 20 kohm from each plate node to VB
+    length = 21.0
+    total = length + 2 * RESISTOR_HEAD
+    left_heads = resistor_row(-RESISTOR_X - total, middle - RESISTOR_W / 2, length, 1)[0]
+    right_heads = resistor_row(RESISTOR_X, middle - RESISTOR_W / 2, length, 1)[0]
+    head_up(left_heads[1])
+    head_up(right_heads[0])
+    for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
+        level = head_up(head)
+        x = side * VB_LINE
+        wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
+        stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
+    trunk = TRUNKS[gate][0][0]
+    level = rail_out(switch, (gate, "top"), trunk)
+    stack(trunk, level, "met1", "met3", 0.6, 0.45)
+    reach(gate, level)
     # substrate ring
     level = ring_middle(ring, "bottom")
     stack(0.0, level, "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", level, 0.0, h=0.45)
-    return (cap_y, cap_y + BANK_MIM)
+
+
+def fixed_caps(y):
+    """XCFP and XCFN in the bank's middle slot, hung on the straps like a unit's MIMs; their bottom
+    plates meet on met2 across the axis, where the tank's current returns, and are tied to both VSS
+    trunks."""
+    cap_y = y + 1.6 + (BANK_MIM - FIXED_MIM) / 2
+    middle = cap_y + FIXED_MIM / 2
+    for sign in (-1, 1):
+        lip_down(tank_mim(sign, cap_y, FIXED_MIM, FINGER[0]))
+        box("met2", sign * STRAP[0], middle - FIXED_PLATE[1] / 2, sign * (CAP_INNER - LIP_GAP), middle + FIXED_PLATE[1] / 2)
+        stack(sign * TRUNKS["VSS"][0][1], middle, "met2", "met3", 1.9, FIXED_PLATE[0])
+    box("met2", -STRAP[0], middle - FIXED_PLATE[0] / 2, STRAP[0], middle + FIXED_PLATE[0] / 2)
 
 
 # VARACTORS
@@ -929,15 +964,20 @@ def ports(pad_y, vb_top):
 
 def build():
     reservoirs()
+    charge_return()
     y = vb_string(TRUNK_BASE + 2.0) + 2.5
     y = en_buffer(y + TAP + RING_GAP + NWELL_AROUND) + 1.4
     y = en_switch(y + NWELL_AROUND + TAP + RING_GAP)
+    y = en_complement(y + 1.4 + NWELL_AROUND + TAP + RING_GAP)
     bank_y = y + 2.0
-    # bank, from the top: 2 1 2 0 D 2 1 2, each bit's centroid on the column's
-    order = [2, 1, 2, 0, None, 2, 1, 2]
+    # bank, from the top: 2 1 2 0 F 2 1 2, each bit's centroid on the column's, the fixed caps amid
+    order = [2, 1, 2, 0, "F", 2, 1, 2]
     names = {0: "xbank_xu00", 2: "xbank_xu20"}
     for k, bit in enumerate(order):
-        bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
+        if bit == "F":
+            fixed_caps(bank_y + UNIT_PITCH * (len(order) - 1 - k))
+        else:
+            bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
     y = bank_y + UNIT_PITCH * len(order)
     vb_top = y - 2.0
     # Every trunk crosses every unit's plate nodes, four a side, so SP and SN load alike.
