@@ -225,10 +225,21 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **Extra coupling on the tank from the new plate nodes**: the first redraw put TANKP at 140 fF, from
   met4 fingers the plate's full height over the lip and the cap layer (which Magic counts as plate to
   plate) and from met2 under the strap. Fingers 5 um and 10 um tall, the plate nodes narrow under the
-  strap, and straps of 6.5 um instead of 8 (0.49 ohm end to end over 180 um, against 0.40) bring
+  strap, and straps of 6.5 um instead of 8 (0.49 ohm end to end over 180 um, against 0.40) brought
   TANKP and TANKN to 123.3 and 123.0 fF, against 123.7 and 123.1 fF before (sums of the capacitors on
-  each net in Magic's netlist, build/extracted/vco_core.spice). The plate nodes carry 25.7 to 25.9 fF
-  each, against about 20 fF before; an off unit shows about three quarters of that on the tank.
+  each net in Magic's netlist, build/extracted/vco_core.spice). XCFP and XCFN then add their own
+  wiring: 125.5 and 125.3 fF in the final core. The plate nodes carry 25.5 to 25.8 fF each, against
+  about 20 fF before; an off unit shows about three quarters of that on the tank.
+- **Symmetry in every code** (final core, same sums): TANKP carries 0.25 fF more wiring than TANKN, and
+  each unit's SN 0.13 to 0.16 fF more than its SP, 1.02 fF over the seven units. With every unit off
+  (code 0) the plate nodes reach the tank through their MIMs at about 0.74 of their value, so the tank
+  nodes differ by about 0.5 fF there and by 0.25 fF with every unit on (code 7).
+- **The circuit's changes drawn** (core-changes.md): the tail and its copy are 44 copies in two rows of
+  eleven units, whose gate spines moved out to 16 um clear of the wider rows; XCFP and XCFN take the
+  bank column's middle slot, where the dummy unit was, so each bit's centroid stays the column's, and
+  their bottom plates meet across the axis on 5 um of met2 tied to both VSS trunks; EN_CMP's inverter
+  is a slice above EN's switch with its own trunk down to XCQP and XCQB, which sit right of XCRB (XCQP's
+  top plate meets VBP at XCRB's lip, XCQB's the right VB line over met4). The core is 141 x 288 um.
 - **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
   the cell's side over the control slices (VDD and VSS on both sides, 3 um wide), and TANKP and TANKN
   are labelled on the pads' met4 at the top edge.
@@ -248,6 +259,10 @@ A bank unit's side is 220 fF (289 ohm), and Q of 100 needs 2.9 ohm at most; a va
 | met2 to the switch | 7.0 um at 2.5 um, 15.7 um at 3.5 um, 6.9 um at 5.0 um: 8.7 squares | 1.08 |
 | bus in the row, via1 onto three strips | 21 via1 | 0.26 |
 | total | | 1.71 (Q 169) |
+
+XCFP and XCFN (about 0.24 pF, 265 ohm, so 2.65 ohm at most) are reached the same way, with 22 via3 and
+26 via2 (6 under the node's met2), and their plate node runs 7.0 um at 2.5 um under the strap and
+24.5 um at 5 um to the axis, where the differential current returns: 1.33 ohm a side (Q 199).
 
 | varactor side | drawn | ohm |
 |---|---|---|
