@@ -266,18 +266,18 @@ def ring_middle(ring, side):
     return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
 
 
-def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None, reach=LIP):
+def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None):
     """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (its own
-    plate, or a finger over a strip at the left (-1) or right (+1) edge), and a met3 lip on one side
-    for the bottom plate. Returns the lip."""
+    plate, or a finger over a strip at the left (-1) or right (+1) edge, as tall as finger), and a met3
+    lip on one side for the bottom plate. Returns the lip."""
     x1, y1 = x0 + w, y0 + l
     box("capm", x0, y0, x1, y1)
     plate = [x0 - PLATE_AROUND, y0 - PLATE_AROUND, x1 + PLATE_AROUND, y1 + PLATE_AROUND]
     if lip == "left":
-        plate[0] = x0 - reach
+        plate[0] = x0 - LIP
         lip_box = (plate[0], y0, x0 - LIP_GAP, y1)
     else:
-        plate[2] = x1 + reach
+        plate[2] = x1 + LIP
         lip_box = (x1 + LIP_GAP, y0, plate[2], y1)
     box("met3", *plate)
     left, right = x0 + TOP_CONTACT_INSET, x1 - TOP_CONTACT_INSET
@@ -300,7 +300,7 @@ def tank_mim(sign, y0, size, finger):
     inner edge, the plate's full height. Returns the lip."""
     x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
     lip = mim(x0, y0, size, size, lip="left" if sign > 0 else "right", top_plate=False, contacts=-sign,
-              finger=finger, reach=TANK_LIP)
+              finger=finger)
     # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance, so the
     # finger is no taller than its via3 need.
     edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
@@ -363,7 +363,6 @@ STRAP = (24.5, 31.0)       # 6.5 um of met4 and met5: 0.49 ohm end to end, again
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
-TANK_LIP = 1.0             # a tank MIM's plate past its inner edge
 CONTACT_STRIP = 1.0        # via3 along a tank MIM's inner edge, under a met4 finger from the strap
 RESISTOR_X = 44.5          # the bank's bias resistors, outside the MIMs
 VB_LINE = 70.0             # met3: VB up both sides of the bank
