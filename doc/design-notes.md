@@ -240,6 +240,9 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   their bottom plates meet across the axis on 5 um of met2 tied to both VSS trunks; EN_CMP's inverter
   is a slice above EN's switch with its own trunk down to XCQP and XCQB, which sit right of XCRB (XCQP's
   top plate meets VBP at XCRB's lip, XCQB's the right VB line over met4). The core is 141 x 288 um.
+  On it (extracted, `signoff sim`, the other blocks as on this branch): startup at ss_cold t90 36.8 ns
+  with 0.91 mA of rest current, at ff_hot 12.8 ns; bands at tt 1.835 to 2.683 GHz with 49.7 % of
+  overlap; swing at ss_cold 954 mV with dev_max_v 1.900 V and tank_balance 0.986.
 - **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
   the cell's side over the control slices (VDD and VSS on both sides, 3 um wide), and TANKP and TANKN
   are labelled on the pads' met4 at the top edge.
@@ -284,7 +287,8 @@ contacts a side add about 3.6 ohm (185 ohm each).
 
 Limits from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, Iavg_max at Tj = 90 C): 2.8 mA/um for
 met1 and met2, 6.8 mA/um for met3 and met4; 0.36, 0.29, 0.48, 0.48 mA for an mcon, via1, via2 and via3.
-The tail's current is taken as 5.6 mA, 2.8 mA a side, and every branch over 0.1 mA is listed.
+The tail's current is taken as 5.6 mA, 2.8 mA a side (the final core's rest current at ff_hot is
+4.16 mA, startup at ff_hot on the extracted core), and every branch over 0.1 mA is listed.
 
 | branch | mA | drawn | limit, mA |
 |---|---|---|---|
