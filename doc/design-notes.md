@@ -242,7 +242,8 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   top plate meets VBP at XCRB's lip, XCQB's the right VB line over met4). The core is 141 x 288 um.
   On it (extracted, `signoff sim`, the other blocks as on this branch): startup at ss_cold t90 36.8 ns
   with 0.91 mA of rest current, at ff_hot 12.8 ns; bands at tt 1.835 to 2.683 GHz with 49.7 % of
-  overlap; swing at ss_cold 954 mV with dev_max_v 1.900 V and tank_balance 0.986.
+  overlap; swing at ss_cold 954 mV with dev_max_v 1.900 V and tank_balance 0.986. On Magic's own
+  netlist (signoff/vco_core.toml) startup at ss_cold takes 34.1 ns.
 - **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
   the cell's side over the control slices (VDD and VSS on both sides, 3 um wide), and TANKP and TANKN
   are labelled on the pads' met4 at the top edge.
