@@ -30,7 +30,6 @@ VIA3_SPACE = 0.20
 VIA3_AROUND = 0.09
 VIA4 = 0.80
 VIA4_SPACE = 0.80
-MET4_AROUND_VIA4 = 0.19
 MET5_AROUND_VIA4 = 0.31
 IMPLANT_AROUND = 0.125
 LVTN_AROUND = 0.18
@@ -44,7 +43,6 @@ TOP_CONTACT_INSET = 0.40   # via3 inside the cap layer
 LIP_GAP = 0.50             # bottom plate's via2 clear of the cap layer
 LIP = 1.00
 PLATE_INSET = 0.195        # a MIM's own met4 top plate inside the cap layer
-MIM_VIA4_CLEAR = 0.50
 RESISTOR_W = 0.35          # res_high_po body
 RESISTOR_HEAD = 2.08       # contact head at each end of the body
 RESISTOR_LICON = (0.19, 2.00)
@@ -74,7 +72,6 @@ CUTS = {
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
 TOP = LAYOUT.create_cell("vco_core")
-MIMS = []
 
 
 # DRAWING
@@ -228,7 +225,7 @@ def buses(row, order, wider=None):
             if strip == net:
                 cuts("via1", x - VIA1 / 2, y0 + VIA1_AROUND - 0.03, x + VIA1 / 2, y1 - VIA1_AROUND + 0.03,
                      VIA1, VIA1_SPACE)
-        out[net] = (y0 + y1) / 2
+        out[net] = (y0, y1)
     return out
 
 
@@ -269,13 +266,12 @@ def ring_middle(ring, side):
     return ring[1] + TAP / 2 if side == "bottom" else ring[3] - TAP / 2
 
 
-def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0):
+def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0, finger=None):
     """cap_mim_m3_1 with its cap layer's corner at (x0, y0): via3 up to the met4 over it (its own
-    plate, or a finger over a strip at the left (-1) or right (+1) edge), and a met3 lip on one side
-    for the bottom plate. Returns the lip."""
+    plate, or a finger over a strip at the left (-1) or right (+1) edge, as tall as finger), and a met3
+    lip on one side for the bottom plate. Returns the lip."""
     x1, y1 = x0 + w, y0 + l
     box("capm", x0, y0, x1, y1)
-    MIMS.append((x0, y0, x1, y1))
     plate = [x0 - PLATE_AROUND, y0 - PLATE_AROUND, x1 + PLATE_AROUND, y1 + PLATE_AROUND]
     if lip == "left":
         plate[0] = x0 - LIP
@@ -289,20 +285,27 @@ def mim(x0, y0, w, l, lip="left", top_plate=True, contacts=0):
         right = left + CONTACT_STRIP
     elif contacts > 0:
         left = right - CONTACT_STRIP
-    cuts("via3", left, y0 + TOP_CONTACT_INSET, right, y1 - TOP_CONTACT_INSET, VIA3, VIA3_SPACE)
+    low, high = y0 + TOP_CONTACT_INSET, y1 - TOP_CONTACT_INSET
+    if finger:
+        low, high = (y0 + y1 - finger) / 2 + 0.2, (y0 + y1 + finger) / 2 - 0.2
+    cuts("via3", left, low, right, high, VIA3, VIA3_SPACE)
     if top_plate:
         box("met4", x0 + PLATE_INSET, y0 + PLATE_INSET, x1 - PLATE_INSET, y1 - PLATE_INSET)
     return lip_box
 
 
-def tank_mim(sign, y0, size):
+def tank_mim(sign, y0, size, finger):
     """A MIM hung on the tank outside its strap (TANKP side -1, TANKN side +1): via3 in a strip
-    along the inner edge under a met4 finger from the strap, the lip on the outer edge. Returns
-    the lip."""
+    along the inner edge under a met4 finger from the strap, and the bottom plate's lip on the same
+    inner edge, the plate's full height. Returns the lip."""
     x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - size
-    lip = mim(x0, y0, size, size, lip="right" if sign > 0 else "left", top_plate=False, contacts=-sign)
+    lip = mim(x0, y0, size, size, lip="left" if sign > 0 else "right", top_plate=False, contacts=-sign,
+              finger=finger)
+    # Magic counts met4 over the cap layer and over the lip as plate-to-plate capacitance, so the
+    # finger is no taller than its via3 need.
     edge = sign * (CAP_INNER + TOP_CONTACT_INSET + CONTACT_STRIP)
-    box("met4", sign * (STRAP[1] - 0.5), y0 + PLATE_INSET, edge, y0 + size - PLATE_INSET)
+    middle = y0 + size / 2
+    box("met4", sign * (STRAP[1] - 0.5), middle - finger / 2, edge, middle + finger / 2)
     return lip
 
 
@@ -356,7 +359,7 @@ def head_up(head):
 
 # FLOOR PLAN
 # x = 0 is the mirror axis, TANKP at -x and TANKN at +x; y grows towards the inductor's pads.
-STRAP = (23.0, 31.0)       # 8 um of met4 and met5: about 0.35 ohm end to end, against 7 ohm in the coil
+STRAP = (24.5, 31.0)       # 6.5 um of met4 and met5: 0.49 ohm end to end, against 7 ohm in the coil
 PAD = (23.0, 36.0)         # the inductor's landing, 12 um tall at the top edge
 PAD_HEIGHT = 12.0
 CAP_INNER = 32.5           # inner edge of every MIM hung on the tank, clear of the strap
@@ -369,17 +372,36 @@ TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
     "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
     "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
+    "EN_CMP": ([8.2], LINE),
 }
-PORTS = ["VDD", "VSS", "EN", "VBP", "VTUNE", "BAND2", "BAND1", "BAND0"]
+# port stubs: net, bottom and height of its met4
+# VDD's and VSS's carry the tail's current from either side alone.
+PORT_STUBS = [("VSS", 63.0, 3.0), ("VDD", 66.5, 3.0), ("VTUNE", 70.0, 1.0), ("EN", 71.5, 1.0),
+              ("VBP", 70.0, 1.0), ("BAND2", 71.5, 1.0), ("BAND1", 73.0, 1.0), ("BAND0", 74.5, 1.0)]
 TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
 TRUNK_BOTTOM = {}
 PS_RISER = 7.0             # met3: tail drains to the PMOS sources
+PS_WIDTH = (0.8, 3.2)      # riser, and its via2 stacks on the PS buses
 PAIR_GATES = 16.0          # met1 spines
 PAIR_DRAINS = 17.5         # met2 spines
-TAIL_GATES = 15.2          # met1 spines
+DRAIN_SPINE = 1.1
+PMOS_BUSES = (1.2, 0.79, 1.2)
+TAIL_GATES = 16.0          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
+RAIL_WIDENING = (1.0, 0.45)  # varactor gate rails' met2 past their met1: outer, inner
 UNIT_PITCH = 13.0
+TAIL_COPIES = 44           # XMTAIL's m, and XMTD's
+TAIL_ROWS = 2
+BANK_MIM = 10.3            # cap_bank's XCP and XCN side
+FIXED_MIM = 10.9           # XCFP and XCFN side
+CHARGE_MIMS = (20.3, 20.2)  # XCQP and XCQB side
+BANK_SWITCH = (5, 6.0)     # cap_bank's XMS: fingers (odd) and finger width
+FINGER = (5.0, 10.0)       # met4 from the strap to a tank MIM's via3: bank and Cc, varactor coupling
+FIXED_PLATE = (5.0, 2.5)   # XCFP's and XCFN's plate node: across the axis, under the straps
+UNDER_STRAP = 2.5          # plate-node met2 under the strap, under the trunks, and where they end
+OVER_TRUNKS = 3.5
+TRUNK_EDGE = 8.8
 
 
 def reach(net, y):
@@ -444,6 +466,33 @@ def reservoirs():
     wire("met2", -VB_LINE - LINE / 2, VB_LINE + LINE / 2, level, 0.5)
     for sign in (-1, 1):
         stack(sign * VB_LINE, level, "met2", "met3", LINE - 0.1, 0.5)
+
+
+def charge_return():
+    """XCQP and XCQB right of XCRB, their bottom plates on EN_CMP: XCQP's top plate meets VBP at XCRB's
+    lip over a met4 bridge, XCQB's the right VB line, run down to it."""
+    base = 2.0
+    x0 = 48.5
+    vbp_y, vb_y = base, base + CHARGE_MIMS[0] + 2.7
+    for size, y0 in zip(CHARGE_MIMS, (vbp_y, vb_y)):
+        lip = mim(x0, y0, size, size, lip="left", top_plate=True)
+        lip_down(lip)
+    box("met2", x0 - LIP, vbp_y, x0 - LIP_GAP, vb_y + CHARGE_MIMS[1])
+    # XCRB's lip is VBP
+    box("met4", 46.5, vbp_y + 6.0, x0 + 1.0, vbp_y + 10.0)
+    cuts("via3", 46.5 + VIA3_AROUND, vbp_y + 6.1, 47.0 - VIA3_AROUND, vbp_y + 9.9, VIA3, VIA3_SPACE)
+    # VB: met4 up from the plate to the right VB line's foot, under the port stubs
+    right = x0 + CHARGE_MIMS[1] - 0.3
+    box("met4", right - 2.0, vb_y + CHARGE_MIMS[1] - 3.0, right, TRUNK_BASE + 2.0)
+    box("met4", right - 2.0, TRUNK_BASE, VB_LINE + LINE / 2, TRUNK_BASE + 2.0)
+    cuts("via3", VB_LINE - LINE / 2 + VIA3_AROUND, TRUNK_BASE + 1.0, VB_LINE + LINE / 2 - VIA3_AROUND,
+         TRUNK_BASE + 2.0 - VIA3_AROUND, VIA3, VIA3_SPACE)
+    # EN_CMP over to its trunk above XCRB
+    trunk = TRUNKS["EN_CMP"][0][0]
+    level = vb_y + CHARGE_MIMS[1] - 1.0
+    wire("met2", trunk - LINE / 2, x0 - LIP_GAP, level, 0.5)
+    stack(trunk, level, "met2", "met3", LINE - 0.1, 0.5)
+    TRUNK_BOTTOM["EN_CMP"] = level - 0.5
 
 
 # CONTROL
@@ -542,7 +591,8 @@ def en_switch(y):
     to_trunk("VSS", ring_middle(substrate, "top"), substrate[2] - 0.6, sides=(1,), h=0.3)
     # VRB on the lower bus with the PMOS drain, VBP on the upper
     vrb, vbp = TRUNKS["VRB"][0][0], TRUNKS["VBP"][0][0]
-    middle = buses(nmos, ["VRB", "VBP"], wider={"VRB": (vrb - LINE / 2, 0.0), "VBP": (0.0, vbp + LINE / 2)})
+    middle = {net: sum(band) / 2 for net, band in
+              buses(nmos, ["VRB", "VBP"], wider={"VRB": (vrb - LINE / 2, 0.0), "VBP": (0.0, vbp + LINE / 2)}).items()}
     via1_at(pmos["strip_x"][1], middle["VRB"])
     stack(vrb, middle["VRB"], "met2", "met3", LINE - 0.1, 0.45)
     stack(vbp, middle["VBP"], "met2", "met3", LINE - 0.1, 0.45)
@@ -551,64 +601,78 @@ def en_switch(y):
     return max(well[3] + NWELL_AROUND, substrate[3])
 
 
+def en_complement(y):
+    """EN_CMP, EN inverted for XCQP and XCQB, on its own trunk down to them."""
+    rail, out, well = inverter(y, "EN", "EN_CMP", 1.0, 0.5)
+    trunk = TRUNKS["EN"][0][0]
+    box("met1", trunk - 0.3, rail - COLUMN / 2, -2.5, rail + COLUMN / 2)
+    stack(trunk, rail, "met1", "met3", 0.6, 0.45)
+    to_trunk("EN_CMP", out[2], out[1] - 0.2, sides=(1,), h=0.32)
+    label("met3", TRUNKS["EN_CMP"][0][0], TRUNK_BASE + 2.0, "en_cmp")
+    return well[3] + NWELL_AROUND
+
+
 # BANK
 
 def bank_unit(y, bit, name=None):
     """One unit: its TANKP MIM left of the TANKP strap, the switch on the axis, its TANKN MIM right of
-    the TANKN strap and a bias resistor outside each MIM, from its plate node to VB; bit None is a
-    dummy unit."""
-    dummy = bit is None
+    the TANKN strap and a bias resistor outside each MIM, from its plate node to VB."""
     cap_y = y + 1.6
-    source, drain, gate = ("VSS", "VSS", "VSS") if dummy else ("SP", "SN", "BAND%d" % bit)
-    # switch: 30 um as four 7.5 um fingers, within the unit's pitch
-    switch = centred_row(y + 2.75, 7.5, 0.15, [(gate, "top")] * 4, [source, drain, source, drain, source], "n")
+    middle = cap_y + BANK_MIM / 2
+    gate = "BAND%d" % bit
+    # switch: an odd finger count, so SP and SN strips mirror each other about the axis
+    fingers = BANK_SWITCH[0]
+    switch = centred_row(middle - BANK_SWITCH[1] / 2, BANK_SWITCH[1], 0.15, [(gate, "top")] * fingers,
+                         ["SP", "SN"] * ((fingers + 1) // 2), "n")
     ring = ring_around([switch], "p")
-    outer = CAP_INNER + 10.5 + LIP
-    if dummy:
-        # plates, switch and gate all on VSS, off the tank
-        for sign in (-1, 1):
-            x0 = sign * CAP_INNER if sign > 0 else -CAP_INNER - 10.5
-            lip = mim(x0, cap_y, 10.5, 10.5, lip="right" if sign > 0 else "left", top_plate=True)
-            lip_down(lip)
-            lip_up(lip)
-            box("met4", x0 + PLATE_INSET, cap_y + PLATE_INSET, sign * outer, cap_y + 10.5 - PLATE_INSET)
-            box("met4", *lip)
-        middle = buses(switch, ["VSS"])["VSS"]
-        wire("met2", -outer, outer, middle, 0.5)
-        to_trunk("VSS", middle)
-        low, high = switch["rails"][(gate, "top")]
-        x = switch["rail_x"][(gate, "top")][0]
-        box("met1", x, low, x + COLUMN, ring_middle(ring, "top") + COLUMN / 2)
-    else:
-        lip_down(tank_mim(-1, cap_y, 10.5))
-        lip_down(tank_mim(1, cap_y, 10.5))
-        middle = buses(switch, ["SP", "SN"])
-        wire("met2", -RESISTOR_X - 2.0, switch["x0"], middle["SP"], 0.5)
-        wire("met2", switch["x1"], RESISTOR_X + 2.0, middle["SN"], 0.5)
-        if name:
-            label("met2", -10.0, middle["SP"], name + "_sp")
-            label("met2", 10.0, middle["SN"], name + "_sn")
-        # bias resistors: 20 kohm from each plate node to VB
-        length = 21.0
-        total = length + 2 * RESISTOR_HEAD
-        left_heads = resistor_row(-RESISTOR_X - total, middle["SP"] - RESISTOR_W / 2, length, 1)[0]
-        right_heads = resistor_row(RESISTOR_X, middle["SN"] - RESISTOR_W / 2, length, 1)[0]
-        head_up(left_heads[1])
-        head_up(right_heads[0])
-        for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
-            level = head_up(head)
-            x = side * VB_LINE
-            wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
-            stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
-        trunk = TRUNKS[gate][0][0]
-        level = rail_out(switch, (gate, "top"), trunk)
-        stack(trunk, level, "met1", "met3", 0.6, 0.45)
-        reach(gate, level)
+    # Each plate node runs on met2, narrow under the strap and the trunks, which it couples to, and
+    # the row's height beside the switch.
+    for sign in (-1, 1):
+        lip_down(tank_mim(sign, cap_y, BANK_MIM, FINGER[0]))
+    buses(switch, ["SP", "SN"], wider={"SP": (switch["x0"] - 0.6, switch["x1"]),
+                                       "SN": (switch["x0"], switch["x1"] + 0.6)})
+    low, high = switch["column"][0] + 0.15, switch["column"][1] - 0.15
+    for sign in (-1, 1):
+        inner = switch["x1"] + 0.4 if sign > 0 else -switch["x0"] + 0.4
+        box("met2", sign * inner, low, sign * TRUNK_EDGE, high)
+        box("met2", sign * TRUNK_EDGE, middle - OVER_TRUNKS / 2, sign * STRAP[0], middle + OVER_TRUNKS / 2)
+        box("met2", sign * STRAP[0], middle - UNDER_STRAP / 2, sign * (RESISTOR_X + 2.0), middle + UNDER_STRAP / 2)
+    if name:
+        label("met2", -10.0, middle, name + "_sp")
+        label("met2", 10.0, middle, name + "_sn")
+    # bias resistors: 20 kohm from each plate node to VB
+    length = 21.0
+    total = length + 2 * RESISTOR_HEAD
+    left_heads = resistor_row(-RESISTOR_X - total, middle - RESISTOR_W / 2, length, 1)[0]
+    right_heads = resistor_row(RESISTOR_X, middle - RESISTOR_W / 2, length, 1)[0]
+    head_up(left_heads[1])
+    head_up(right_heads[0])
+    for head, side in ((left_heads[0], -1), (right_heads[1], 1)):
+        level = head_up(head)
+        x = side * VB_LINE
+        wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
+        stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
+    trunk = TRUNKS[gate][0][0]
+    level = rail_out(switch, (gate, "top"), trunk)
+    stack(trunk, level, "met1", "met3", 0.6, 0.45)
+    reach(gate, level)
     # substrate ring
     level = ring_middle(ring, "bottom")
     stack(0.0, level, "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", level, 0.0, h=0.45)
-    return (cap_y, cap_y + 10.5)
+
+
+def fixed_caps(y):
+    """XCFP and XCFN in the bank's middle slot, hung on the straps like a unit's MIMs; their bottom
+    plates meet on met2 across the axis, where the tank's current returns, and are tied to both VSS
+    trunks."""
+    cap_y = y + 1.6 + (BANK_MIM - FIXED_MIM) / 2
+    middle = cap_y + FIXED_MIM / 2
+    for sign in (-1, 1):
+        lip_down(tank_mim(sign, cap_y, FIXED_MIM, FINGER[0]))
+        box("met2", sign * STRAP[0], middle - FIXED_PLATE[1] / 2, sign * (CAP_INNER - LIP_GAP), middle + FIXED_PLATE[1] / 2)
+        stack(sign * TRUNKS["VSS"][0][1], middle, "met2", "met3", 1.9, FIXED_PLATE[0])
+    box("met2", -STRAP[0], middle - FIXED_PLATE[0] / 2, STRAP[0], middle + FIXED_PLATE[0] / 2)
 
 
 # VARACTORS
@@ -623,15 +687,15 @@ def varactors(y):
     for k, order in enumerate((first, second)):
         gates = [("GP", "top") if unit == "A" else ("GN", "bottom") for unit in order]
         gates, strips = with_dummies(gates, ["VTUNE"] * (len(order) + 1), "VTUNE")
-        rows.append(centred_row(y + 8.2 - k * 6.4, 5.0, 0.5, gates, strips, "p"))
+        rows.append(centred_row(y + 9.2 - k * 7.4, 5.0, 0.5, gates, strips, "p"))
     ring = ring_around(rows, "n")
     for row in rows:
-        stack(TRUNKS["VTUNE"][0][0], buses(row, ["VTUNE"])["VTUNE"], "met2", "met3", LINE - 0.1, 1.0)
+        stack(TRUNKS["VTUNE"][0][0], sum(buses(row, ["VTUNE"])["VTUNE"]) / 2, "met2", "met3", LINE - 0.1, 1.0)
     TRUNK_TOP["VTUNE"] = rows[0]["y1"]
-    for side in ("top", "bottom"):
-        for sign in (-1, 1):
-            stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
-        to_trunk("VDD", ring_middle(ring, side), -TRUNKS["VDD"][0][1])
+    # well ring up to a VDD trunk at the far end of each side's widened gate rail
+    for side, sign in (("top", 1), ("bottom", -1)):
+        stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side) + sign * 0.055, "met1", "met3", 0.6, 0.45)
+        reach("VDD", ring_middle(ring, side))
     # gate spines, lower resistors to VSS, upper resistors to EN_BUF, coupling MIMs
     resistor_y = ring[1] - 2.0
     length = 4.7
@@ -654,8 +718,33 @@ def varactors(y):
         level = head_up(ground_head)
         wire("met2", ground_head[0] if sign < 0 else ground_head[2], sign * TRUNKS["VSS"][0][1], level, RESISTOR_W)
         stack(sign * TRUNKS["VSS"][0][1], level, "met2", "met3", 1.9, 0.5)
-        stack(sign * VARACTOR_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * VARACTOR_GATES, sign * (CAP_INNER + 28.0 + LIP), max(rails), 0.45)
+        # gate rails doubled on met2, fed from a met2 band as tall as the rails' span from the coupling
+        # MIM's inner lip
+        for row in rows:
+            low, high = row["rails"][(net, side)]
+            left, right = row["rail_x"][(net, side)]
+            if sign < 0:
+                left = -VARACTOR_GATES
+            else:
+                right = VARACTOR_GATES
+            box("met2", left, low, right, high)
+            # the outer rail's met2 widens over the well ring, the inner one into the rows' gap
+            outer = row is rows[0] if side == "top" else row is rows[-1]
+            widening = RAIL_WIDENING[0] if outer else RAIL_WIDENING[1]
+            wide = (left, right)
+            if outer:
+                wide = (left, TRUNKS["VDD"][0][1] - 0.6) if sign < 0 else (-TRUNKS["VDD"][0][1] + 0.6, right)
+            if side == "top":
+                box("met2", wide[0], high, wide[1], high + widening)
+            else:
+                box("met2", wide[0], low - widening, wide[1], low)
+            cuts("via1", left + (0.4 if sign < 0 else 0.1), low + 0.085, right - (0.4 if sign > 0 else 0.1),
+                 high - 0.085, VIA1, VIA1_SPACE)
+        low = min(row["rails"][(net, side)][0] for row in rows)
+        high = max(row["rails"][(net, side)][1] for row in rows)
+        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (CAP_INNER - LIP_GAP), high)
+        cuts("via1", sign * VARACTOR_GATES - VIA1 / 2, low + 0.1, sign * VARACTOR_GATES + VIA1 / 2, high - 0.1,
+             VIA1, VIA1_SPACE)
         label("met1", sign * VARACTOR_GATES, resistor_y + 1.0, "xvar_" + net.lower())
     # both dividers' top ends to EN_BUF
     for head in supply:
@@ -665,8 +754,8 @@ def varactors(y):
     stack(trunk, level, "met2", "met3", LINE - 0.1, 0.5)
     reach("EN_BUF", level)
     cap_y = y - 0.5
-    lip_down(tank_mim(-1, cap_y, 28.0))
-    lip_down(tank_mim(1, cap_y, 28.0))
+    lip_down(tank_mim(-1, cap_y, 28.0, FINGER[1]))
+    lip_down(tank_mim(1, cap_y, 28.0, FINGER[1]))
     return cap_y + 28.0
 
 
@@ -687,50 +776,84 @@ def pair_row(y, w, l, units, kind, source):
 
 
 def pair(y):
-    """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet on met1
-    spines, drain buses on met2 spines, and one via1 a side joins the two (the cross-connection)."""
-    nmos = pair_row(y + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
+    """NMOS halves over one P-tap ring, sources on VSS; PMOS halves in one n-well on PS. Gate rails meet
+    on met1 spines, drains on met2 spines, and one via1 a side joins the two (the cross-connection).
+    Each NMOS strip carries two fingers' share of the tail's current, more than a bus band's via1 can
+    take, so every strip has via1 its full length: VSS strips reach over both gate rails to met2 buses
+    on the tap ring, joined past the row's ends, and drain strips reach up through via2 to a met3 bus
+    each."""
+    nmos = pair_row(y + 1.0 + TAP + RING_GAP, 3.75, 0.15, "ABBA", "nlvt", "VSS")
     substrate = ring_around([nmos], "p")
-    n_bus = buses(nmos, ["VSS", "TANKP", "TANKN"])
-    to_trunk("VSS", n_bus["VSS"], nmos["x0"], sides=(-1,), h=0.6)
-    to_trunk("VSS", n_bus["VSS"], nmos["x1"], sides=(1,), h=0.6)
+    low, high = nmos["column"]
+    middle = (low + high) / 2
+    # each drain's met3 reaches over its gate rail, for four via2 a strip
+    halves = {"TANKP": (low - 0.35, middle - 0.15), "TANKN": (middle + 0.15, high + 0.35)}
+    ground = (nmos["y0"] - 1.95, nmos["y0"] - 0.75)
+    roof = (nmos["y1"] + 0.75, nmos["y1"] + 1.6)
+    for x, net in zip(nmos["strip_x"], nmos["strips"]):
+        cuts("via1", x - VIA1 / 2, low + VIA1_AROUND, x + VIA1 / 2, high - VIA1_AROUND, VIA1, VIA1_SPACE)
+        if net == "VSS":
+            box("met2", x - COLUMN / 2, ground[1] - 0.1, x + COLUMN / 2, roof[0] + 0.1)
+        else:
+            box("met2", x - COLUMN / 2, min(low, halves[net][0]), x + COLUMN / 2, max(high, halves[net][1]))
+            cuts("via2", x - VIA2 / 2, halves[net][0] + VIA1_AROUND, x + VIA2 / 2, halves[net][1] - VIA1_AROUND,
+                 VIA2, VIA2_SPACE)
+    edge = nmos["x1"]
+    box("met2", -(edge + 1.2), roof[0], edge + 1.2, roof[1])
+    for sign in (-1, 1):
+        box("met2", sign * (edge + 0.2), ground[0], sign * (edge + 1.2), roof[1])
+    box("met2", -TRUNKS["VSS"][0][1], ground[0], TRUNKS["VSS"][0][1], ground[1])
+    for sign in (-1, 1):
+        stack(sign * TRUNKS["VSS"][0][1], sum(ground) / 2, "met2", "met3", 1.9, ground[1] - ground[0])
+    reach("VSS", ground[1])
     stack(0.0, ring_middle(substrate, "bottom"), "met1", "met2", 1.0, 0.45)
-    to_trunk("VSS", ring_middle(substrate, "bottom"), 0.0, h=0.45)
     pmos = pair_row(substrate[3] + 1.8 + RING_GAP + TAP, 4.375, 0.35, "ABBA" * 5, "plvt", "PS")
     well = ring_around([pmos], "n")
-    p_bus = buses(pmos, ["TANKP", "PS", "TANKN"])
+    # PS narrower than the drains, whose buses carry their side's whole current to the spines
+    p_bands = {}
+    low = pmos["column"][0] + 0.15
+    for net, h in zip(("TANKP", "PS", "TANKN"), PMOS_BUSES):
+        p_bands[net] = (low, low + h)
+        box("met2", pmos["x0"], low, pmos["x1"], low + h)
+        for x, strip in zip(pmos["strip_x"], pmos["strips"]):
+            if strip == net:
+                cuts("via1", x - VIA1 / 2, low + 0.055, x + VIA1 / 2, low + h - 0.055, VIA1, VIA1_SPACE)
+        low += h + 0.2
     for sign in (-1, 1):
-        stack(sign * PS_RISER, p_bus["PS"], "met2", "met3", 0.6, 0.6)
-        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", 0.6, 0.45)
+        stack(sign * PS_RISER, sum(p_bands["PS"]) / 2, "met2", "met3", PS_WIDTH[1], p_bands["PS"][1] - p_bands["PS"][0])
+        stack(sign * PS_RISER, ring_middle(well, "top"), "met1", "met3", PS_WIDTH[0], 0.45)
     crossing = (substrate[3] + well[1]) / 2
-    p_bands = dict(zip(["TANKP", "PS", "TANKN"], bus_bands(pmos, 3)))
-    n_bands = dict(zip(["VSS", "TANKP", "TANKN"], bus_bands(nmos, 3)))
     for net, side, sign in (("TANKP", "bottom", -1), ("TANKN", "top", 1)):
         # gate spine
         p_rail = rail_out(pmos, (net, side), sign * PAIR_GATES)
         n_rail = rail_out(nmos, (net, side), sign * PAIR_GATES)
         upright("met1", sign * PAIR_GATES, min(p_rail, n_rail) - COLUMN / 2, max(p_rail, n_rail) + COLUMN / 2, COLUMN)
+        # NMOS drains: met3 over the row, down to met2 past its end
+        n_low, n_high = halves[net]
+        box("met3", sign * (edge + 3.8), n_low, -sign * edge, n_high)
+        via("met2", "met3", min(sign * (edge + 1.6), sign * (edge + 3.8)), n_low,
+            max(sign * (edge + 1.6), sign * (edge + 3.8)), n_high)
         # drain spine
         p_low, p_high = p_bands[net]
-        n_low, n_high = n_bands[net]
-        box("met2", sign * PAIR_DRAINS, p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
-        box("met2", sign * PAIR_DRAINS, n_low, nmos["x1"] if sign > 0 else nmos["x0"], n_high)
-        upright("met2", sign * PAIR_DRAINS, min(p_low, n_low), max(p_high, n_high), 0.5)
+        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), p_low, pmos["x1"] if sign > 0 else pmos["x0"], p_high)
+        path = ((n_low + n_high) / 2 - DRAIN_SPINE / 2, (n_low + n_high) / 2 + DRAIN_SPINE / 2)
+        box("met2", sign * (PAIR_DRAINS + DRAIN_SPINE / 2), path[0], sign * (edge + 1.6), path[1])
+        upright("met2", sign * PAIR_DRAINS, path[0], p_high, DRAIN_SPINE)
         # cross-connection: a met2 stub from the drain spine over the gate spine
         wire("met2", sign * PAIR_DRAINS, sign * (PAIR_GATES - 0.25), crossing, 0.45)
         via1_at(sign * PAIR_GATES, crossing)
         upright("met1", sign * PAIR_GATES, crossing - 0.3, crossing + 0.3, COLUMN)
         # riser to the strap
         inner = sign * (STRAP[0] + 0.2)
-        level = (n_low + n_high) / 2
-        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, level, 0.6)
-        via("met2", "met4", min(inner, inner + sign * 1.4), level - 0.5, max(inner, inner + sign * 1.4), level + 0.5)
-    return well, p_bus["PS"]
+        wire("met2", sign * PAIR_DRAINS, inner + sign * 1.4, sum(path) / 2, DRAIN_SPINE)
+        via("met2", "met4", min(inner, inner + sign * 1.4), path[0], max(inner, inner + sign * 1.4), path[1])
+    # the PS risers start under the TANKP bus, so that both drain buses lie under them alike
+    return well, (p_bands["TANKP"][0], p_bands["PS"][1])
 
 
 # TAIL
 
-def tail(y, ps_low):
+def tail(y, ps_band):
     """The tail (A: TG on the top rails, drains on PS) and its balancing copy (B: TGD on the bottom
     rails, shorted to VDD) as two interleaved arrays in one n-well at VDD; Rb and its copy in one
     res_high_po row with a dummy at each end; Cc and its copy beside them under the straps."""
@@ -757,7 +880,9 @@ def tail(y, ps_low):
         upright("met1", sign * TAIL_GATES, level[name] - 0.25, level[name] + 0.25, COLUMN)
     # arrays
     rows = []
-    for k, order in enumerate(("AB" * 10, "BA" * 10)):
+    units = TAIL_COPIES // (2 * TAIL_ROWS)
+    for k in range(TAIL_ROWS):
+        order = ("AB" if k % 2 == 0 else "BA") * units
         gates, strips = [], ["VDD"]
         for unit in order:
             if unit == "A":
@@ -767,31 +892,36 @@ def tail(y, ps_low):
                 gates += [("TGD", "bottom")] * 2
                 strips += ["VDD", "VDD"]
         gates, strips = with_dummies(gates, strips, "VDD")
-        rows.append(centred_row(y + 5.8 + 4.4 * (1 - k), 3.0, 0.35, gates, strips, "plvt"))
+        rows.append(centred_row(y + 5.8 + 4.4 * (TAIL_ROWS - 1 - k), 3.0, 0.35, gates, strips, "plvt"))
     ring = ring_around(rows, "n")
     for row in rows:
-        middle = buses(row, ["VDD", "PS"])
-        to_trunk("VDD", middle["VDD"], row["x0"], sides=(-1,), h=0.6)
-        to_trunk("VDD", middle["VDD"], row["x1"], sides=(1,), h=0.6)
+        bands = buses(row, ["VDD", "PS"])
+        # past the row's ends the VDD wires widen, for nine via2 at each trunk
+        supply = bands["VDD"][0] + 0.85
+        box("met2", row["x0"] - 0.5, bands["VDD"][0], row["x1"] + 0.5, bands["VDD"][1])
+        to_trunk("VDD", supply, row["x0"] - 0.4, sides=(-1,), h=1.7)
+        to_trunk("VDD", supply, row["x1"] + 0.4, sides=(1,), h=1.7)
         for sign in (-1, 1):
-            stack(sign * PS_RISER, middle["PS"], "met2", "met3", 0.6, 0.6)
+            stack(sign * PS_RISER, sum(bands["PS"]) / 2, "met2", "met3", PS_WIDTH[1], bands["PS"][1] - bands["PS"][0])
+    top = bus_bands(rows[0], 2)[1][1]
     for sign in (-1, 1):
-        upright("met3", sign * PS_RISER, ps_low, bus_bands(rows[0], 2)[1][1], 0.6)
-    label("met3", -PS_RISER, ps_low - 0.5 + (bus_bands(rows[0], 2)[1][1] - ps_low) / 2, "ps")
+        upright("met3", sign * PS_RISER, ps_band[0], top, PS_WIDTH[0])
+    label("met3", -PS_RISER, (ps_band[0] + top) / 2, "ps")
     for side in ("top", "bottom"):
         for sign in (-1, 1):
             stack(sign * (ring[2] - 0.8), ring_middle(ring, side), "met1", "met2", 0.6, 0.45)
             to_trunk("VDD", ring_middle(ring, side), sign * (ring[2] - 0.8), sides=(sign,), h=0.45)
     # gate spines down to Rb's heads and out to Cc's lips
-    cap_y = rows[1]["y0"] - 1.5
+    cap_y = rows[-1]["y0"] - 1.5
     for net, side, sign in (("TG", "top", 1), ("TGD", "bottom", -1)):
         rails = [rail_out(row, (net, side), sign * TAIL_GATES) for row in rows]
         upright("met1", sign * TAIL_GATES, level[net] - 0.25, max(rails) + COLUMN / 2, COLUMN)
-        stack(sign * TAIL_GATES, max(rails), "met1", "met2", COLUMN + 0.1, 0.45)
-        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER + 11.0 + LIP), max(rails), 0.45)
+        across = min(rails, key=lambda rail: abs(rail - cap_y - 5.5))
+        stack(sign * TAIL_GATES, across, "met1", "met2", COLUMN + 0.1, 0.45)
+        wire("met2", sign * TAIL_GATES, sign * (CAP_INNER - LIP_GAP), across, 0.45)
         label("met1", sign * TAIL_GATES, level[net], net.lower())
-    lip_down(tank_mim(-1, cap_y, 11.0))
-    lip_down(tank_mim(1, cap_y, 11.0))
+    lip_down(tank_mim(-1, cap_y, 11.0, FINGER[0]))
+    lip_down(tank_mim(1, cap_y, 11.0, FINGER[0]))
     return max(ring[3], cap_y + 11.0)
 
 
@@ -799,22 +929,13 @@ def tail(y, ps_low):
 
 def tank_straps(y0, y1):
     """met4 and met5 straps the height of the core, ending in the inductor's pads."""
-    # Magic loses a MIM's top plate where a via4 sits over its via3: via4 stays off the cap layer
-    keep_out = db.Region()
-    for m in MIMS:
-        keep_out.insert(db.Box(nanometres(m[0]), nanometres(m[1]), nanometres(m[2]), nanometres(m[3]))
-                        .enlarged(nanometres(MIM_VIA4_CLEAR), nanometres(MIM_VIA4_CLEAR)))
     for sign in (-1, 1):
         for (inner, outer), bottom, top in ((STRAP, y0, y1 - PAD_HEIGHT), (PAD, y1 - PAD_HEIGHT, y1)):
             left, right = sorted((sign * inner, sign * outer))
             box("met5", left, bottom, right, top)
             box("met4", left, bottom, right, top)
-            for x in centres(left + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
-                for y in centres(bottom + MET5_AROUND_VIA4, top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE):
-                    cut = db.Box(nanometres(x - VIA4 / 2), nanometres(y - VIA4 / 2),
-                                 nanometres(x + VIA4 / 2), nanometres(y + VIA4 / 2))
-                    if keep_out.interacting(db.Region(cut)).is_empty():
-                        box("via4", x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
+            cuts("via4", left + MET5_AROUND_VIA4, bottom + MET5_AROUND_VIA4, right - MET5_AROUND_VIA4,
+                 top - MET5_AROUND_VIA4, VIA4, VIA4_SPACE)
 
 
 # PORTS
@@ -826,28 +947,44 @@ def ports(pad_y, vb_top):
     for sign in (-1, 1):
         box("met3", sign * VB_LINE - LINE / 2, TRUNK_BASE, sign * VB_LINE + LINE / 2, vb_top)
     label("met3", -VB_LINE, TRUNK_BASE + 2.0, "vb")
-    for net in PORTS:
-        label("met3", TRUNKS[net][0][0], TRUNK_BASE + 0.5, net)
-    label("met5", -(PAD[0] + PAD[1]) / 2, pad_y, "TANKP")
-    label("met5", (PAD[0] + PAD[1]) / 2, pad_y, "TANKN")
+    # each port on met4 from its trunk out to the cell's side, over the control slices
+    edge = VB_LINE + LINE / 2
+    for net, bottom, h in PORT_STUBS:
+        for x in TRUNKS[net][0]:
+            sign = 1 if x > 0 else -1
+            w = TRUNKS[net][1]
+            box("met4", x - sign * w / 2, bottom, sign * edge, bottom + h)
+            cuts("via3", x - w / 2 + VIA3_AROUND, bottom + VIA3_AROUND, x + w / 2 - VIA3_AROUND,
+                 bottom + h - VIA3_AROUND, VIA3, VIA3_SPACE)
+            label("met4", sign * (edge - 0.5), bottom + h / 2, net)
+    label("met4", -(PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKP")
+    label("met4", (PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKN")
 
 
 def build():
     reservoirs()
+    charge_return()
     y = vb_string(TRUNK_BASE + 2.0) + 2.5
     y = en_buffer(y + TAP + RING_GAP + NWELL_AROUND) + 1.4
     y = en_switch(y + NWELL_AROUND + TAP + RING_GAP)
+    y = en_complement(y + 1.4 + NWELL_AROUND + TAP + RING_GAP)
     bank_y = y + 2.0
-    # bank, from the top: 2 1 2 0 D 2 1 2, each bit's centroid on the column's
-    order = [2, 1, 2, 0, None, 2, 1, 2]
+    # bank, from the top: 2 1 2 0 F 2 1 2, each bit's centroid on the column's, the fixed caps amid
+    order = [2, 1, 2, 0, "F", 2, 1, 2]
     names = {0: "xbank_xu00", 2: "xbank_xu20"}
     for k, bit in enumerate(order):
-        bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
+        if bit == "F":
+            fixed_caps(bank_y + UNIT_PITCH * (len(order) - 1 - k))
+        else:
+            bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
     y = bank_y + UNIT_PITCH * len(order)
     vb_top = y - 2.0
+    # Every trunk crosses every unit's plate nodes, four a side, so SP and SN load alike.
+    for net in ("EN", "VBP", "BAND2", "BAND1", "BAND0"):
+        reach(net, vb_top)
     y = varactors(y + 9.5) + 2.0
-    well, ps_low = pair(y + 1.0)
-    y = tail(well[3] + 2.0, ps_low) + 2.0
+    well, ps_band = pair(y + 1.0)
+    y = tail(well[3] + 2.0, ps_band) + 2.0
     tank_straps(bank_y - 1.0, y + PAD_HEIGHT)
     ports(y + PAD_HEIGHT / 2, vb_top)
 
