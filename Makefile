@@ -51,7 +51,7 @@ gds:
 
 # Magic's netlist of the core, then its parallel transistors as m= instances for the benches
 extracted: gds
-	signoff extract signoff/vco_core.toml vco_core
+	signoff extract -D netlist= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_parallel.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 layout-png: gds
