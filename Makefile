@@ -12,7 +12,7 @@ B ?= bands
 C ?= tt
 
 .PHONY: top test pytest gds extracted layout-png signoff bench pending clean varactor tuning-record \
-	calibration-record datasheet-plots
+	calibration-record ripple-record datasheet-plots
 
 # TOP
 # The two targets run side by side, each in its own folder.
@@ -83,6 +83,18 @@ tuning-record:
 
 calibration-record:
 	$(PYTHON) benches/calibration_record.py
+
+# The model against the transistors under supply ripple at 5 and 50 MHz, where the model bench did not fit
+# it, beside 20 MHz; one corner at a time (RIPPLE_CORNERS=tt for one)
+RIPPLE_CORNERS ?= $(CORNERS)
+ripple-record:
+	rm -rf build/ripple
+	for corner in $(RIPPLE_CORNERS); do \
+	  signoff sim model/ripple_record.toml ripple_record --corner $$corner --out build/ripple/$$corner || exit 1; \
+	done
+	$(PYTHON) model/ripple_record.py "make ripple-record RIPPLE_CORNERS='$(RIPPLE_CORNERS)'" \
+	  $(addprefix build/ripple/,$(RIPPLE_CORNERS)) > doc/ripple_record.md.new
+	mv doc/ripple_record.md.new doc/ripple_record.md
 
 # The datasheet's plots from a signoff run's records (RUN: its spec folder)
 RUN ?= build/signoff/athermaltune/spec

@@ -25,7 +25,7 @@ STEP_PS = 50.0
 # PARAMETER FILE
 # The model's names: every capacitance is scaled, the rest is copied. Any other name is a note.
 CAPACITANCES = ("c0_f", "cbit0_f", "cbit1_f", "cbit2_f", "cs_f_per_v", "cr_f_per_v")
-OTHERS = ("l_h", "vdd_ref_v", "slow_corner_hz", "amplitude_v", "common_v")
+OTHERS = ("l_h", "vdd_ref_v", "slow_corner_hz", "amplitude_v", "common_v", "am_static_per_v", "am_ripple_per_v")
 COUNTS = ("checks", "failures", "unknown_outputs", "beyond_one_band")
 
 

@@ -2,7 +2,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -10,16 +9,18 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import logic  # noqa: E402
 from waves import (WaveError, code_segments, column, crossings, cycle_pp, frequency, mean_over,  # noqa: E402
                    print_figure, read_table)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-PARALLEL = 3
+# ngspice runs at once; MODEL_PARALLEL sets fewer on a shared machine
+PARALLEL = int(os.environ.get("MODEL_PARALLEL", "3"))
 # the model's bench, compiled once a run
 COMPILED = set()
 
-# CORE RUNS
+# CORE RUN
 CORE_STOP = 100e-9
 CORE_WINDOW = 20e-9
 EN_EDGE = 2e-9
@@ -31,12 +32,24 @@ BLOCK_STOP = 44e-9
 VARACTOR_VTUNES = tuple(round(0.3 + 0.05 * k, 2) for k in range(25))
 BANK_CODES = (0, 1, 2, 4)
 
-# RIPPLE RUN
+# SUPPLY RUNS
+# Static and ripple runs at the ripple code, EN high from the operating point.
+SUPPLY_RANGE = (1.62, 1.98)
+STATIC_STEP_V = 0.03
+# VB still returns to its running level after the tank starts: the pushing from a window at 120 to 150 ns
+# reads about 1 % under its settled value at ss_cold, against 2 % at 70 to 100 ns.
+STATIC_STOP = 150e-9
+STATIC_WINDOW = 30e-9
+RIPPLE_V = 0.01
 RIPPLE_HZ = 20e6
-RIPPLE_START = 50e-9
-RIPPLE_SETTLE = 50e-9
-RIPPLE_PERIODS = 4
+RIPPLE_START = 30e-9
+RIPPLE_SETTLE = 20e-9
+# Six periods put the sidebands six bins off the carrier, clear of the window's main lobes.
+RIPPLE_PERIODS = 6
+RECORD_HZ = (5e6, 50e6)
+SPECTRUM_LOBE = 2
 TARGET_HZ = 2.4e9
+RIPPLE_VTUNE = 0.9
 
 # EDGE RUNS
 EDGE_VTUNES = (0.3, 1.5)
@@ -51,9 +64,10 @@ SPECTRUM_SAMPLE_PS = 20
 SPECTRUM_RECORD_NS = 2000
 SPECTRUM_SPAN_HZ = 100e6
 TUNING_STEP = 0.05
+CASES = ROOT / "tests" / "cases"
 
 NAMES = ("l_h", "c0_f", "vdd_ref_v", "cbit0_f", "cbit1_f", "cbit2_f", "cs_f_per_v", "cr_f_per_v",
-         "slow_corner_hz", "amplitude_v", "common_v")
+         "slow_corner_hz", "amplitude_v", "common_v", "am_static_per_v", "am_ripple_per_v")
 
 
 # MEASUREMENT
@@ -138,13 +152,6 @@ def fm_response(t, vd, vdd, f_mod, t_start, t_stop):
     return deviation, supply, float(np.mean(f[inside]))
 
 
-def narrowband_fm_dbc(deviation_hz, f_mod):
-    """One sideband of a tone frequency-modulated by deviation_hz at f_mod, relative to the carrier."""
-    if not deviation_hz > 0:
-        raise WaveError(f"no deviation ({deviation_hz} Hz) to turn into a sideband")
-    return 20 * math.log10(deviation_hz / (2 * f_mod))
-
-
 def blackman_harris(n):
     k = np.arange(n) / (n - 1)
     return (0.35875 - 0.48829 * np.cos(2 * np.pi * k) + 0.14128 * np.cos(4 * np.pi * k)
@@ -188,6 +195,50 @@ def sidebands_dbc(t, v, f_mod, lobe=4):
     return carrier_hz, lower, upper, hz, power / power[carrier]
 
 
+def uniform(t, v, step, t_start, t_stop):
+    """v between t_start and t_stop, linearly interpolated onto a fixed step: a record for a spectrum."""
+    t = np.asarray(t, dtype=float)
+    if t[0] > t_start or t[-1] < t_stop * (1 - 1e-9):
+        raise WaveError(f"window {t_start:g} to {t_stop:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    grid = t_start + step * np.arange(int(round((t_stop - t_start) / step)))
+    return grid, np.interp(grid, t, np.asarray(v, dtype=float))
+
+
+def cycle_amplitudes(t, v):
+    """(times, V): each cycle's amplitude, sqrt(2) times its rms between two rising zero crossings, at
+    the cycle's midpoint."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    edges = crossings(t, v, 0.0, "rise")
+    if len(edges) < 3:
+        raise WaveError(f"{len(edges)} rising zero crossings: no cycles to measure")
+    energy = np.concatenate(([0.0], np.cumsum((v[1:] ** 2 + v[:-1] ** 2) / 2 * np.diff(t))))
+    rms = np.sqrt(np.diff(np.interp(edges, t, energy)) / np.diff(edges))
+    return (edges[1:] + edges[:-1]) / 2, math.sqrt(2) * rms
+
+
+def am_response(t, vd, vdd, f_mod, t_start, t_stop):
+    """(relative amplitude phasor, supply phasor in V, mean amplitude in V) of the tank at f_mod."""
+    t_mid, amplitudes = cycle_amplitudes(t, vd)
+    inside = (t_mid >= t_start) & (t_mid <= t_stop)
+    if np.count_nonzero(inside) < 20:
+        raise WaveError(f"{np.count_nonzero(inside)} cycles between {t_start:g} and {t_stop:g} s: too few")
+    mean = float(np.mean(amplitudes[inside]))
+    if not mean > 0:
+        raise WaveError("the tank does not swing")
+    modulation = sine_phasor(t_mid, amplitudes / mean, f_mod, t_start, t_stop)
+    supply = sine_phasor(t, vdd, f_mod, t_start, t_stop)
+    if abs(supply) == 0:
+        raise WaveError(f"no supply component at {f_mod:g} Hz")
+    return modulation, supply, mean
+
+
+def ripple_spur_dbc(t, vd, f_mod, t_start, t_stop, step):
+    """(worse sideband dBc, carrier Hz, Hz, relative power) of vd's spectrum over the window, resampled at step."""
+    grid, v = uniform(t, vd, step, t_start, t_stop)
+    carrier, lower, upper, hz, relative = sidebands_dbc(grid, v, f_mod, SPECTRUM_LOBE)
+    return max(lower, upper), carrier, hz, relative
+
+
 def signed_overlap_pct(upper, lower):
     """Overlap of two bands (lo, hi) in Hz as % of the smaller span; `upper` is the band of the lower
     code. Negative where they don't overlap, or where the higher code sits higher in frequency."""
@@ -229,7 +280,7 @@ def supply_terms(cs, k20, f_mod):
 
 def magnitude_supply_term(cs, k20, f_mod, corner_hz):
     """Cr for a given corner: |Cs H + Cr (1 - H)| = |k20| (the spur's size), the root nearest the least-squares
-    fit of the complex k20; the least-squares Cr where no root exists."""
+    fit of the complex k20; the least-squares Cr where no root exists. It fits the amplitude terms alike."""
     h = 1 / (1 + 1j * f_mod / corner_hz)
     a, b = cs * h, 1 - h
     fitted = ((k20 - a) * b.conjugate()).real / abs(b) ** 2
@@ -256,15 +307,6 @@ def relaxation_corner_hz(t, v, t_rest, t_start, t_stop, chunk=5e-9):
     return -slope / (2 * math.pi)
 
 
-def nearest_vtune(curve, target):
-    """The VTUNE in [(vtune, Hz)] where the curve, linear between its points, comes nearest target."""
-    curve = sorted(curve)
-    for (v0, f0), (v1, f1) in zip(curve[:-1], curve[1:]):
-        if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
-            return v0 + (v1 - v0) * (target - f0) / (f1 - f0)
-    return min(curve, key=lambda point: abs(point[1] - target))[0]
-
-
 def hold_frequencies(t, vd, bits, sequence, window):
     """{code: Hz} over the last `window` of each code's hold in a stepped record."""
     segments = code_segments(t, bits)
@@ -281,10 +323,11 @@ def hold_frequencies(t, vd, bits, sequence, window):
 
 def static_hz(params, code, vtune, vdd=None):
     """The model's equation at a steady supply: the band table used to pick a code before the model runs."""
-    vdd = params["vdd_ref_v"] if vdd is None else vdd
     cv_v, cv_f = params["cv"]
     c = (params["c0_f"] + sum(params[f"cbit{k}_f"] for k in range(3) if code >> k & 1)
-         + float(np.interp(vtune, cv_v, cv_f)) + params["cs_f_per_v"] * (vdd - params["vdd_ref_v"]))
+         + float(np.interp(vtune, cv_v, cv_f)))
+    if vdd is not None:
+        c += params["cs_f_per_v"] * (vdd - params["vdd_ref_v"])
     return 1.0 / (2 * math.pi * math.sqrt(params["l_h"] * c))
 
 
@@ -437,6 +480,8 @@ class Runner:
         self.folder = folder
         self.common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
         self.cpu_s = 0.0
+        self.running = {}
+        self.failed = set()
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     def write(self, name, template, **values):
@@ -444,29 +489,44 @@ class Runner:
         deck.write_text(fill(template, {**self.common, **values}))
         return deck
 
-    def run(self, decks):
-        decks = list(decks)
-        if len(decks) > PARALLEL:
-            raise WaveError(f"{len(decks)} decks at once, over {PARALLEL}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        running = []
+    def _reap(self):
+        """Waits for one running deck to end and books its CPU time and status."""
+        while True:
+            for deck, (log, process) in list(self.running.items()):
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid == 0:
+                    continue
+                process.returncode = os.waitstatus_to_exitcode(status)
+                log.close()
+                del self.running[deck]
+                self.cpu_s += usage.ru_utime + usage.ru_stime
+                text = deck.with_suffix(".log").read_text(errors="replace")
+                if process.returncode != 0 or re.search(r"^\s*(error|fatal)\b", text, re.IGNORECASE | re.MULTILINE):
+                    self.failed.add(deck.name)
+                return
+            time.sleep(0.2)
+
+    def start(self, decks):
+        """Starts each deck as a place comes free."""
         for deck in decks:
+            while len(self.running) >= PARALLEL:
+                self._reap()
             log = open(deck.with_suffix(".log"), "w")
-            running.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
-                                                          stdout=log, stderr=subprocess.STDOUT)))
-        failed = []
-        for deck, log, process in running:
-            if process.wait() != 0:
-                failed.append(deck.name)
-            log.close()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        for deck, _, _ in running:
-            text = deck.with_suffix(".log").read_text(errors="replace")
-            if re.search(r"^\s*(error|fatal)\b", text, re.IGNORECASE | re.MULTILINE) and deck.name not in failed:
-                failed.append(deck.name)
+            self.running[deck] = (log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                                         stderr=subprocess.STDOUT))
+
+    def wait(self, decks):
+        """Waits until none of the decks runs, and fails if ngspice failed on any of them."""
+        while any(deck in self.running for deck in decks):
+            self._reap()
+        failed = sorted(deck.name for deck in decks if deck.name in self.failed)
         if failed:
             raise WaveError(f"ngspice failed on {', '.join(failed)} (see the .log beside each deck)")
+
+    def run(self, decks):
+        decks = list(decks)
+        self.start(decks)
+        self.wait(decks)
 
 
 def full_record(path, stop):
@@ -496,29 +556,28 @@ def icarus(folder, params, mode, record, *plusargs):
 
 # STEPS
 
-def core_runs(runner, supplies):
-    decks = [runner.write(f"model_core_{name}.sp", "model_core.sp", SUPPLY=value, STOP=f"{CORE_STOP * 1e9:g}n",
-                          RECORD=f"model_core_{name}.txt") for name, value in supplies.items()]
-    runner.run(decks)
-    result = {}
-    for name, value in supplies.items():
-        table = full_record(runner.folder / f"model_core_{name}.txt", CORE_STOP)
-        t = column(table, "time")
-        tankp, tankn = column(table, "v(tankp)"), column(table, "v(tankn)")
-        a, b = CORE_STOP - CORE_WINDOW, CORE_STOP
-        vd = tankp - tankn
-        outd = column(table, "v(op)") - column(table, "v(on)")
-        result[name] = {
-            "supply": value,
-            "hz": frequency(t, vd, 0.0, a, b),
-            "amplitude": amplitude(t, vd, a, b),
-            "common": mean_over(t, (tankp + tankn) / 2, a, b),
-            "vb": mean_over(t, column(table, "v(xcore.vb)"), a, b),
-            "vb_trace": (t, column(table, "v(xcore.vb)")),
-            "out_amplitude": amplitude(t, outd, a, b) / 2,
-            "out_common": mean_over(t, (column(table, "v(op)") + column(table, "v(on)")) / 2, a, b),
-        }
-    return result
+def core_deck(runner, vdd):
+    return runner.write("model_core.sp", "model_core.sp", SUPPLY=vdd, STOP=f"{CORE_STOP * 1e9:g}n",
+                        RECORD="model_core.txt")
+
+
+def core_result(folder, vdd):
+    table = full_record(folder / "model_core.txt", CORE_STOP)
+    t = column(table, "time")
+    tankp, tankn = column(table, "v(tankp)"), column(table, "v(tankn)")
+    a, b = CORE_STOP - CORE_WINDOW, CORE_STOP
+    vd = tankp - tankn
+    outd = column(table, "v(op)") - column(table, "v(on)")
+    return {
+        "supply": vdd,
+        "hz": frequency(t, vd, 0.0, a, b),
+        "amplitude": amplitude(t, vd, a, b),
+        "common": mean_over(t, (tankp + tankn) / 2, a, b),
+        "vb": mean_over(t, column(table, "v(xcore.vb)"), a, b),
+        "vb_trace": (t, column(table, "v(xcore.vb)")),
+        "out_amplitude": amplitude(t, outd, a, b) / 2,
+        "out_common": mean_over(t, (column(table, "v(op)") + column(table, "v(on)")) / 2, a, b),
+    }
 
 
 def block_decks(runner, core, wiring):
@@ -586,21 +645,93 @@ def edge_results(folder):
     return points
 
 
-def ripple_stop():
-    return RIPPLE_START + RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ
+def supply_points(vdd):
+    """(low, high): a step of STATIC_STEP_V either side of vdd, or to one side at an end of the supply range."""
+    low, high = max(vdd - STATIC_STEP_V, SUPPLY_RANGE[0]), min(vdd + STATIC_STEP_V, SUPPLY_RANGE[1])
+    if high - low < STATIC_STEP_V * (1 - 1e-9):
+        raise WaveError(f"a supply of {vdd:g} V leaves no step of {STATIC_STEP_V:g} V inside "
+                        f"{SUPPLY_RANGE[0]:g} to {SUPPLY_RANGE[1]:g} V")
+    return round(low, 4), round(high, 4)
 
 
-def ripple_deck(runner, code):
-    return runner.write("model_ripple.sp", "model_ripple.sp", BIT0=code & 1, BIT1=code >> 1 & 1,
-                        BIT2=code >> 2 & 1, RIPPLE_START=f"{RIPPLE_START * 1e9:g}n",
-                        STOP=f"{ripple_stop() * 1e9:g}n")
+def ripple_window(f_mod):
+    """(start, stop) of the ripple record: RIPPLE_PERIODS whole periods after the settling time."""
+    start = RIPPLE_START + RIPPLE_SETTLE
+    return start, start + RIPPLE_PERIODS / f_mod
 
 
-def ripple_result(folder):
-    table = full_record(folder / "model_ripple.txt", ripple_stop())
+def supply_deck(runner, name, code, supply, ripple_v=0.0, f_mod=RIPPLE_HZ):
+    stop = STATIC_STOP if ripple_v == 0 else ripple_window(f_mod)[1]
+    return runner.write(f"{name}.sp", "model_ripple.sp", SUPPLY=f"{supply:g}", RIPPLE_V=f"{ripple_v:g}",
+                        RIPPLE_HZ=f"{f_mod:g}", RIPPLE_START=f"{RIPPLE_START * 1e9:g}n", BIT0=code & 1,
+                        BIT1=code >> 1 & 1, BIT2=code >> 2 & 1, STOP=f"{stop * 1e9:g}n", RECORD=f"{name}.txt")
+
+
+def static_result(folder, name):
+    """(Hz, tank amplitude in V, VB's change over the window in V) at the end of a static supply run."""
+    table = full_record(folder / f"{name}.txt", STATIC_STOP)
     t = column(table, "time")
     vd = column(table, "v(tankp)") - column(table, "v(tankn)")
-    return fm_response(t, vd, column(table, "v(vdd)"), RIPPLE_HZ, RIPPLE_START + RIPPLE_SETTLE, ripple_stop())
+    a, b = STATIC_STOP - STATIC_WINDOW, STATIC_STOP
+    vb = column(table, "v(xcore.vb)")
+    drift = mean_over(t, vb, b - 5e-9, b) - mean_over(t, vb, a, a + 5e-9)
+    return frequency(t, vd, 0.0, a, b), amplitude(t, vd, a, b), drift
+
+
+def ripple_result(folder, name, f_mod=RIPPLE_HZ):
+    """The tank's FM and AM at f_mod and its spectrum's worse sideband."""
+    a, b = ripple_window(f_mod)
+    table = full_record(folder / f"{name}.txt", b)
+    t = column(table, "time")
+    vd = column(table, "v(tankp)") - column(table, "v(tankn)")
+    vdd = column(table, "v(vdd)")
+    deviation, supply, mean_hz = fm_response(t, vd, vdd, f_mod, a, b)
+    modulation, _, mean_amplitude = am_response(t, vd, vdd, f_mod, a, b)
+    spur, carrier, hz, relative = ripple_spur_dbc(t, vd, f_mod, a, b, float(np.median(np.diff(t))))
+    return {"deviation": deviation, "supply": supply, "hz": mean_hz, "am": modulation, "amplitude": mean_amplitude,
+            "spur_dbc": spur, "carrier": carrier, "spectrum": (hz, relative)}
+
+
+def model_spur(folder, params_path, code, vtune, slow_corner_hz, f_mod, name):
+    """(worse sideband dBc, carrier Hz, Hz, relative power) of the model's output under RIPPLE_V at f_mod."""
+    settle_ns = min(2000.0, 5e9 / (2 * math.pi * slow_corner_hz))
+    record = icarus(folder, params_path, "ripple", name, f"+code={code}", f"+vtune={vtune}",
+                    f"+settle_ns={settle_ns:.1f}", f"+record_ns={SPECTRUM_RECORD_NS}",
+                    f"+sample_ps={SPECTRUM_SAMPLE_PS}", f"+ripple_hz={f_mod}", f"+ripple_v={RIPPLE_V}")
+    out = read_table(record)
+    t, v = column(out, "time"), column(out, "vdiff")
+    carrier, lower, upper, hz, relative = sidebands_dbc(t, v, f_mod, SPECTRUM_LOBE)
+    return max(lower, upper), carrier, hz, relative
+
+
+def write_spectrum(path, hz, relative, carrier):
+    near = np.abs(hz - carrier) <= SPECTRUM_SPAN_HZ
+    with open(path, "w") as handle:
+        handle.write("hz dbc\n")
+        for f, p in zip(hz[near], relative[near]):
+            handle.write(f"{f:.6e} {10 * math.log10(max(p, 1e-30)):.3f}\n")
+
+
+# BAND TABLES
+
+def band_edges(params):
+    """{(code, vtune): Hz} of the model's equation at its reference supply, codes 0 to 7 at both VTUNE ends."""
+    return {(code, vtune): static_hz(params, code, vtune) for code in range(8) for vtune in EDGE_VTUNES}
+
+
+def read_params_file(path):
+    """The band part of a parameter file, as static_hz takes it; a missing or garbled file fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no parameter file")
+    values, cv = logic.read_params(path.read_text(), str(path))
+    values["cv"] = (np.array([v for v, _ in cv]), np.array([c for _, c in cv]))
+    return values
+
+
+def params_diff_pct(own, committed):
+    """(largest |f_own / f_committed - 1| in %, its point) over the 16 band edges."""
+    return edge_err_pct(band_edges(own), band_edges(committed))
 
 
 # PARAMETER FILE
@@ -610,8 +741,10 @@ def write_params(path, corner, params, notes):
         run = path.parent.resolve().relative_to(ROOT)
     except ValueError:
         run = path.parent.resolve()
-    lines = [f"# generated by benches/model.py at corner {corner}, run in {run}: the model's parameters from block "
-             f"simulations at this corner"]
+    lines = [f"# generated by benches/model.py at corner {corner}, run in {run}",
+             "# C0, the supply terms and the amplitude terms from transients of the extracted core inside the other "
+             "blocks' schematics; the bank's and the varactor's capacitance from their schematic blocks with the "
+             "extracted core's wiring added"]
     lines += [f"{name} {params[name]:.6e}" for name in NAMES]
     lines += [f"cv {v:.3f} {c:.6e}" for v, c in zip(*params["cv"])]
     lines += [f"{name} {text}" for name, text in notes]
@@ -619,52 +752,93 @@ def write_params(path, corner, params, notes):
     return path
 
 
-def main():
+# MAIN
+
+USAGE = "usage: python3 benches/model.py [--bands | --record]"
+
+
+def main(argv):
     started = time.time()
+    mode = argv[1] if len(argv) > 1 else "--full"
+    if len(argv) > 2 or mode not in ("--full", "--bands", "--record"):
+        raise WaveError(USAGE)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        push_lo = float(os.environ["SIGNOFF_VDD_PUSH_LO"])
-        push_hi = float(os.environ["SIGNOFF_VDD_PUSH_HI"])
     except (KeyError, ValueError) as error:
         raise WaveError(f"the corner's settings are incomplete ({error})") from None
     for path in (header, netlist):
         if not pathlib.Path(path).is_file():
             raise WaveError(f"no such file: {path}")
+    committed = read_params_file(CASES / f"model_params_{corner}.txt")
     runner = Runner(folder, header, netlist)
     l_h = tank_inductance(ROOT / "ip" / "tank_inductor.spice")
 
-    # CORE AT THREE SUPPLIES
-    core = core_runs(runner, {"vdd": vdd, "lo": push_lo, "hi": push_hi})
-    run = core["vdd"]
-    c_total = {name: tank_capacitance(r["hz"], l_h) for name, r in core.items()}
-    cs = (c_total["hi"] - c_total["lo"]) / (push_hi - push_lo)
-    pushing_static = abs(core["hi"]["hz"] - core["lo"]["hz"]) / (push_hi - push_lo)
+    # CORE AT CODE 0, AND THE EDGE RUNS
+    core = core_deck(runner, vdd)
+    edges = edge_decks(runner) if mode == "--full" else []
+    runner.start([core, *edges])
+    runner.wait([core])
+    run = core_result(folder, vdd)
 
-    # BLOCKS, AND THE FIRST EDGE RUN
-    bank_deck, varactor_deck = block_decks(runner, run, core_wiring(netlist))
-    edges = edge_decks(runner)
-    runner.run([bank_deck, varactor_deck, edges[0]])
+    # BLOCKS
+    blocks = block_decks(runner, run, core_wiring(netlist))
+    runner.run(blocks)
     bank, cv = block_results(folder)
     cbit = [bank[1 << k] - bank[0] for k in range(3)]
     cv_09 = float(np.interp(0.9, VARACTOR_VTUNES, cv))
-    params = {"l_h": l_h, "c0_f": c_total["vdd"] - cv_09, "vdd_ref_v": vdd, "cbit0_f": cbit[0],
-              "cbit1_f": cbit[1], "cbit2_f": cbit[2], "cs_f_per_v": cs, "amplitude_v": run["out_amplitude"],
+    params = {"l_h": l_h, "c0_f": tank_capacitance(run["hz"], l_h) - cv_09, "vdd_ref_v": vdd, "cbit0_f": cbit[0],
+              "cbit1_f": cbit[1], "cbit2_f": cbit[2], "amplitude_v": run["out_amplitude"],
               "common_v": run["out_common"], "cv": (np.array(VARACTOR_VTUNES), cv)}
+    print("# C0 from the extracted core inside the other blocks' schematics (code 0, VTUNE 0.9 V); bank and varactor "
+          "from their schematic blocks with the extracted core's wiring added")
+    own_edges = band_edges(params)
+    bands = {code: tuple(sorted((own_edges[(code, 0.3)], own_edges[(code, 1.5)]))) for code in range(8)}
+    diff, diff_at = params_diff_pct(params, committed)
+    print_figure("c0_ff", params["c0_f"] * 1e15)
+    for k in range(3):
+        print_figure(f"cbit{k}_ff", cbit[k] * 1e15)
+    print_figure("cv_range_ff", (cv.max() - cv.min()) * 1e15)
+    print_figure("params_diff_pct", diff)
+    print(f"# largest difference from tests/cases/model_params_{corner}.txt: code {diff_at[0]}, VTUNE {diff_at[1]:g} V")
+    if mode == "--bands":
+        print_figure("overlap_pct", overlap_pct(bands))
+        print_figure("ngspice_cpu_s", runner.cpu_s)
+        print_figure("wall_s", time.time() - started)
+        return 0
 
-    # RIPPLE, AND THE SECOND EDGE RUN
-    at_09 = {code: static_hz(params, code, 0.9) for code in range(8)}
+    # SUPPLY RUNS AT THE RIPPLE CODE
+    at_09 = {code: static_hz(params, code, RIPPLE_VTUNE) for code in range(8)}
     ripple_code = min(at_09, key=lambda code: abs(at_09[code] - TARGET_HZ))
-    runner.run([ripple_deck(runner, ripple_code), edges[1]])
-    deviation, supply, ripple_hz = ripple_result(folder)
-    k20_hz = deviation / supply
-    c_ripple = tank_capacitance(ripple_hz, l_h)
-    k20 = -2 * c_ripple / ripple_hz * k20_hz
+    print(f"# supply runs: the extracted core inside the other blocks' schematics, EN high from the operating point, "
+          f"code {ripple_code} (picked here, nearest 2.4 GHz at VTUNE 0.9 V)")
+    low, high = supply_points(vdd)
+    supply = [supply_deck(runner, "model_ripple", ripple_code, vdd, RIPPLE_V),
+              supply_deck(runner, "model_static_lo", ripple_code, low),
+              supply_deck(runner, "model_static_hi", ripple_code, high)]
+    if mode == "--record":
+        supply += [supply_deck(runner, f"model_ripple_{f / 1e6:g}mhz", ripple_code, vdd, RIPPLE_V, f)
+                   for f in RECORD_HZ]
+    runner.start(supply)
+    runner.wait(supply)
+    f_lo, a_lo, drift_lo = static_result(folder, "model_static_lo")
+    f_hi, a_hi, drift_hi = static_result(folder, "model_static_hi")
+    cs = (tank_capacitance(f_hi, l_h) - tank_capacitance(f_lo, l_h)) / (high - low)
+    am_static = (a_hi - a_lo) / ((a_hi + a_lo) / 2) / (high - low)
+    pushing_static = abs(f_hi - f_lo) / (high - low)
+    ripple = ripple_result(folder, "model_ripple")
+    k20_hz = ripple["deviation"] / ripple["supply"]
+    c_ripple = tank_capacitance(ripple["hz"], l_h)
+    k20 = -2 * c_ripple / ripple["hz"] * k20_hz
+    a20 = ripple["am"] / ripple["supply"]
+    params["cs_f_per_v"] = cs
     solved = supply_terms(cs, k20, RIPPLE_HZ)
-    notes = [("corner", corner), ("ripple_code", ripple_code),
+    notes = [("corner", corner), ("ripple_code", f"{ripple_code} (the code nearest 2.4 GHz at VTUNE 0.9 V, picked here)"),
+             ("static_supplies_v", f"{low:g} {high:g}"),
              ("ripple_k20_f_per_v", f"{k20.real:.6e} {k20.imag:.6e}"),
+             ("ripple_a20_per_v", f"{a20.real:.6e} {a20.imag:.6e}"),
              ("tank_amplitude_v", f"{run['amplitude']:.4f}"), ("tank_common_v", f"{run['common']:.4f}"),
              ("bank_vb_v", f"{run['vb']:.4f}"), ("bank_drive_hz", f"{run['hz']:.6e}")]
     if solved is not None:
@@ -678,23 +852,67 @@ def main():
         notes.append(("supply_fit", "the phase of K20 at 20 MHz allows no first-order corner, so the corner is "
                                     "that of VB's return to its rest level after enable in the code-0 run, and Cr "
                                     "makes |Cs H + Cr (1 - H)| equal |K20|"))
+    params["am_static_per_v"] = am_static
+    params["am_ripple_per_v"] = magnitude_supply_term(am_static, a20, RIPPLE_HZ, params["slow_corner_hz"])
+    notes.append(("amplitude_fit", "the static AM term from the two static runs; the ripple AM term makes "
+                                   "|as H + ar (1 - H)| equal |A20| at 20 MHz, at the same corner"))
     params_path = write_params(folder / "model_params.txt", corner, params, notes)
     print("# model_params.txt begins")
     print(params_path.read_text(), end="")
     print("# model_params.txt ends")
 
-    # MODEL: BAND TABLE AND TUNING CURVES
+    # MODEL: SPUR UNDER RIPPLE
     table = read_points(icarus(folder, params_path, "table", "model_table.txt", "+vt_lo=0.3", "+vt_hi=1.5",
                                f"+vt_step={TUNING_STEP}"))
+    spur, carrier, hz, relative = model_spur(folder, params_path, ripple_code, RIPPLE_VTUNE, params["slow_corner_hz"],
+                                             RIPPLE_HZ, "model_ripple_out.txt")
+    write_spectrum(folder / "model_spectrum.txt", hz, relative, carrier)
+    write_spectrum(folder / "transistor_spectrum.txt", *ripple["spectrum"], ripple["carrier"])
+
+    print_figure("cs_ff_per_v", cs * 1e15)
+    print_figure("cr_ff_per_v", params["cr_f_per_v"] * 1e15)
+    print_figure("slow_corner_mhz", params["slow_corner_hz"] / 1e6)
+    print_figure("am_static_pct_per_v", am_static * 100)
+    print_figure("am_ripple_pct_per_v", params["am_ripple_per_v"] * 100)
+    print_figure("static_pushing_mhz_per_v", pushing_static / 1e6)
+    print_figure("static_vb_drift_mv", max(abs(drift_lo), abs(drift_hi)) * 1e3)
+    print_figure("pushing_20mhz_mhz_per_v", abs(k20_hz) / 1e6)
+    print_figure("am_20mhz_pct_per_v", abs(a20) * 100)
+    print_figure("transistor_spur_dbc", ripple["spur_dbc"])
+    print_figure("spur_dbc", spur)
+    print_figure("spur_diff_db", abs(spur - ripple["spur_dbc"]))
+    print_figure("ripple_code", ripple_code)
+    print_figure("spur_carrier_ghz", carrier / 1e9)
+
+    if mode == "--record":
+        # RECORD AT FREQUENCIES THE FIT DID NOT USE
+        lines = ["corner f_mod_mhz transistor_dbc model_dbc diff_db"]
+        for f_mod in (*RECORD_HZ, RIPPLE_HZ):
+            name = "model_ripple" if f_mod == RIPPLE_HZ else f"model_ripple_{f_mod / 1e6:g}mhz"
+            transistor = ripple_result(folder, name, f_mod)["spur_dbc"]
+            model_dbc = model_spur(folder, params_path, ripple_code, RIPPLE_VTUNE, params["slow_corner_hz"], f_mod,
+                                   f"{name}_out.txt")[0]
+            label = f"{f_mod / 1e6:g}mhz"
+            print_figure(f"transistor_spur_{label}_dbc", transistor)
+            print_figure(f"spur_{label}_dbc", model_dbc)
+            print_figure(f"spur_diff_{label}_db", abs(model_dbc - transistor))
+            lines.append(f"{corner} {f_mod / 1e6:g} {transistor:.2f} {model_dbc:.2f} {abs(model_dbc - transistor):.2f}")
+        (folder / "ripple_record.txt").write_text("\n".join(lines) + "\n")
+        print_figure("ngspice_cpu_s", runner.cpu_s)
+        print_figure("wall_s", time.time() - started)
+        return 0
+
+    # MODEL: BAND TABLE AND TUNING CURVES
     tuning = folder / "model_tuning.txt"
     with open(tuning, "w") as handle:
         handle.write("vtune " + " ".join(f"band{code}_hz" for code in range(8)) + "\n")
         for vtune in sorted({v for _, v in table}):
             handle.write(f"{vtune:.3f} " + " ".join(f"{table[(code, vtune)]:.6e}" for code in range(8)) + "\n")
-    bands = {code: (min(table[(code, 0.3)], table[(code, 1.5)]), max(table[(code, 0.3)], table[(code, 1.5)]))
-             for code in range(8)}
+    model_bands = {code: (min(table[(code, 0.3)], table[(code, 1.5)]), max(table[(code, 0.3)], table[(code, 1.5)]))
+                   for code in range(8)}
 
     # MODEL: EDGES FROM DIV16
+    runner.wait(edges)
     model_points = read_points(icarus(folder, params_path, "edges", "model_edges.txt", "+vt_lo=0.3", "+vt_hi=1.5"))
     transistor_points = edge_results(folder)
     worst, worst_at = edge_err_pct(model_points, transistor_points)
@@ -702,44 +920,13 @@ def main():
         handle.write("point code vtune transistor_hz model_hz\n")
         for point, key in enumerate(sorted(transistor_points)):
             handle.write(f"{point} {key[0]} {key[1]:.2f} {transistor_points[key]:.6e} {model_points[key]:.6e}\n")
-
-    # MODEL: SPUR UNDER RIPPLE
-    curve = sorted((v, f) for (code, v), f in table.items() if code == ripple_code)
-    spur_vtune = round(nearest_vtune(curve, TARGET_HZ), 3)
-    settle_ns = min(2000.0, 5e9 / (2 * math.pi * params["slow_corner_hz"]))
-    record = icarus(folder, params_path, "ripple", "model_ripple_out.txt", f"+code={ripple_code}",
-                    f"+vtune={spur_vtune}", f"+settle_ns={settle_ns:.1f}", f"+record_ns={SPECTRUM_RECORD_NS}",
-                    f"+sample_ps={SPECTRUM_SAMPLE_PS}", f"+ripple_hz={RIPPLE_HZ}", "+ripple_v=0.01")
-    out = read_table(record)
-    carrier, lower, upper, hz, relative = sidebands_dbc(column(out, "time"), column(out, "vdiff"), RIPPLE_HZ)
-    near = np.abs(hz - carrier) <= SPECTRUM_SPAN_HZ
-    with open(folder / "model_spectrum.txt", "w") as handle:
-        handle.write("hz dbc\n")
-        for f, p in zip(hz[near], relative[near]):
-            handle.write(f"{f:.6e} {10 * math.log10(max(p, 1e-30)):.3f}\n")
-
-    # FIGURES
-    print_figure("c0_ff", params["c0_f"] * 1e15)
-    for k in range(3):
-        print_figure(f"cbit{k}_ff", cbit[k] * 1e15)
-    print_figure("cv_range_ff", (cv.max() - cv.min()) * 1e15)
-    print_figure("cs_ff_per_v", cs * 1e15)
-    print_figure("cr_ff_per_v", params["cr_f_per_v"] * 1e15)
-    print_figure("slow_corner_mhz", params["slow_corner_hz"] / 1e6)
-    print_figure("pushing_static_mhz_per_v", pushing_static / 1e6)
-    print_figure("pushing_20mhz_mhz_per_v", abs(k20_hz) / 1e6)
-    print_figure("transistor_spur_dbc", narrowband_fm_dbc(abs(deviation), RIPPLE_HZ))
-    print_figure("spur_dbc", max(lower, upper))
-    print_figure("ripple_code", ripple_code)
-    print_figure("spur_vtune_v", spur_vtune)
-    print_figure("spur_carrier_ghz", carrier / 1e9)
     for key in sorted(transistor_points):
         name = f"c{key[0]}_vt{key[1]:g}".replace(".", "p")
         print_figure(f"f_tr_{name}_ghz", transistor_points[key] / 1e9)
         print_figure(f"f_model_{name}_ghz", model_points[key] / 1e9)
     print_figure("edge_err_pct", worst)
     print(f"# worst edge: code {worst_at[0]}, VTUNE {worst_at[1]:g} V")
-    print_figure("overlap_pct", overlap_pct(bands))
+    print_figure("overlap_pct", overlap_pct(model_bands))
     print_figure("ngspice_cpu_s", runner.cpu_s)
     print_figure("wall_s", time.time() - started)
     return 0
@@ -747,7 +934,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (WaveError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,11 +1,12 @@
-model ripple: the macro's leaf blocks at one code, VTUNE 0.9 V, 10 mV of 20 MHz on VDD after start-up
+model ripple: the macro's leaf blocks enabled from the operating point, one code, VTUNE 0.9 V, one supply with or without ripple
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/tank_inductor.spice
+.param vsupply=@SUPPLY@
 
 * SUPPLY AND BIAS
-* The ripple starts at its zero crossing, once the tank has started.
-Vd vdd 0 sin({vdd} 10m 20meg @RIPPLE_START@ 0 0)
+* The ripple starts at its zero crossing, once the tank has started; an amplitude of 0 holds the supply.
+Vd vdd 0 sin({vsupply} @RIPPLE_V@ @RIPPLE_HZ@ @RIPPLE_START@ 0 0)
 Iib ib 0 20u
 Rib ib 0 1meg
 
@@ -15,11 +16,12 @@ Rtune vts vt 2k
 Ctune vt 0 20p
 
 * EN AND BAND
-Ven ens 0 pwl(0 0 2n 0 2.1n {vdd})
-Ren ens en 50
-Vb2 b2s 0 {vdd*@BIT2@}
-Vb1 b1s 0 {vdd*@BIT1@}
-Vb0 b0s 0 {vdd*@BIT0@}
+* EN is high in the operating point, so the bias starts where the enabled macro holds it and no EN edge
+* kicks VB; the tank starts from its noise.
+Ven en 0 {vsupply}
+Vb2 b2s 0 {vsupply*@BIT2@}
+Vb1 b1s 0 {vsupply*@BIT1@}
+Vb0 b0s 0 {vsupply*@BIT0@}
 Rb2 b2s b2 50
 Rb1 b1s b1 50
 Rb0 b0s b0 50
@@ -42,8 +44,8 @@ Inz tankp tankn trrandom(2 10p 0 1.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(vdd)
+save v(tankp) v(tankn) v(vdd) v(vbp) v(xcore.vb)
 tran 5p @STOP@ 0 5p
-wrdata model_ripple.txt v(tankp) v(tankn) v(vdd)
+wrdata @RECORD@ v(tankp) v(tankn) v(vdd) v(vbp) v(xcore.vb)
 .endc
 .end

@@ -15,6 +15,7 @@ module athermaltune_model (
     // varactors' large-signal capacitance against VTUNE in rising VTUNE. Lines starting with # are notes.
     localparam integer CV_MAX = 64;
     real l_h, c0_f, vdd_ref_v, cs_f_per_v, cr_f_per_v, slow_corner_hz, amplitude_v, common_v;
+    real am_static_per_v, am_ripple_per_v;
     real cbit [0:2];
     real cv_vtune [0:CV_MAX-1];
     real cv_f [0:CV_MAX-1];
@@ -24,7 +25,7 @@ module athermaltune_model (
     // STATE
     real phase;                    // cycles since enable
     real vdd_slow;                 // supply through the first-order low-pass
-    real capacitance, frequency_hz;
+    real capacitance, frequency_hz, swing;
     reg  running;
     reg  ready = 1'b0;             // parameters read
 
@@ -53,6 +54,12 @@ module athermaltune_model (
             tank_f = c0_f + (code[0] ? cbit[0] : 0.0) + (code[1] ? cbit[1] : 0.0) + (code[2] ? cbit[2] : 0.0)
                      + varactor_f(v_tune) + cs_f_per_v * (v_slow - vdd_ref_v) + cr_f_per_v * (v_dd - v_slow);
         end
+    endfunction
+
+    // AMPLITUDE
+    // A = A0 (1 + as (Vslow - Vref) + ar (VDD - Vslow)), as and ar relative per volt
+    function real amplitude_f(input real v_dd, input real v_slow);
+        amplitude_f = amplitude_v * (1.0 + am_static_per_v * (v_slow - vdd_ref_v) + am_ripple_per_v * (v_dd - v_slow));
     endfunction
 
     // FREQUENCY
@@ -110,6 +117,8 @@ module athermaltune_model (
                         "slow_corner_hz": begin read_number(fd, name, slow_corner_hz); seen = seen | 256;  end
                         "amplitude_v":    begin read_number(fd, name, amplitude_v);    seen = seen | 512;  end
                         "common_v":       begin read_number(fd, name, common_v);       seen = seen | 1024; end
+                        "am_static_per_v": begin read_number(fd, name, am_static_per_v); seen = seen | 2048; end
+                        "am_ripple_per_v": begin read_number(fd, name, am_ripple_per_v); seen = seen | 4096; end
                         "cv": begin
                             read_number(fd, name, value);
                             read_number(fd, name, value2);
@@ -131,8 +140,8 @@ module athermaltune_model (
                 c = $fgetc(fd);
             end
             $fclose(fd);
-            if (seen != 2047 || cv_points < 2) begin
-                $display("athermaltune_model: %0s lacks parameters (mask %0d of 2047, %0d cv points)", path,
+            if (seen != 8191 || cv_points < 2) begin
+                $display("athermaltune_model: %0s lacks parameters (mask %0d of 8191, %0d cv points)", path,
                          seen, cv_points);
                 $fatal(1);
             end
@@ -181,8 +190,9 @@ module athermaltune_model (
                 div16 <= #(fraction * step_ps) (half_periods_after % 2 == 1);
             end
             phase = next_phase;
-            outp = common_v + amplitude_v * $sin(2.0 * 3.14159265358979 * phase);
-            outn = common_v - amplitude_v * $sin(2.0 * 3.14159265358979 * phase);
+            swing = amplitude_f(vdd, vdd_slow);
+            outp = common_v + swing * $sin(2.0 * 3.14159265358979 * phase);
+            outn = common_v - swing * $sin(2.0 * 3.14159265358979 * phase);
         end else begin
             running = 1'b0;
             frequency_hz = 0.0;

@@ -25,6 +25,8 @@ cr_f_per_v -2.5e-15
 slow_corner_hz 3e6
 amplitude_v 0.9
 common_v 0.95
+am_static_per_v 0.8
+am_ripple_per_v 1.1
 cv 0.3 2.5e-13
 cv 0.9 1.8e-13
 cv 1.5 1.1e-13

@@ -121,13 +121,6 @@ def test_fm_fit_sign_follows_the_supply():
     assert (down[0] / down[1]).real == pytest.approx(-1e8, rel=0.01)
 
 
-def test_narrowband_fm_level():
-    # deviation 0.8 MHz at 20 MHz: beta 0.04, one sideband beta / 2
-    assert model.narrowband_fm_dbc(0.8e6, 20e6) == pytest.approx(20 * math.log10(0.02), abs=1e-9)
-    with pytest.raises(WaveError):
-        model.narrowband_fm_dbc(0.0, 20e6)
-
-
 # SIDEBANDS
 
 @pytest.mark.parametrize("beta", [0.02, 0.1, 0.4])
@@ -340,8 +333,151 @@ def test_relaxation_corner_of_a_known_node():
         model.relaxation_corner_hz(t, v, 2e-9, 50e-9, 100e-9)
 
 
-def test_nearest_vtune_on_a_falling_curve():
-    curve = [(0.3, 2.6e9), (0.35, 2.55e9), (0.4, 2.5e9), (0.45, 2.38e9)]
-    assert model.nearest_vtune(curve, 2.44e9) == pytest.approx(0.425)
-    assert model.nearest_vtune(curve, 2.0e9) == 0.45
-    assert model.nearest_vtune(list(reversed(curve)), 2.7e9) == 0.3
+# AMPLITUDE MODULATION
+
+def am_fm_tone(t, f0, deviation, f_mod, modulation, phase=0.0):
+    """fm_tone with its amplitude 1 + Re{modulation exp(j 2 pi f_mod t)}."""
+    envelope = 1 + (modulation * np.exp(2j * np.pi * f_mod * t)).real
+    return envelope * fm_tone(t, f0, deviation, f_mod, phase)
+
+
+@pytest.mark.parametrize("modulation", [0.02 * np.exp(0.7j), -0.005 + 0.001j])
+def test_am_fit_known_modulation(modulation):
+    f_mod = 20e6
+    t = np.arange(0, 300e-9, 5e-12)
+    vd = 0.9 * am_fm_tone(t, 2.4e9, 1e6, f_mod, modulation)
+    vdd = 1.8 + 0.01 * np.cos(2 * np.pi * f_mod * t)
+    am, supply, mean = model.am_response(t, vd, vdd, f_mod, 100e-9, 300e-9)
+    assert mean == pytest.approx(0.9, rel=1e-3)
+    assert abs(am - modulation) < 0.03 * abs(modulation)
+    # a supply of opposite sign gives the opposite AM per volt
+    _, down, _ = model.am_response(t, vd, 1.8 - 0.01 * np.cos(2 * np.pi * f_mod * t), f_mod, 100e-9, 300e-9)
+    assert (am / down) == pytest.approx(-am / supply, rel=1e-3)
+
+
+def test_cycle_amplitudes_follow_the_envelope():
+    t = np.arange(0, 100e-9, 5e-12)
+    v = (0.5 + 0.1 * t / 100e-9) * np.sin(2 * np.pi * 2.4e9 * t)
+    times, amplitudes = model.cycle_amplitudes(t, v)
+    assert amplitudes == pytest.approx(0.5 + 0.1 * times / 100e-9, abs=2e-3)
+    with pytest.raises(WaveError):
+        model.cycle_amplitudes(t, np.full_like(t, 0.3))
+
+
+# TRANSISTOR SPECTRUM
+
+def ngspice_times(stop, step=5e-12, seed=3):
+    """Time points as a variable-step simulator writes them: at most step apart, unevenly."""
+    gaps = np.random.default_rng(seed).uniform(0.3, 1.0, int(stop / step * 2)) * step
+    t = np.concatenate(([0.0], np.cumsum(gaps)))
+    return np.append(t[t < stop], stop)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_transistor_spur_is_the_worse_sideband(sign):
+    # FM of beta 0.04 with AM of 0.01 in phase on one side: the sidebands are beta/2 +- m/2 either way round
+    f_mod = 20e6
+    t = ngspice_times(400e-9)
+    beta, m = 0.04, 0.01
+    vd = am_fm_tone(t, 2.4137e9, beta * f_mod, f_mod, sign * m, 0.0)
+    spur, carrier, _, _ = model.ripple_spur_dbc(t, vd, f_mod, 100e-9, 400e-9, 5e-12)
+    assert carrier == pytest.approx(2.4137e9, rel=1e-4)
+    assert spur == pytest.approx(20 * math.log10((beta + m) / 2), abs=0.3)
+    # FM alone reads lower by the AM's share
+    fm_only, _, _, _ = model.ripple_spur_dbc(t, fm_tone(t, 2.4137e9, beta * f_mod, f_mod), f_mod, 100e-9, 400e-9, 5e-12)
+    assert fm_only == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
+
+
+def test_transistor_spectrum_needs_six_periods():
+    t = ngspice_times(400e-9)
+    vd = fm_tone(t, 2.4e9, 0.8e6, 20e6)
+    with pytest.raises(WaveError):
+        model.ripple_spur_dbc(t, vd, 20e6, 200e-9, 400e-9, 5e-12)
+    with pytest.raises(WaveError):
+        model.ripple_spur_dbc(t, vd, 20e6, 100e-9, 500e-9, 5e-12)
+
+
+# SUPPLY POINTS AND TERMS
+
+def test_supply_points_stay_in_the_range():
+    assert model.supply_points(1.8) == (1.77, 1.83)
+    assert model.supply_points(1.62) == (1.62, 1.65)
+    assert model.supply_points(1.98) == (1.95, 1.98)
+    with pytest.raises(WaveError):
+        model.supply_points(2.2)
+
+
+def test_magnitude_term_fits_the_amplitude_alike():
+    # a static AM of 0.97 per volt and 1.13 per volt at 20 MHz, lagging 8 degrees, as the tank at ss_cold
+    am_static, a20, f_mod, fc = 0.97, 1.13 * np.exp(-0.14j), 20e6, 75e6
+    ar = model.magnitude_supply_term(am_static, a20, f_mod, fc)
+    h = 1 / (1 + 1j * f_mod / fc)
+    assert abs(am_static * h + ar * (1 - h)) == pytest.approx(1.13, rel=1e-9)
+    assert ar > am_static
+
+
+# BAND TABLE AGAINST TESTS/CASES
+
+def test_params_diff_of_a_known_shift():
+    committed = model.read_params_file(os.path.join(CASES, "model_params_known.txt"))
+    own = dict(committed)
+    # C0 up by 1 % of the smallest tank moves the highest edge most: f ~ C^-1/2
+    c_small = committed["c0_f"] + float(np.min(committed["cv"][1]))
+    own["c0_f"] = committed["c0_f"] + 0.01 * c_small
+    diff, at = model.params_diff_pct(own, committed)
+    assert diff == pytest.approx(100 * (1 - 1.01 ** -0.5), rel=1e-3)
+    assert at[0] == 0
+    # the same shift the other way round, on the committed side
+    diff_back, _ = model.params_diff_pct(committed, own)
+    assert diff_back == pytest.approx(100 * (1.01 ** 0.5 - 1), rel=1e-3)
+
+
+def test_params_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(WaveError):
+        model.read_params_file(tmp_path / "model_params_nowhere.txt")
+    with pytest.raises(WaveError):
+        model.read_params_file(os.path.join(CASES, "model_params_lacking.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(open(os.path.join(CASES, "model_params_known.txt")).read().replace("c0_f 600e-15", "c0_f six"))
+    with pytest.raises(WaveError):
+        model.read_params_file(garbled)
+
+
+def test_supply_records_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(WaveError):
+        model.static_result(tmp_path, "model_static_lo")
+    shutil.copy(os.path.join(CASES, "record_garbled.txt"), tmp_path / "model_ripple.txt")
+    with pytest.raises(WaveError):
+        model.ripple_result(tmp_path, "model_ripple")
+
+
+# MODEL'S RIPPLE MODE
+
+def model_ripple(tmp_path, params, ripple_v=0.05):
+    """(frequency phasor per volt in Hz/V, relative AM phasor per volt, mean Hz) of the model's output."""
+    record = model.icarus(tmp_path, params, "ripple", "ripple.txt", "+code=0", "+vtune=0.9", "+settle_ns=200",
+                          "+record_ns=300", "+sample_ps=10", "+ripple_hz=2e7", f"+ripple_v={ripple_v}")
+    table = model.read_table(record)
+    t, vd, vdd = table["time"], table["vdiff"], table["vdd"]
+    deviation, supply, hz = model.fm_response(t, vd, vdd, 20e6, t[0], t[-1])
+    am, _, _ = model.am_response(t, vd, vdd, 20e6, t[0], t[-1])
+    return deviation / supply, am / supply, hz
+
+
+@needs_icarus
+def test_model_ripple_mode_known_answer(tmp_path):
+    # fc equal to the ripple: H = 1 / (1 + j), so the static and the ripple terms both show, at 45 degrees apart
+    params = os.path.join(CASES, "model_params_ripple.txt")
+    k_hz, am, hz = model_ripple(tmp_path, params)
+    h = 1 / (1 + 1j)
+    cs, cr, am_static, am_ripple = -40e-15, -120e-15, 0.5, -1.5
+    c = 1 / (5e-9 * (2 * math.pi * hz) ** 2)
+    expected_k = -hz / (2 * c) * (cs * h + cr * (1 - h))
+    assert abs(k_hz - expected_k) < 0.05 * abs(expected_k)
+    expected_am = am_static * h + am_ripple * (1 - h)
+    assert abs(am - expected_am) < 0.05 * abs(expected_am)
+    # each sign flipped moves the answer far outside that tolerance
+    for flipped in (-cs * h + cr * (1 - h), cs * h - cr * (1 - h)):
+        assert abs(-hz / (2 * c) * flipped - expected_k) > 0.5 * abs(expected_k)
+    for flipped in (-am_static * h + am_ripple * (1 - h), am_static * h - am_ripple * (1 - h)):
+        assert abs(flipped - expected_am) > 0.5 * abs(expected_am)
