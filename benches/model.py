@@ -109,6 +109,11 @@ def tank_capacitance(f_hz, l_h):
     return 1.0 / (l_h * (2 * math.pi * f_hz) ** 2)
 
 
+def capacitance_per_volt(k_hz, f_hz, l_h):
+    """The tank capacitance's change per volt that moves f_hz by k_hz per volt: dC = -2 C df / f."""
+    return -2 * tank_capacitance(f_hz, l_h) / f_hz * k_hz
+
+
 def amplitude(t, v, t_start, t_stop):
     """Half the mean peak-to-peak of v's cycles inside the window."""
     return cycle_pp(t, v, t_start, t_stop) / 2
@@ -830,8 +835,7 @@ def main(argv):
     pushing_static = abs(f_hi - f_lo) / (high - low)
     ripple = ripple_result(folder, "model_ripple")
     k20_hz = ripple["deviation"] / ripple["supply"]
-    c_ripple = tank_capacitance(ripple["hz"], l_h)
-    k20 = -2 * c_ripple / ripple["hz"] * k20_hz
+    k20 = capacitance_per_volt(k20_hz, ripple["hz"], l_h)
     a20 = ripple["am"] / ripple["supply"]
     params["cs_f_per_v"] = cs
     solved = supply_terms(cs, k20, RIPPLE_HZ)

@@ -72,6 +72,15 @@ def test_frequency_and_capacitance_of_a_synthetic_tank(tmp_path):
     assert model.amplitude(t, vd, 80e-9, 99e-9) == pytest.approx(0.5, rel=0.01)
 
 
+def test_capacitance_per_volt_has_the_sign_of_the_tank():
+    # a frequency that falls with the supply is a capacitance that grows with it, and the other way round
+    l_h, f = 5e-9, 2.4e9
+    for k_hz in (-120e6, 50e6, complex(-60e6, 30e6)):
+        expected = (model.tank_capacitance(f + 1e-3 * k_hz.real, l_h) - model.tank_capacitance(f, l_h)) / 1e-3
+        assert model.capacitance_per_volt(k_hz, f, l_h).real == pytest.approx(expected, rel=2e-3)
+    assert model.capacitance_per_volt(complex(-60e6, 30e6), f, l_h).imag < 0
+
+
 def test_hold_frequencies_of_a_stepped_tank(tmp_path):
     schedule = [(0, 60e-9, 2.9e9)] + [(c, 40e-9, 2.9e9 - 0.12e9 * c) for c in range(1, 8)]
     table = model.read_table(band_record(tmp_path / "steps.txt", schedule))
