@@ -490,3 +490,15 @@ def test_model_ripple_mode_known_answer(tmp_path):
         assert abs(-hz / (2 * c) * flipped - expected_k) > 0.5 * abs(expected_k)
     for flipped in (-am_static * h + am_ripple * (1 - h), am_static * h - am_ripple * (1 - h)):
         assert abs(flipped - expected_am) > 0.5 * abs(expected_am)
+
+
+@needs_icarus
+def test_band_edges_match_the_model_in_icarus(tmp_path):
+    # model_bands builds its band table with static_hz: it must equal the Verilog model's own table
+    path = os.path.join(CASES, "model_params_known.txt")
+    table = model.read_points(model.icarus(tmp_path, path, "table", "table.txt", "+vt_lo=0.3", "+vt_hi=1.5",
+                                           "+vt_step=1.2"))
+    edges = model.band_edges(model.read_params_file(path))
+    assert sorted(edges) == sorted(table)
+    for key, hz in edges.items():
+        assert hz == pytest.approx(table[key], rel=1e-7)
