@@ -32,12 +32,13 @@ def read_record(path):
 
 def markdown(command, rows):
     lines = ["# athermaltune: the model's supply ripple against the transistors", "",
-             f"Written by `{command}`. Each corner's model is fitted by the model bench at 20 MHz alone (its static",
-             "supply and amplitude terms from two static runs around the corner's supply); at 5 and 50 MHz it was not",
-             "fitted. Both spurs are the worse sideband of a Blackman-Harris spectrum under 10 mV of ripple on VDD:",
-             "the transistors' from the tank (the extracted core inside the other blocks' schematics, EN high from",
-             "the operating point, the code nearest 2.4 GHz at VTUNE 0.9 V, picked by the bench at that corner) and",
-             "the model's from its output at the same code and VTUNE. We aim for agreement within 3 dB.", "",
+             f"Written by `{command}`.", "",
+             "Each corner's model is fitted by the model bench at 20 MHz alone (its static supply and amplitude terms",
+             "from two static runs around the corner's supply); at 5 and 50 MHz it was not fitted. Both spurs are the",
+             "worse sideband of a Blackman-Harris spectrum under 10 mV of ripple on VDD: the transistors' from the tank",
+             "(the extracted core inside the other blocks' schematics, EN high from the operating point, the code",
+             "nearest 2.4 GHz at VTUNE 0.9 V, picked by the bench at that corner) and the model's from its output at",
+             "the same code and VTUNE. We aim for agreement within 3 dB.", "",
              "| corner | ripple (MHz) | transistors (dBc) | model (dBc) | difference (dB) | within 3 dB |",
              "|---|---|---|---|---|---|"]
     for corner, f_mod, transistor, model_dbc, diff in rows:
