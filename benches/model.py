@@ -839,7 +839,8 @@ def main(argv):
     a20 = ripple["am"] / ripple["supply"]
     params["cs_f_per_v"] = cs
     solved = supply_terms(cs, k20, RIPPLE_HZ)
-    notes = [("corner", corner), ("ripple_code", f"{ripple_code} (the code nearest 2.4 GHz at VTUNE 0.9 V, picked here)"),
+    notes = [("corner", corner),
+             ("ripple_code", f"{ripple_code} (the code nearest 2.4 GHz at VTUNE 0.9 V, picked here)"),
              ("static_supplies_v", f"{low:g} {high:g}"),
              ("ripple_k20_f_per_v", f"{k20.real:.6e} {k20.imag:.6e}"),
              ("ripple_a20_per_v", f"{a20.real:.6e} {a20.imag:.6e}"),
