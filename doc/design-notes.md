@@ -334,11 +334,31 @@ The tail's current is taken as 5.6 mA, 2.8 mA a side (the final core's rest curr
   so the model reads 0.7 to 1.5 % high at nearly every edge (worst at code 0 and VTUNE 0.3 V). A
   capacitance from the fundamental gave a worst edge of 0.63 % on the same tt records. We keep eq. 6,
   the topology reference's definition, since the row is met with it.
-- **No first-order corner fits the supply term at ss_cold**: there the pushing at 20 MHz (122 MHz/V) lags
-  the static pushing (132 MHz/V) by more than a single pole allows. The bench then takes the corner from
-  VB's return to its rest level after enable in the code-0 run (0.45 MHz) and sets Cr so that the
-  model's 20 MHz response has the transistors' magnitude; the parameter file says so. At tt and ff_hot
-  the corner comes from the phase of the 20 MHz response (65 and 36 MHz).
+- **No first-order corner fitted the supply term at ss_cold** (first model bench): the pushing at 20 MHz
+  (122 MHz/V) lagged a static pushing of 132 MHz/V by more than a single pole allows, and the bench fell
+  back on VB's relaxation for the corner. Cause: the static term came from code-0 runs at 1.71 and 1.89 V
+  read 80 to 100 ns after EN, while VB was still about 114 mV high (52 fF/V at ss_cold). Fix: two static
+  runs at the ripple code, 0.03 V either side of the corner's own supply and inside 1.62 to 1.98 V, that
+  start from the operating point with EN high, so VB moves only about 22 mV as the tank starts (88 fF/V
+  at ss_cold). A first-order corner then fits at every corner. Pushing read in windows at 40, 70, 120
+  and 200 ns gave 117.1, 118.5, 119.1 and 119.6 MHz/V at ss_cold, so the bench's window reads about
+  1 % low.
+- **The model's spur read better than the transistors' at ss_cold** (-30.3 against -28.99 dBc, model
+  bench, old circuit). Cause: the model carried FM only, while the tank's AM (113 %/V at 20 MHz) adds
+  on one side. Fix: the output amplitude follows the supply with a static and a ripple term beside the
+  frequency's, fitted from the same runs: -29.48 dBc, 0.49 dB from the transistors' spectrum. The
+  transistor spur is now the worse sideband of a Blackman-Harris spectrum of the tank, not 20 log of a
+  fitted deviation.
+- **A spectrum of five periods of 20 MHz misread a tone by up to 12 dB**: with Blackman-Harris and two
+  bins either side, a known FM tone reads within 0.01 dB from six periods. The ripple record is 300 ns
+  after settling.
+- **The model misses the transistors at 5 and 50 MHz by up to 4.8 dB** (make ripple-record,
+  doc/ripple_record.md). Cause: one pole fitted at 20 MHz. At tt Cr is about -Cs, so the model's pushing
+  is flat at 53 MHz/V, where the transistors' peaks at 72.7 MHz/V near 5 MHz and falls to 32.7 MHz/V at
+  50 MHz. A second pole fitted at a second frequency would leave only one frequency unfitted, so the
+  model keeps one pole and the record states the misses. The transistors' spur peaks near 5 MHz
+  (-15.6 dBc at ss_cold, -22.1 at tt, -29.9 at ff_hot on the old circuit), far above the 20 MHz figure
+  that the specification names.
 
 ## Logic bench
 
