@@ -139,12 +139,11 @@ def strip_width(l):
     return pad, max(2 * LICON_TO_GATE + LICON + 0.005, pad + POLY_SPACE - l)
 
 
-def mos_row(x0, y0, w, l, gates, strips, kind):
-    """Fingers on one diffusion: gates[k] is (net, 'top' or 'bottom'), or ('dummy', side) for a
-    finger shorted to its outer strip; strips[k] is the net left of finger k."""
-    pad, strip = strip_width(l)
+def diffusion(x0, y0, w, l, strips, kind):
+    """A diffusion for len(strips) - 1 fingers, with its strips contacted up to met1 columns."""
+    strip = strip_width(l)[1]
     pitch = strip + l
-    x1 = x0 + len(gates) * pitch + strip
+    x1 = x0 + (len(strips) - 1) * pitch + strip
     y1 = y0 + w
     box("diff", x0, y0, x1, y1)
     implant = "psdm" if kind.startswith("p") else "nsdm"
@@ -169,6 +168,16 @@ def mos_row(x0, y0, w, l, gates, strips, kind):
         for y in mcons:
             box("mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
         box("met1", x - COLUMN / 2, column[0], x + COLUMN / 2, column[1])
+    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strip_x": strip_x, "strips": strips, "column": column,
+            "li": li, "strip": strip, "pitch": pitch}
+
+
+def mos_row(x0, y0, w, l, gates, strips, kind):
+    """Fingers on one diffusion: gates[k] is (net, 'top' or 'bottom'), or ('dummy', side) for a
+    finger shorted to its outer strip; strips[k] is the net left of finger k."""
+    row = diffusion(x0, y0, w, l, strips, kind)
+    pad = strip_width(l)[0]
+    strip, pitch, x1, y1, strip_x, li = (row[key] for key in ("strip", "pitch", "x1", "y1", "strip_x", "li"))
     # gates
     pad_low, pad_high = PAD_GAP, PAD_GAP + LICON + 2 * POLY_AROUND_LICON
     rails, npc = {}, set()
@@ -200,10 +209,9 @@ def mos_row(x0, y0, w, l, gates, strips, kind):
         box("npc", x0, low, x1, high)
     for (left, right, low, high) in rails.values():
         box("met1", left - COLUMN / 2, low, right + COLUMN / 2, high)
-    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strip_x": strip_x, "strips": strips,
-            "column": column,
-            "rails": {key: (v[2], v[3]) for key, v in rails.items()},
-            "rail_x": {key: (v[0] - COLUMN / 2, v[1] + COLUMN / 2) for key, v in rails.items()}}
+    row["rails"] = {key: (v[2], v[3]) for key, v in rails.items()}
+    row["rail_x"] = {key: (v[0] - COLUMN / 2, v[1] + COLUMN / 2) for key, v in rails.items()}
+    return row
 
 
 def bus_bands(row, count):
@@ -389,7 +397,10 @@ DRAIN_SPINE = 1.1
 PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 16.0          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
-RAIL_WIDENING = (1.0, 0.45)  # varactor gate rails' met2 past their met1: outer, inner
+HEAD_LICONS = 2            # licon rows along a varactor gate bar
+VARACTOR_RAIL = 2.5        # a varactor gate rail's reach past the diffusion
+VARACTOR_ROWS_GAP = 2.0    # GP's and GN's rails apart, against their coupling
+VARACTOR_FEED = 7.7        # the gate band's height under the strap
 UNIT_PITCH = 13.0
 TAIL_COPIES = 44           # XMTAIL's m, and XMTD's
 TAIL_ROWS = 2
@@ -677,22 +688,76 @@ def fixed_caps(y):
 
 # VARACTORS
 
+def varactor_row(y, net, sign):
+    """43 fingers of one net between two dummies, every gate joined at both ends by a poly bar
+    under a met1 and met2 rail, with HEAD_LICONS rows of licons along it; the rails run out to the
+    net's spine (sign -1 left, +1 right). The GN row is the GP row turned through 180 degrees.
+    Returns the row and its rails' (low, high)."""
+    l = 0.5
+    fingers = 43
+    strip = strip_width(l)[1]
+    width = (fingers + 2) * (strip + l) + strip
+    row = diffusion(round(-width / 2 / GRID) * GRID, y, 5.0, l, ["VTUNE"] * (fingers + 3), "p")
+    x0, y0, y1, pitch = row["x0"], row["y0"], row["y1"], row["pitch"]
+    first, last = x0 + strip + pitch, x0 + strip + fingers * pitch + l
+    bar = HEAD_LICONS * (LICON + LICON_SPACE) - LICON_SPACE + 2 * POLY_AROUND_LICON
+    for k in range(fingers):
+        box("poly", first + k * pitch, y0 - PAD_GAP - bar, first + k * pitch + l, y1 + PAD_GAP + bar)
+    # dummies: a pad at the net's far end, li to the outer strip
+    for x, outer in ((x0 + strip, row["strip_x"][0]), (last + strip, row["strip_x"][-1])):
+        middle = x + l / 2
+        if sign < 0:
+            contact = (y1 + PAD_GAP + POLY_AROUND_LICON, y1 + PAD_GAP + POLY_AROUND_LICON + LICON)
+            box("poly", x, y0 - GATE_EXTENSION, x + l, contact[1] + POLY_AROUND_LICON)
+            box("li", outer - LICON / 2, row["li"][0], outer + LICON / 2, contact[1])
+        else:
+            contact = (y0 - PAD_GAP - POLY_AROUND_LICON - LICON, y0 - PAD_GAP - POLY_AROUND_LICON)
+            box("poly", x, contact[0] - POLY_AROUND_LICON, x + l, y1 + GATE_EXTENSION)
+            box("li", outer - LICON / 2, contact[0], outer + LICON / 2, row["li"][1])
+        box("licon", middle - LICON / 2, contact[0], middle + LICON / 2, contact[1])
+        box("li", middle - LICON / 2 - LI_AROUND, contact[0], middle + LICON / 2 + LI_AROUND, contact[1])
+        box("li", min(outer, middle) - LICON / 2, contact[0], max(outer, middle) + LICON / 2, contact[1])
+    rails = []
+    for outward, edge in ((1, y1), (-1, y0)):
+        pad = sorted((edge + outward * PAD_GAP, edge + outward * (PAD_GAP + bar)))
+        rail = sorted((edge + outward * PAD_GAP, edge + outward * VARACTOR_RAIL))
+        box("poly", first, pad[0], last, pad[1])
+        box("npc", x0, pad[0] + POLY_AROUND_LICON - NPC_AROUND, row["x1"], pad[1] - POLY_AROUND_LICON + NPC_AROUND)
+        middle = (pad[0] + pad[1]) / 2
+        for k in range(HEAD_LICONS):
+            y_licon = middle + (k - (HEAD_LICONS - 1) / 2) * (LICON + LICON_SPACE)
+            cuts("licon", first + POLY_AROUND_LICON, y_licon - LICON / 2, last - POLY_AROUND_LICON, y_licon + LICON / 2,
+                 LICON, LICON_SPACE)
+        box("li", first, pad[0], last, pad[1])
+        rows = int((bar + MCON_SPACE) // (MCON + MCON_SPACE))
+        for k in range(rows):
+            y_mcon = middle + (k - (rows - 1) / 2) * (MCON + MCON_SPACE)
+            cuts("mcon", first + 0.1, y_mcon - MCON / 2, last - 0.1, y_mcon + MCON / 2, MCON, MCON_SPACE)
+        left, right = (-(VARACTOR_GATES + COLUMN / 2), last) if sign < 0 else (first, VARACTOR_GATES + COLUMN / 2)
+        box("met1", left, rail[0], right, rail[1])
+        box("met2", left, rail[0], right, rail[1])
+        cuts("via1", first, rail[0] + VIA1_AROUND, last, rail[1] - VIA1_AROUND, VIA1, VIA1_SPACE)
+        rails.append(tuple(rail))
+    return row, rails
+
+
 def varactors(y):
-    """43 + 43 pfet_01v8 of 5/0.5 um in two rows of one n-well at VDD: A on GP (top rails), B on GN
-    (bottom rails), ABBA by column and swapped between the rows; coupling MIMs outside the straps,
-    the dividers' resistors under the rows."""
-    first = "ABBA" * 10 + "ABB"
-    second = first.translate(str.maketrans("AB", "BA"))
-    rows = []
-    for k, order in enumerate((first, second)):
-        gates = [("GP", "top") if unit == "A" else ("GN", "bottom") for unit in order]
-        gates, strips = with_dummies(gates, ["VTUNE"] * (len(order) + 1), "VTUNE")
-        rows.append(centred_row(y + 9.2 - k * 7.4, 5.0, 0.5, gates, strips, "p"))
-    ring = ring_around(rows, "n")
+    """43 + 43 pfet_01v8 of 5/0.5 um in two rows of one n-well at VDD, GP above and GN below;
+    coupling MIMs outside the straps, the dividers' resistors under the rows."""
+    # the well ring clears the outer rails and the VDD stacks on it
+    gap = VARACTOR_RAIL + 0.2
+    low_row = y + 0.71 + TAP + gap
+    high_row = low_row + 5.0 + 2 * VARACTOR_RAIL + VARACTOR_ROWS_GAP
+    rows, rails = [], {}
+    for net, sign, row_y in (("GP", -1, high_row), ("GN", 1, low_row)):
+        row, rails[net] = varactor_row(row_y, net, sign)
+        rows.append(row)
+    ring = tap_ring(rows[0]["x0"] - TAP_GAP, rows[1]["y0"] - gap, rows[0]["x1"] + TAP_GAP, rows[0]["y1"] + gap, "n")
     for row in rows:
         stack(TRUNKS["VTUNE"][0][0], sum(buses(row, ["VTUNE"])["VTUNE"]) / 2, "met2", "met3", LINE - 0.1, 1.0)
-    TRUNK_TOP["VTUNE"] = rows[0]["y1"]
-    # well ring up to a VDD trunk at the far end of each side's widened gate rail
+    # over both rows' rails alike
+    TRUNK_TOP["VTUNE"] = rows[0]["y1"] + VARACTOR_RAIL
+    # well ring up to a VDD trunk on each side
     for side, sign in (("top", 1), ("bottom", -1)):
         stack(sign * TRUNKS["VDD"][0][1], ring_middle(ring, side) + sign * 0.055, "met1", "met3", 0.6, 0.45)
         reach("VDD", ring_middle(ring, side))
@@ -704,45 +769,27 @@ def varactors(y):
     upper_total = upper + 2 * RESISTOR_HEAD
     upper_y = resistor_y - 2.0 - 4 * RESISTOR_PITCH - RESISTOR_W
     supply = []
-    for net, side, sign in (("GP", "top", -1), ("GN", "bottom", 1)):
-        rails = [rail_out(row, (net, side), sign * VARACTOR_GATES) for row in rows]
+    spine_top = max(rail[1] for rail in rails["GP"] + rails["GN"])
+    for net, sign in (("GP", -1), ("GN", 1)):
+        low = min(rail[0] for rail in rails[net])
+        high = max(rail[1] for rail in rails[net])
+        # the met2 band from the coupling MIM's lip to the spine runs under the strap no taller than it must
+        feed = ((low + high - VARACTOR_FEED) / 2, (low + high + VARACTOR_FEED) / 2)
         heads = resistor_row(-17.4 if sign < 0 else 17.4 - total, resistor_y, length, 1)[0]
         gate_head, ground_head = (heads[0], heads[1]) if sign < 0 else (heads[1], heads[0])
         chain = resistor_row(-21.5 if sign < 0 else 21.5 - upper_total, upper_y, upper, 5)
         outer, inner = (0, 1) if sign < 0 else (1, 0)
         series(chain, inner)
         top_head = chain[-1][outer]
-        upright("met1", sign * VARACTOR_GATES, top_head[1], max(rails) + COLUMN / 2, COLUMN)
+        # both spines as tall as GP's, so that the two gate nodes see the same trunks
+        upright("met1", sign * VARACTOR_GATES, top_head[1], spine_top, COLUMN)
         box("met1", sign * VARACTOR_GATES, gate_head[1], gate_head[0] if sign < 0 else gate_head[2], gate_head[3])
         supply.append(chain[0][inner])
         level = head_up(ground_head)
         wire("met2", ground_head[0] if sign < 0 else ground_head[2], sign * TRUNKS["VSS"][0][1], level, RESISTOR_W)
         stack(sign * TRUNKS["VSS"][0][1], level, "met2", "met3", 1.9, 0.5)
-        # gate rails doubled on met2, fed from a met2 band as tall as the rails' span from the coupling
-        # MIM's inner lip
-        for row in rows:
-            low, high = row["rails"][(net, side)]
-            left, right = row["rail_x"][(net, side)]
-            if sign < 0:
-                left = -VARACTOR_GATES
-            else:
-                right = VARACTOR_GATES
-            box("met2", left, low, right, high)
-            # the outer rail's met2 widens over the well ring, the inner one into the rows' gap
-            outer = row is rows[0] if side == "top" else row is rows[-1]
-            widening = RAIL_WIDENING[0] if outer else RAIL_WIDENING[1]
-            wide = (left, right)
-            if outer:
-                wide = (left, TRUNKS["VDD"][0][1] - 0.6) if sign < 0 else (-TRUNKS["VDD"][0][1] + 0.6, right)
-            if side == "top":
-                box("met2", wide[0], high, wide[1], high + widening)
-            else:
-                box("met2", wide[0], low - widening, wide[1], low)
-            cuts("via1", left + (0.4 if sign < 0 else 0.1), low + 0.085, right - (0.4 if sign > 0 else 0.1),
-                 high - 0.085, VIA1, VIA1_SPACE)
-        low = min(row["rails"][(net, side)][0] for row in rows)
-        high = max(row["rails"][(net, side)][1] for row in rows)
-        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (CAP_INNER - LIP_GAP), high)
+        box("met2", sign * (VARACTOR_GATES - COLUMN / 2 - 0.1), low, sign * (STRAP[0] - 0.5), high)
+        box("met2", sign * (STRAP[0] - 0.5), feed[0], sign * (CAP_INNER - LIP_GAP), feed[1])
         cuts("via1", sign * VARACTOR_GATES - VIA1 / 2, low + 0.1, sign * VARACTOR_GATES + VIA1 / 2, high - 0.1,
              VIA1, VIA1_SPACE)
         label("met1", sign * VARACTOR_GATES, resistor_y + 1.0, "xvar_" + net.lower())
