@@ -397,6 +397,7 @@ DRAIN_SPINE = 1.1
 PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 16.0          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
+VARACTOR_FINGERS = 43      # XMVP's m, and XMVN's
 HEAD_LICONS = 2            # licon rows along a varactor gate bar
 VARACTOR_RAIL = 2.5        # a varactor gate rail's reach past the diffusion
 VARACTOR_ROWS_GAP = 2.0    # GP's and GN's rails apart, against their coupling
@@ -689,12 +690,12 @@ def fixed_caps(y):
 # VARACTORS
 
 def varactor_row(y, net, sign):
-    """43 fingers of one net between two dummies, every gate joined at both ends by a poly bar
+    """VARACTOR_FINGERS fingers of one net between two dummies, every gate joined at both ends by a poly bar
     under a met1 and met2 rail, with HEAD_LICONS rows of licons along it; the rails run out to the
     net's spine (sign -1 left, +1 right). The GN row is the GP row turned through 180 degrees.
     Returns the row and its rails' (low, high)."""
     l = 0.5
-    fingers = 43
+    fingers = VARACTOR_FINGERS
     strip = strip_width(l)[1]
     width = (fingers + 2) * (strip + l) + strip
     row = diffusion(round(-width / 2 / GRID) * GRID, y, 5.0, l, ["VTUNE"] * (fingers + 3), "p")
@@ -729,9 +730,9 @@ def varactor_row(y, net, sign):
             cuts("licon", first + POLY_AROUND_LICON, y_licon - LICON / 2, last - POLY_AROUND_LICON, y_licon + LICON / 2,
                  LICON, LICON_SPACE)
         box("li", first, pad[0], last, pad[1])
-        rows = int((bar + MCON_SPACE) // (MCON + MCON_SPACE))
-        for k in range(rows):
-            y_mcon = middle + (k - (rows - 1) / 2) * (MCON + MCON_SPACE)
+        mcon_rows = int((bar + MCON_SPACE) // (MCON + MCON_SPACE))
+        for k in range(mcon_rows):
+            y_mcon = middle + (k - (mcon_rows - 1) / 2) * (MCON + MCON_SPACE)
             cuts("mcon", first + 0.1, y_mcon - MCON / 2, last - 0.1, y_mcon + MCON / 2, MCON, MCON_SPACE)
         left, right = (-(VARACTOR_GATES + COLUMN / 2), last) if sign < 0 else (first, VARACTOR_GATES + COLUMN / 2)
         box("met1", left, rail[0], right, rail[1])

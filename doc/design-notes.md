@@ -257,11 +257,32 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **Ports under the reservoirs** (review U4): every port of vco_core now leaves on met4 from its trunk to
   the cell's side over the control slices (VDD and VSS on both sides, 3 um wide), and TANKP and TANKN
   are labelled on the pads' met4 at the top edge.
+- **Varactor gates contacted at one end** (review U1 and U16, second round): each 5/0.5 um finger had
+  one licon at one end of its gate, 152 ohm plus a third of the gate's 482 ohm, about 7.3 ohm a side
+  over 43 fingers, five times what a varactor side may carry, and the model cannot show it (rgatemod =
+  0). Fix: each row now holds one net (GP above, GN below, the GN row being the GP row turned through
+  180 degrees), and a poly bar along each end of a row joins every gate, with two rows of 97 licons
+  under li, two rows of mcons and a met1 and met2 rail 2.35 um wide out to the net's spine. The gates'
+  part falls to 1.50 ohm a side and the side to 2.10 ohm with its wiring (table below), 0.6 ohm over
+  the 1.5 ohm (Q about 71 at 2.5 GHz). ABBA rows cannot take a bar, since both nets' gates end at every
+  row edge: a first redraw kept them, with both nets' heads at each end (a met2 rail past one net's
+  heads, the other net rising on met1 to a rail beyond), and put 35 fF between xvar_gp and xvar_gn
+  (60 fF where the met2 rail also lay over the met1 one). A third licon row would take about 0.08 ohm
+  off a side and added 1.9 fF to each gate node, so the bars keep two. A gradient along y now reaches
+  the two sides differently over the 12 um between the rows' centres, which the ABBA rows cancelled.
+- **The varactors' redraw in the extraction** (Magic's netlist, sums of its capacitors on each net):
+  TANKP and TANKN carry 125.64 and 125.39 fF, against 125.53 and 125.28 fF before, and xvar_gp and
+  xvar_gn 93.25 and 93.22 fF, against 82.39 and 81.89 fF, of which 1.91 fF lies between the two (6.35 fF
+  before). The bars and the rails over the well add about 10 fF a node to VDD; seen differentially, with
+  the coupling between the nodes counted twice, each gate node carries about 6.4 fF more than before.
+  Both spines run to the top of GP's row: with GN's spine stopping at its own row, GP's longer one
+  under the VSS trunk put 1.2 fF more on xvar_gp than on xvar_gn.
 
 ### Branch resistance at 2.5 GHz
 
-The kit's values are from libs.tech/magic/sky130A.tech: 0.125 ohm/sq for met1 and met2, 0.047 for met3
-and met4, 0.029 for met5, and 9.3, 4.5, 3.41, 3.41 and 0.38 ohm for an mcon, via1, via2, via3 and via4.
+The kit's values are from libs.tech/magic/sky130A.tech: 48.2 ohm/sq for poly, 12.8 for li, 0.125 for met1
+and met2, 0.047 for met3 and met4, 0.029 for met5, and 152, 9.3, 4.5, 3.41, 3.41 and 0.38 ohm for a poly
+licon, an mcon, via1, via2, via3 and via4.
 A bank unit's side is 220 fF (289 ohm), and Q of 100 needs 2.9 ohm at most; a varactor side needs
 1.5 ohm at most.
 
@@ -283,16 +304,21 @@ XCFP and XCFN (about 0.24 pF, 265 ohm, so 2.65 ohm at most) are reached the same
 | met4 finger | 2.4 um long, 10 um wide | 0.01 |
 | via3 | 48 | 0.07 |
 | via2 from the lip | 69, 19 under the node's met2 | 0.12 |
-| met2 to the gate spine | 11.9 um at 7.7 um | 0.19 |
-| two gate rails, fed from one end | met1 0.29 um with met2 1.29 um (outer) and 0.74 um (inner) over 35.6 um of gates, a third of the end-to-end value, plus a 1.8 um lead: 1.08 and 1.66 ohm | 0.65 |
-| total | | 1.04 |
+| met2 to the gate spine | 8.0 um at 7.7 um under the strap, 4.6 um at 10 um | 0.19 |
+| two gate rails, met1 with met2, 2.35 um, fed from one end | 33.5 um of gates, a third of the end-to-end value, plus a 2.6 um lead from the band: 0.37 ohm each, each carrying half | 0.18 |
+| mcons onto the two bars | 184 a bar | 0.03 |
+| wiring | | 0.60 |
+| gates' poly, contacted at both ends | 482 ohm a finger, a twelfth of it seen, over 43 | 0.93 |
+| gates' licons | 2.26 a row for each finger and end (67.4 ohm a row), behind 10 and 21 ohm of the bar's poly: 48 ohm an end, 24 ohm both | 0.56 |
+| total | | 2.10 |
 
+With one licon at one end of each gate (the first two drawn cores) a finger had 152 ohm plus a third of
+482 ohm, 7.27 ohm a side, and the side 8.3 ohm with its wiring of 1.04 ohm.
 A via row along a 0.5 um met2 lip is a ladder of 0.25 ohm/um and 3.41 ohm a via every 0.4 um, which
-reaches about 2.3 um either side of the node's met2. The devices' own contacts are not wiring and are
-left to the circuit: a varactor finger has one poly contact (152 ohm in the kit's table) at one end of
-10 squares of poly (482 ohm, a third of it seen), about 7.3 ohm a side over 43 fingers, which the
-model does not see (rgatemod = 0 in sky130_fd_pr__pfet_01v8), and the bank switch's 51 diffusion
-contacts a side add about 3.6 ohm (185 ohm each).
+reaches about 2.3 um either side of the node's met2. The side misses 1.5 ohm by 0.6 ohm, and the poly of
+the gates is most of it: fingers of W 2.5 um, 86 a side (the same gate area and capacitance), would bring
+the gates' part to about 0.5 ohm and the side to about 1.1 ohm. The circuit keeps 43 x 5/0.5 um, on which
+its runs were made. The bank switch's 51 diffusion contacts a side add about 3.6 ohm (185 ohm each).
 
 ### Direct current at 90 C
 
