@@ -398,12 +398,13 @@ PMOS_BUSES = (1.2, 0.79, 1.2)
 TAIL_GATES = 16.0          # met1 spines
 VARACTOR_GATES = 19.6      # met1 spines
 VARACTOR_FINGERS = 43      # XMVP's m, and XMVN's
+GATE_RESISTOR = 8.5        # XRGP's and XRGN's length
 HEAD_LICONS = 2            # licon rows along a varactor gate bar
 VARACTOR_RAIL = 2.5        # a varactor gate rail's reach past the diffusion
 VARACTOR_ROWS_GAP = 2.0    # GP's and GN's rails apart, against their coupling
 VARACTOR_FEED = 7.7        # the gate band's height under the strap
 UNIT_PITCH = 13.0
-TAIL_COPIES = 44           # XMTAIL's m, and XMTD's
+TAIL_COPIES = 41           # XMTAIL's m, and XMTD's
 TAIL_ROWS = 2
 BANK_MIM = 10.3            # cap_bank's XCP and XCN side
 FIXED_MIM = 10.9           # XCFP and XCFN side
@@ -764,7 +765,7 @@ def varactors(y):
         reach("VDD", ring_middle(ring, side))
     # gate spines, lower resistors to VSS, upper resistors to EN_BUF, coupling MIMs
     resistor_y = ring[1] - 2.0
-    length = 4.7
+    length = GATE_RESISTOR
     total = length + 2 * RESISTOR_HEAD
     upper = 16.0           # XRUP and XRUN as five 16 um bars in series
     upper_total = upper + 2 * RESISTOR_HEAD
@@ -929,17 +930,20 @@ def tail(y, ps_band):
     # arrays
     rows = []
     units = TAIL_COPIES // (2 * TAIL_ROWS)
+    extra = TAIL_COPIES - 2 * TAIL_ROWS * units
     for k in range(TAIL_ROWS):
-        order = ("AB" if k % 2 == 0 else "BA") * units
+        fingers = ("AABB" if k % 2 == 0 else "BBAA") * units + ("A" if k == 0 else "B") * extra
         gates, strips = [], ["VDD"]
-        for unit in order:
-            if unit == "A":
-                gates += [("TG", "top")] * 2
-                strips += ["PS", "VDD"]
+        for finger in fingers:
+            if finger == "A":
+                gates.append(("TG", "top"))
+                strips.append("PS" if strips[-1] == "VDD" else "VDD")
             else:
-                gates += [("TGD", "bottom")] * 2
-                strips += ["VDD", "VDD"]
-        gates, strips = with_dummies(gates, strips, "VDD")
+                gates.append(("TGD", "bottom"))
+                strips.append("VDD")
+        # An odd count ends the first row on a tail finger's drain, and the dummy beside it on PS.
+        gates = [("dummy", "top")] + gates + [("dummy", "top")]
+        strips = ["VDD"] + strips + [strips[-1]]
         rows.append(centred_row(y + 5.8 + 4.4 * (TAIL_ROWS - 1 - k), 3.0, 0.35, gates, strips, "plvt"))
     ring = ring_around(rows, "n")
     for row in rows:
