@@ -276,7 +276,17 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   before). The bars and the rails over the well add about 10 fF a node to VDD; seen differentially, with
   the coupling between the nodes counted twice, each gate node carries about 6.4 fF more than before.
   Both spines run to the top of GP's row: with GN's spine stopping at its own row, GP's longer one
-  under the VSS trunk put 1.2 fF more on xvar_gp than on xvar_gn.
+  under the VSS trunk put 1.2 fF more on xvar_gp than on xvar_gn. On the extracted core with the
+  44-copy tail (`signoff sim`, the other blocks as on this branch) the redraw moved bands at tt from
+  1.8351 to 2.6835 GHz with 49.71 % of overlap to 1.8342 to 2.6790 GHz with 49.40 %, and startup at
+  ss_cold took 37.0 ns.
+- **The circuit's later changes drawn** (core-changes.md, 15:37 to 16:01): the tail and its copy are
+  41 copies in two rows of ten two-finger units, and the odd finger a side ends a row, a tail finger
+  the first (the row's outer strip is then its drain, and the dummy beside it sits on PS) and a copy
+  finger the second. XRGP and XRGN went to 8.5 um and back to 4.7 um. Extracted tg and tgd carry 35.24
+  and 35.10 fF (36.71 and 36.37 fF with 44 copies), TANKP and TANKN 125.64 and 125.40 fF. On the final
+  core (extracted, `signoff sim`, the other blocks as on this branch): startup at ss_cold t90 38.5 ns
+  with 0.90 mA of rest current, and bands at tt 1.8361 to 2.6836 GHz with 49.55 % of overlap.
 
 ### Branch resistance at 2.5 GHz
 
