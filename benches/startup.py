@@ -75,11 +75,17 @@ def measure_record(table, code):
         t90 = t[i - 1] + (t[i] - t[i - 1]) * (LEVEL * final - diff[i - 1]) / (diff[i] - diff[i - 1])
     else:
         t90 = t[i]
-    # VBP droop
-    vbp = column(table, "v(vbp)")
-    before = mean_over(t, vbp, t_en - BEFORE, t_en)
-    droop = before - float(np.min(vbp[after]))
-    return {"t90": float(t90 - t_en), "final": final, "droop": droop}
+    return {"t90": float(t90 - t_en), "final": final,
+            "vbp": excursion(t, column(table, "v(vbp)"), t_en), "vb": excursion(t, column(table, "v(vb)"), t_en)}
+
+
+def excursion(t, v, t_en):
+    """The largest change of v after t_en from its mean over the BEFORE window ahead of t_en, signed."""
+    before = mean_over(t, v, t_en - BEFORE, t_en)
+    change = v[t >= t_en] - before
+    if len(change) == 0:
+        raise WaveError("no points after EN")
+    return float(change[np.argmax(np.abs(change))])
 
 
 def worst(values, pick):
@@ -104,7 +110,7 @@ def main(argv):
             failures.append(str(error))
     for code, r in results.items():
         print(f"# code {code}: t90 {r['t90'] * 1e9:.3f} ns, final {r['final']:.4f} V peak differential, "
-              f"VBP droop {r['droop'] * 1e3:.1f} mV")
+              f"VBP {r['vbp'] * 1e3:+.1f} mV and VB {r['vb'] * 1e3:+.1f} mV at their largest after EN")
     if not failures:
         try:
             rest = rest_current(read_table(folder / REST_RECORD), 2 * min(r["final"] for r in results.values()))
@@ -120,8 +126,11 @@ def main(argv):
         print(f"# slowest start: code {code}")
         print_figure("t90_ns", value * 1e9)
         print_figure("rest_ma", rest * 1e3)
-        code, value = worst({c: r["droop"] for c, r in results.items()}, max)
-        print_figure("vbp_droop_mv", value * 1e3)
+        for net in ("vbp", "vb"):
+            code, value = worst({c: abs(r[net]) for c, r in results.items()}, max)
+            sign = "rise" if results[code][net] > 0 else "fall"
+            print(f"# largest {net.upper()} excursion: a {sign}, code {code}")
+            print_figure(f"{net}_excursion_mv", value * 1e3)
     except WaveError as error:
         print(f"startup.py: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-startup: enable to 90% of the final tank amplitude at codes 0 and 7; rest current; VBP droop
+startup: enable to 90% of the final tank amplitude at codes 0 and 7; rest current; VBP and VB after enable
 .include ip/athermaltune.spice
 
 Vd vdd 0 {vdd}
@@ -32,11 +32,13 @@ Rb0 b0src b0 50
 * outputs: the next stage's 100 fF a side
 Cop op 0 100f
 Con on 0 100f
+* VB, the bank switches' bias, is an inner net of the extracted core
+Evb vb 0 xcore.vb 0 1
 * start-up: a seeded Gaussian current into the tank, 1 uA rms with a new value every 10 ps (the bench
 * convention's stand-in for the tank's thermal noise; ngspice's devices are silent in transient)
 Inz tankp tankn trrandom(2 10p 0 1u 0)
 
-.save v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) i(vddc)
+.save v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) v(vb) i(vddc)
 
 .control
 set num_threads=1
@@ -56,11 +58,11 @@ wrdata startup_rest.txt v(en) v(tankp) v(tankn) itail
 alter venh dc = 0
 tran 2p 120n 0 2p
 let itail = -i(vddc)
-wrdata startup_code0.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) itail
+wrdata startup_code0.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) v(vb) itail
 alterparam code7=1
 reset
 tran 2p 120n 0 2p
 let itail = -i(vddc)
-wrdata startup_code7.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) itail
+wrdata startup_code7.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) v(vb) itail
 .endc
 .end

@@ -17,6 +17,16 @@ IDD_LEAST_S = 100e-9
 LEAST_CYCLES = 20            # tank cycles in one code's window (30 ns at 1.8 to 2.8 GHz: 54 to 84)
 PARAM_KEYS = ("ntarget", "vdd", "tforce", "tcode")
 
+# THE SEARCH'S TRIALS
+# One trial a bank bit, MSB first: the code reaches the pins, 2 reference periods of settling, a
+# 16-period window, 2 periods to read the count; the next trial's code ends it, DONE the last one's.
+TRIALS = 3
+REFERENCE_PERIOD_S = 20e-9
+TRIAL_SETTLE_PERIODS = 2
+TRIAL_WINDOW_PERIODS = 16
+TRIAL_PERIODS = 20
+PIN_SKEW_S = 1e-9            # the three pins' edges of one code change lie within this
+
 
 def read_params(path):
     """The deck's own values: a line 'ntarget N vdd V tforce T tcode T'."""
@@ -68,6 +78,51 @@ def code_on_pins(table, t_start, t_stop, vdd):
     return code
 
 
+def code_changes(table, t_start, t_stop, vdd):
+    """Times at which the BAND pins change code between t_start and t_stop (edges of the three pins
+    within PIN_SKEW_S of each other count once, at the first)."""
+    t = column(table, "time")
+    edges = []
+    for name in ("v(b2)", "v(b1)", "v(b0)"):
+        v = column(table, name)
+        edges.extend(crossings(t, v, vdd / 2, "rise"))
+        edges.extend(crossings(t, v, vdd / 2, "fall"))
+    edges = sorted(e for e in edges if t_start < e < t_stop)
+    changes = []
+    for edge in edges:
+        if not changes or edge - changes[-1] > PIN_SKEW_S:
+            changes.append(edge)
+    return changes
+
+
+def trial_windows(table, t_en, t_done, vdd):
+    """[(code, window start, window stop)] of the search's trials, from the BAND pins and DONE."""
+    changes = code_changes(table, t_en, t_done - PIN_SKEW_S, vdd)
+    if len(changes) != TRIALS:
+        raise WaveError(f"the BAND pins change code {len(changes)} times between EN and DONE, where a "
+                        f"search makes {TRIALS} trials")
+    ends = changes[1:] + [t_done]
+    windows = []
+    for start, end in zip(changes, ends):
+        periods = (end - start) / REFERENCE_PERIOD_S
+        if abs(periods - TRIAL_PERIODS) > 0.5:
+            raise WaveError(f"a trial from {start:g} s holds its code {periods:.2f} reference periods, "
+                            f"not {TRIAL_PERIODS}")
+        w0 = start + TRIAL_SETTLE_PERIODS * REFERENCE_PERIOD_S
+        w1 = w0 + TRIAL_WINDOW_PERIODS * REFERENCE_PERIOD_S
+        windows.append((code_on_pins(table, w0, w1, vdd), w0, w1))
+    return windows
+
+
+def drift(trials, freqs):
+    """The largest |trial window's frequency - the same code's forced frequency| over the trials (Hz),
+    and the trial (code, f) where it falls."""
+    if not trials:
+        raise WaveError("no trials to compare")
+    worst = max(trials, key=lambda trial: abs(trial[1] - freqs[trial[0]]))
+    return abs(worst[1] - freqs[worst[0]]), worst
+
+
 def reduce(table, params):
     """The figures of one run, with each code's frequency, from the record and the deck's values."""
     vdd, tforce, tcode = params["vdd"], params["tforce"], params["tcode"]
@@ -112,6 +167,10 @@ def reduce(table, params):
         if held != code:
             raise WaveError(f"the BAND pins hold {held} from {m0:g} s, where force_band sets {code}")
         freqs.append(frequency(t, column(table, "vtank"), 0.0, m0, m1, "rise", LEAST_CYCLES))
+
+    trials = [(code, frequency(t, column(table, "vtank"), 0.0, w0, w1, "rise", LEAST_CYCLES))
+              for code, w0, w1 in trial_windows(table, t_en, t_done, vdd)]
+    drift_hz, worst_trial = drift(trials, freqs)
     return {
         "chosen": chosen,
         "nearest": nearest_codes(freqs, f_target),
@@ -120,6 +179,9 @@ def reduce(table, params):
         "cal_error_bands": cal_error(chosen, freqs, f_target),
         "cal_time_us": (t_done - t_en) * 1e6,
         "idd_ma": idd * 1e3,
+        "trials": trials,
+        "drift_hz": drift_hz,
+        "drift_code": worst_trial[0],
     }
 
 
@@ -133,9 +195,14 @@ def main(argv):
         print(f"# code {code}: {f / 1e9:.4f} GHz at VTUNE 0.9 V")
     print(f"# target {result['f_target'] / 1e9:.4f} GHz; chosen code {result['chosen']}; "
           f"nearest code {' or '.join(map(str, result['nearest']))}")
+    for code, f in result["trials"]:
+        print(f"# trial of code {code}: {f / 1e9:.4f} GHz over its window, "
+              f"{(f - result['freqs'][code]) / 1e6:+.2f} MHz from the code forced after DONE")
+    print(f"# largest drift: code {result['drift_code']}")
     print_figure("cal_error_bands", result["cal_error_bands"])
     print_figure("cal_time_us", result["cal_time_us"])
     print_figure("idd_ma", result["idd_ma"])
+    print_figure("drift_mhz", result["drift_hz"] / 1e6)
 
 
 if __name__ == "__main__":

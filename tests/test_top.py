@@ -18,18 +18,36 @@ PARAMS = {"ntarget": 41.0, "vdd": VDD, "tforce": 1.46e-6, "tcode": 50e-9}
 FREQS = [2.62e9, 2.50e9, 2.39e9, 2.28e9, 2.19e9, 2.10e9, 2.01e9, 1.93e9]
 
 
+TRIAL_S = 400e-9
+
+
+def trial_codes(chosen):
+    """The three codes that a search ending on `chosen` tries, MSB first."""
+    return [4, (chosen & 4) | 2, (chosen & 6) | 1]
+
+
 def record(chosen=5, t_done=1.335e-6, freqs=FREQS, idd_a=5.2e-3, done_rises=True, step=10e-12,
-           end=1.87e-6, pins=None):
-    """A record as the deck writes it (names as wrdata gives them), with known figures."""
+           end=1.87e-6, pins=None, trial_shift=(0.0, 0.0, 0.0), trials=None):
+    """A record as the deck writes it (names as wrdata gives them), with known figures: code 0 from EN,
+    the search's three trials of 400 ns each ending at t_done (codes `trials`, by default those of a
+    search ending on `chosen`), each trial's frequency off its band by `trial_shift` (Hz), `chosen` up
+    to tforce, then the forced codes."""
     t = np.arange(0.0, end + step / 2, step)
     tforce, tcode = PARAMS["tforce"], PARAMS["tcode"]
     en = np.where(t >= 20e-9, VDD, 0.0)
     done = np.where((t >= t_done) & done_rises, VDD, 0.0)
     frc = np.where(t >= tforce, VDD, 0.0)
     code = np.where(t < tforce, chosen, np.clip(((t - tforce) // tcode).astype(int), 0, 7))
+    shift = np.zeros_like(t)
+    starts = [t_done - (3 - k) * TRIAL_S for k in range(3)]
+    code = np.where(t < starts[0], 0, code)
+    for k, trial in enumerate(trials if trials is not None else trial_codes(chosen)):
+        inside = (t >= starts[k]) & (t < starts[k] + TRIAL_S) & (t < t_done)
+        code = np.where(inside, trial, code)
+        shift = np.where(inside, trial_shift[k], shift)
     if pins is not None:
         code = pins(t, code)
-    f = np.array(freqs)[code]
+    f = np.array(freqs)[code] + shift
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
     vtank = 1.2 * np.sin(phase + 0.3)
     # the supply delivers idd_a (negative into the source's + terminal), with a 2.4 GHz ripple
@@ -102,6 +120,34 @@ def test_a_tank_at_twice_the_frequency_reads_twice():
     assert result["nearest"] == [7]
 
 
+@pytest.mark.parametrize("shift, worst", [((3e6, -7e6, 2e6), 1), ((-7e6, 3e6, 2e6), 0), ((2e6, 3e6, 7.5e6), 2)])
+def test_drift_is_the_largest_trial_offset_either_sign(shift, worst):
+    result = top.reduce(record(chosen=5, trial_shift=shift), PARAMS)
+    assert [code for code, _ in result["trials"]] == [4, 6, 5]
+    assert result["drift_hz"] == pytest.approx(max(abs(s) for s in shift), abs=0.05e6)
+    assert result["drift_code"] == [4, 6, 5][worst]
+
+
+def test_drift_of_a_settled_search_is_near_zero():
+    result = top.reduce(record(chosen=2), PARAMS)
+    assert [code for code, _ in result["trials"]] == [4, 2, 3]
+    assert result["drift_hz"] < 0.05e6
+
+
+def test_a_search_of_two_trials_fails():
+    # the third trial's code equals the second's, so the pins change twice
+    with pytest.raises(WaveError, match="change code 2 times"):
+        top.reduce(record(chosen=5, trials=[4, 6, 6]), PARAMS)
+
+
+def test_a_trial_of_the_wrong_length_fails():
+    def late_third(t, code):
+        third = (t >= 1.335e-6 - TRIAL_S) & (t < 1.335e-6 - TRIAL_S + 30e-9)
+        return np.where(third, 6, code)
+    with pytest.raises(WaveError, match="reference periods"):
+        top.reduce(record(chosen=5, pins=late_third), PARAMS)
+
+
 def test_done_time_is_measured_not_assumed():
     early = top.reduce(record(t_done=1.30e-6), PARAMS)
     late = top.reduce(record(t_done=1.34e-6), PARAMS)
@@ -150,7 +196,7 @@ def test_script_prints_figures_from_a_written_record(tmp_path):
     ran = run_script(tmp_path)
     assert ran.returncode == 0, ran.stderr
     figures = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"cal_error_bands", "cal_time_us", "idd_ma"}
+    assert set(figures) == {"cal_error_bands", "cal_time_us", "idd_ma", "drift_mhz"}
     assert float(figures["cal_error_bands"]) == 1
     assert float(figures["idd_ma"]) == pytest.approx(5.2, rel=0.01)
 
