@@ -2,10 +2,10 @@
 * under a gate at 0 V, an on switch's gate at VDD sees VB less the ripple, and a band step moves no bias
 * charge.
 .subckt bank_unit TANKP TANKN BIT VB VSS
-* 220 fF a side (10.5 x 10.5 um): with the extracted core's wiring the lowest band sits under 2.0 GHz at
-* ff_hot, where the MIM is 12.9 % low
-XCP TANKP SP sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-XCN TANKN SN sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* 212 fF a side (10.3 x 10.3 um): a smaller step than the varactor's range keeps 35 % of overlap at ff,
+* 1.98 V, -40 C, where the swing shrinks the varactor's range; the fixed MIM makes up the lowest band
+XCP TANKP SP sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+XCN TANKN SN sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 * switch: 30 um at L 0.15; its source sits at VB, so it gets 1.6 x the width of a switch from 0 V for
 * the same on-resistance at ss_cold
 XMS SP BIT SN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -11,8 +11,8 @@ XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58
 * MP2: the VBP diode at 100 uA, W 2 against a tail copy's 3 (L 0.35 both): VBP sits lower, which gives
 * the tail in triode at ss_cold 14 % more swing in the lowest band; the ratio is 60 where the stack allows
 XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reservoir: 12.5 pF MIM (79 x 79 um), 20 x the tail gate's Cc + Cg (0.62 pF with the 40-copy tail). At
-* enable both tail gates hand about 1.3 pC to VBP; on 6.3 pF that lifted VBP 90 mV at ss_cold and slowed
-* the tail's turn-on.
-XCR VBP VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+* reservoir: 12.5 pF MIM (79 x 79 um), 20 x the tail gate's Cc + Cg. It returns to VDD, not VSS: above
+* the diode's corner the tail's gate then moves with the supply as its source does, and the supply's
+* ripple no longer reaches the tail's Vsg.
+XCR VBP VDD sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 .ends vco_bias
