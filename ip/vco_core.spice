@@ -14,10 +14,10 @@ XMP1 TANKP TANKN PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as
 XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as=2.54 pd=18.08 ps=18.08
 
 * SELF-SWITCHED TAIL
-* 42 copies of VBP's diode: at ss_cold the stack leaves the tail about 0.3 V, in triode, where width sets
-* the current. 2 more than before pay for the lowest band's swing after the plan moved down; 44 raised
-* the varactors' gate to channel at ff, 1.98 V, -40 C.
-XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=42 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 41 copies of VBP's diode: at ss_cold the stack leaves the tail about 0.3 V, in triode, where width sets
+* the current. One more than before pays for the lowest band's swing after the plan moved down; 42 put
+* the pair's peak at 1.98 V at ff, 1.98 V, -40 C.
+XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=41 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Cc 0.25 pF: the gate follows about 0.4 of TANKN's swing
 XCC TANKN TG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * Rb 8 kohm, 23 x the tank's single-ended 0.35 kohm; Rb (Cc + Cg) = 5 ns
@@ -27,7 +27,7 @@ XRB VRB TG VSS sky130_fd_pr__res_high_po w=0.35 l=8.4
 * A copy of the tail's gate load on TANKP, so both tank nodes carry the same capacitance.
 XCCD TANKP TGD sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRBD VRB TGD VSS sky130_fd_pr__res_high_po w=0.35 l=8.4
-XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=42 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMTD VDD TGD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=41 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * EN SWITCH
 * EN turns the tail off, not the pair: with EN low VRB sits at VDD and the NMOS pair holds the tank near
