@@ -5,12 +5,12 @@
 XCCP TANKP GP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCCN TANKN GN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * GATE BIAS
-* About 0.11 x BIAS_SUPPLY (0.2 V at 1.8 V), 7.3 kohm Thevenin: 3RC = 52 ns. The gate follows 0.67 of
-* its node's swing, and as the common mode falls at EN falling its trough put 2.02 V across the oxide at
-* ff, 1.98 V, -40 C, VTUNE 1.5 V with a 0.065 x divider. A divider returns an EN step's charge to the
-* rails, where a shared tap would hold it for hundreds of ns and pull the frequency with it.
-XRGP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8.5
-XRGN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8.5
+* About 0.065 x BIAS_SUPPLY (0.12 V at 1.8 V), 4.2 kohm Thevenin: 3RC = 30 ns, and the tank sees
+* 9.5 kohm through the coupling. The gate follows 0.67 of its node's swing, and at 0 V its trough put
+* 2.02 V across the oxide at ff_hot, VTUNE 1.5 V. A divider returns an EN step's charge to the rails,
+* where a shared tap would hold it for hundreds of ns and pull the frequency with it.
+XRGP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.7
+XRGN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.7
 XRUP GP BIAS_SUPPLY VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRUN GN BIAS_SUPPLY VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * varactors: 43 x 5/0.5 um a side, about 0.22 pF differential of range; L 0.5 for the channel's Q

@@ -15,8 +15,8 @@ XMP2 TANKN TANKP PS PS sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 m=10 ad=2.54 as
 
 * SELF-SWITCHED TAIL
 * 41 copies of VBP's diode: at ss_cold the stack leaves the tail about 0.3 V, in triode, where width sets
-* the current. One more than before pays for the lowest band's swing after the plan moved down; 42 put
-* the pair's peak at 1.98 V at ff, 1.98 V, -40 C.
+* the current. One more than before pays for the lowest band's swing after the plan moved down; more
+* raise the pair's and the varactors' peak voltages at ff, 1.98 V, -40 C.
 XMTAIL PS TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=41 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Cc 0.25 pF: the gate follows about 0.4 of TANKN's swing
 XCC TANKN TG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
