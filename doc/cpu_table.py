@@ -36,6 +36,8 @@ def read_process(proc, pid):
 
 
 def sample_once(proc, under, seen):
+    """Every process whose working folder lies in one of the folders under (one path or a list)."""
+    roots = [under] if isinstance(under, str) else list(under)
     for entry in proc.iterdir():
         if not entry.name.isdigit():
             continue
@@ -43,7 +45,7 @@ def sample_once(proc, under, seen):
         if reading is None:
             continue
         start, seconds, folder = reading
-        if folder == under or folder.startswith(under.rstrip("/") + "/"):
+        if any(folder == root or folder.startswith(root.rstrip("/") + "/") for root in roots):
             seen[(int(entry.name), start)] = (seconds, folder)
 
 
@@ -83,6 +85,8 @@ def read_samples(path):
 def group(folder, root):
     """The configuration, check and bench that a run folder under root belongs to."""
     root = root.rstrip("/") + "/"
+    if folder.startswith("/var/tmp/signoff-"):
+        return ("fault copies", "", "")
     if not folder.startswith(root):
         return ("other", "", "")
     parts = folder[len(root):].split("/")
@@ -110,7 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU seconds of a run's processes, by run folder")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("sample")
-    run.add_argument("under", help="sample processes whose working folder is in this folder")
+    run.add_argument("under", nargs="+", help="sample processes whose working folder is in one of these folders")
     run.add_argument("--out", required=True)
     run.add_argument("--watch", type=int, help="stop when this process has ended")
     run.add_argument("--period", type=float, default=1.0)
@@ -121,7 +125,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "sample":
-            sample(pathlib.Path(args.proc), os.path.realpath(args.under), args.out, args.period, args.watch)
+            sample(pathlib.Path(args.proc), [os.path.realpath(path) for path in args.under], args.out, args.period,
+                   args.watch)
         else:
             print(table(read_samples(args.samples), os.path.realpath(args.root)))
     except SampleError as error:

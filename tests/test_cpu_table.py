@@ -42,13 +42,27 @@ def test_known_seconds_and_groups(tree):
     fake_process(proc, 14, runs / "athermaltune/faults/rb_to_vdd/run/spec/startup/tt", 5 * TICKS, 0)
     fake_process(proc, 15, tmp_path, 99 * TICKS, 0)
     seen = {}
-    cpu_table.sample_once(proc, str(tmp_path / "clone"), seen)
+    cpu_table.sample_once(proc, [str(tmp_path / "clone")], seen)
     assert sorted(seconds for seconds, _ in seen.values()) == [4.0, 5.0, 7.0, 10.0]
     text = cpu_table.table(list(seen.values()), str(runs))
     assert "| athermaltune | spec | bands | 14 |" in text
     assert "| vco_core | spec | startup | 7 |" in text
     assert "| athermaltune | faults | rb_to_vdd | 5 |" in text
     assert "| all sampled | | | 26 |" in text
+
+
+def test_several_roots_and_fault_copies(tree):
+    tmp_path, runs = tree
+    proc = tmp_path / "proc"
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    fake_process(proc, 51, runs / "athermaltune/spec/bands/tt", 3 * TICKS, 0)
+    fake_process(proc, 52, copy, 8 * TICKS, 0)
+    fake_process(proc, 53, tmp_path, 99 * TICKS, 0)
+    seen = {}
+    cpu_table.sample_once(proc, [str(tmp_path / "clone"), str(copy)], seen)
+    assert sorted(seconds for seconds, _ in seen.values()) == [3.0, 8.0]
+    assert cpu_table.group("/var/tmp/signoff-x1/clone/build", str(runs)) == ("fault copies", "", "")
 
 
 def test_last_reading_is_kept(tree):
