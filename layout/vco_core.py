@@ -375,16 +375,17 @@ CONTACT_STRIP = 1.0        # via3 along a tank MIM's inner edge, under a met4 fi
 RESISTOR_X = 44.5          # the bank's bias resistors, outside the MIMs
 VB_LINE = 70.0             # met3: VB up both sides of the bank
 LINE = 1.0
+NARROW = 0.4               # EN's trunk, and the trunks' met4 over the bank: away from their neighbours
 # met3 trunks from the ports above the reservoirs: x centres and width
 TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
-    "EN": ([-13.0], LINE), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
+    "EN": ([-13.0], NARROW), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
     "BAND1": ([11.4], LINE), "BAND0": ([9.8], LINE), "VRB": ([-11.4], LINE), "EN_BUF": ([-9.8], LINE),
     "EN_CMP": ([8.2], LINE),
 }
 # port stubs: net, bottom and height of its met4
 # VDD's and VSS's carry the tail's current from either side alone.
-PORT_STUBS = [("VSS", 63.0, 3.0), ("VDD", 66.5, 3.0), ("VTUNE", 70.0, 1.0), ("EN", 71.5, 1.0),
+PORT_STUBS = [("VSS", 63.0, 3.0), ("VDD", 66.5, 3.0), ("VTUNE", 70.0, 1.0), ("EN", 78.0, 1.0),
               ("VBP", 70.0, 1.0), ("BAND2", 71.5, 1.0), ("BAND1", 73.0, 1.0), ("BAND0", 74.5, 1.0)]
 TRUNK_BASE = 59.5          # 2.3 um over the reservoirs' cap layer
 TRUNK_TOP = {}
@@ -415,6 +416,10 @@ FIXED_PLATE = (5.0, 2.5)   # XCFP's and XCFN's plate node: across the axis, unde
 UNDER_STRAP = 2.5          # plate-node met2 under the strap, under the trunks, and where they end
 OVER_TRUNKS = 3.5
 TRUNK_EDGE = 8.8
+# The digital trunks that pass the bank rise to narrow met4 over it, against their coupling to the
+# plate nodes, and EN stops under it: a VSS strip takes its place there, so SP and SN still load alike.
+NARROWED = ("EN_BUF", "VRB", "BAND0", "BAND1", "BAND2")
+BANK_SPAN = []
 
 
 def reach(net, y):
@@ -570,7 +575,9 @@ def en_buffer(y):
     rail, first, well = inverter(y, "EN", "EN_INV", 1.0, 0.5)
     trunk = TRUNKS["EN"][0][0]
     box("met1", trunk - 0.3, rail - COLUMN / 2, -2.5, rail + COLUMN / 2)
-    stack(trunk, rail, "met1", "met3", 0.6, 0.45)
+    stack(trunk, rail, "met1", "met4", 0.6, 0.45)
+    # EN's trunk starts here, on met4, against its coupling to VTUNE and VRB
+    TRUNK_BOTTOM["EN"] = rail - 0.3
     y2 = well[3] + NWELL_AROUND + 1.4 + NWELL_AROUND + TAP + RING_GAP
     rail2, second, well2 = inverter(y2, "EN_INV", "EN_BUF", 4.0, 1.0)
     # EN_INV up the axis to the second rail
@@ -593,7 +600,7 @@ def en_switch(y):
     low, high = nmos["rails"][("EN", "bottom")]
     trunk = TRUNKS["EN"][0][0]
     box("met1", trunk - 0.3, low, nmos["rail_x"][("EN", "bottom")][1], high)
-    stack(trunk, (low + high) / 2, "met1", "met3", 0.6, 0.45)
+    stack(trunk, (low + high) / 2, "met1", "met4", 0.6, 0.45)
     reach("EN", y)
     # supplies
     x = pmos["strip_x"][0]
@@ -619,7 +626,8 @@ def en_complement(y):
     rail, out, well = inverter(y, "EN", "EN_CMP", 1.0, 0.5)
     trunk = TRUNKS["EN"][0][0]
     box("met1", trunk - 0.3, rail - COLUMN / 2, -2.5, rail + COLUMN / 2)
-    stack(trunk, rail, "met1", "met3", 0.6, 0.45)
+    stack(trunk, rail, "met1", "met4", 0.6, 0.45)
+    reach("EN", rail)
     to_trunk("EN_CMP", out[2], out[1] - 0.2, sides=(1,), h=0.32)
     label("met3", TRUNKS["EN_CMP"][0][0], TRUNK_BASE + 2.0, "en_cmp")
     return well[3] + NWELL_AROUND
@@ -666,13 +674,16 @@ def bank_unit(y, bit, name=None):
         wire("met2", head[0] if side < 0 else head[2], x + side * 0.5, level, RESISTOR_W)
         stack(x, level, "met2", "met3", LINE - 0.1, 0.5)
     trunk = TRUNKS[gate][0][0]
+    # The rail runs as far to the left, open there, so SP and SN see it alike
+    rail_out(switch, (gate, "top"), -trunk)
     level = rail_out(switch, (gate, "top"), trunk)
-    stack(trunk, level, "met1", "met3", 0.6, 0.45)
+    stack(trunk, level, "met1", "met4", 0.6, 0.45)
     reach(gate, level)
     # substrate ring
     level = ring_middle(ring, "bottom")
     stack(0.0, level, "met1", "met2", 1.0, 0.45)
     to_trunk("VSS", level, 0.0, h=0.45)
+    stack(TRUNKS["EN"][0][0], level, "met2", "met4", 0.6, 0.45)
 
 
 def fixed_caps(y):
@@ -993,9 +1004,20 @@ def tank_straps(y0, y1):
 # PORTS
 
 def ports(pad_y, vb_top):
+    low, high = BANK_SPAN
     for net, (xs, w) in TRUNKS.items():
         for x in xs:
-            box("met3", x - w / 2, TRUNK_BOTTOM.get(net, TRUNK_BASE), x + w / 2, TRUNK_TOP[net])
+            bottom, top = TRUNK_BOTTOM.get(net, TRUNK_BASE), TRUNK_TOP[net]
+            if net not in NARROWED:
+                box("met4" if net == "EN" else "met3", x - w / 2, bottom, x + w / 2, top)
+                continue
+            box("met3", x - w / 2, bottom, x + w / 2, low + 0.3)
+            stack(x, low, "met3", "met4", w - 0.1, 0.6)
+            box("met4", x - NARROW / 2, low, x + NARROW / 2, min(top, high))
+            if top > high:
+                stack(x, high, "met3", "met4", w - 0.1, 0.6)
+                box("met3", x - w / 2, high - 0.3, x + w / 2, top)
+    box("met4", TRUNKS["EN"][0][0] - NARROW / 2, low, TRUNKS["EN"][0][0] + NARROW / 2, high)
     for sign in (-1, 1):
         box("met3", sign * VB_LINE - LINE / 2, TRUNK_BASE, sign * VB_LINE + LINE / 2, vb_top)
     label("met3", -VB_LINE, TRUNK_BASE + 2.0, "vb")
@@ -1006,8 +1028,9 @@ def ports(pad_y, vb_top):
             sign = 1 if x > 0 else -1
             w = TRUNKS[net][1]
             box("met4", x - sign * w / 2, bottom, sign * edge, bottom + h)
-            cuts("via3", x - w / 2 + VIA3_AROUND, bottom + VIA3_AROUND, x + w / 2 - VIA3_AROUND,
-                 bottom + h - VIA3_AROUND, VIA3, VIA3_SPACE)
+            if net != "EN":
+                cuts("via3", x - w / 2 + VIA3_AROUND, bottom + VIA3_AROUND, x + w / 2 - VIA3_AROUND,
+                     bottom + h - VIA3_AROUND, VIA3, VIA3_SPACE)
             label("met4", sign * (edge - 0.5), bottom + h / 2, net)
     label("met4", -(PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKP")
     label("met4", (PAD[0] + PAD[1]) / 2, pad_y + PAD_HEIGHT / 2 - 1.0, "TANKN")
@@ -1031,8 +1054,9 @@ def build():
             bank_unit(bank_y + UNIT_PITCH * (len(order) - 1 - k), bit, names.pop(bit, None))
     y = bank_y + UNIT_PITCH * len(order)
     vb_top = y - 2.0
-    # Every trunk crosses every unit's plate nodes, four a side, so SP and SN load alike.
-    for net in ("EN", "VBP", "BAND2", "BAND1", "BAND0"):
+    BANK_SPAN[:] = [bank_y, vb_top]
+    # Four trunks a side cross every unit's plate nodes, so SP and SN load alike.
+    for net in ("VBP", "BAND2", "BAND1", "BAND0"):
         reach(net, vb_top)
     y = varactors(y + 9.5) + 2.0
     well, ps_band = pair(y + 1.0)
