@@ -288,6 +288,30 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   core (extracted, `signoff sim`, the other blocks as on this branch): startup at ss_cold t90 38.5 ns
   with 0.90 mA of rest current, and bands at tt 1.8361 to 2.6836 GHz with 49.55 % of overlap.
 
+- **EN picked up the tank's swing** (CI rehearsal of main, device_voltage at ff_hot 1.9833 V): XMRP's
+  gate, on the EN pin, stood 3.3 mV over its source at VDD, where the previous layout gave 0.2 mV. EN's
+  trunk ran the bank's full height so that SP and SN crossed equal trunks, and in Magic's netlist it
+  held 0.65 fF to every unit's SP and none to its SN (4.57 fF in all). The plate nodes swing about
+  2 Vpp at 2 to 2.7 GHz, so about 70 uA ran into EN and its 50 ohm source as the tank rang down after EN
+  fell. Fix: EN's trunk runs on met4 from its first rail to its last, below the bank, and a VSS strip
+  takes its place over the bank, tied to each unit's ring. EN_BUF, VRB, BAND2..0 and the VSS strip rise
+  to 0.4 um of met4 over the bank (VTUNE, VBP and the supplies stay on met3), and each unit's gate rail
+  runs as far to the left, open there, as to its trunk on the right. The EN port's stub moved up 6.5 um,
+  away from VTUNE's. In Magic's netlist, before and after:
+
+| coupling | before | after |
+|---|---|---|
+| EN to any node with the tank's swing | 0.65 fF to each SP, 4.57 fF in all | none |
+| EN to vrb, to VTUNE | 11.29, 13.93 fF | 1.26, 1.34 fF |
+| EN_BUF to the plate nodes | 0.81 to 0.88 fF each SP, 5.87 fF in all | 0.26 to 0.34 fF each SP, 2.04 fF in all |
+| BAND2..0 to other units' plate nodes | 0.63 to 0.81 fF each SN | 0.28 fF at most |
+| BAND2..0 to their own units, SN less SP | 0.87 to 1.04 fF | 0.21 to 0.34 fF |
+| EN_INV, EN_CMP to the plate nodes | none | none |
+| each unit's SP, SN | 25.54 to 25.62, 25.69 to 25.77 fF | 24.26 to 24.32, 24.26 to 24.34 fF |
+| TANKP, TANKN | 125.64, 125.40 fF | 125.64, 125.40 fF |
+
+  Each plate node lost about 1.3 fF with the met4 crossings, which raises the top band slightly.
+
 ### Branch resistance at 2.5 GHz
 
 The kit's values are from libs.tech/magic/sky130A.tech: 48.2 ohm/sq for poly, 12.8 for li, 0.125 for met1
