@@ -376,7 +376,7 @@ RESISTOR_X = 44.5          # the bank's bias resistors, outside the MIMs
 VB_LINE = 70.0             # met3: VB up both sides of the bank
 LINE = 1.0
 NARROW = 0.4               # EN's trunk, and the trunks' met4 over the bank: away from their neighbours
-# met3 trunks from the ports above the reservoirs: x centres and width
+# met3 trunks (EN's on met4) from the ports above the reservoirs: x centres and width
 TRUNKS = {
     "VSS": ([-20.0, 20.0], 2.0), "VDD": ([-17.2, 17.2], 1.6), "VTUNE": ([-14.8], LINE),
     "EN": ([-13.0], NARROW), "VBP": ([14.8], LINE), "BAND2": ([13.0], LINE),
@@ -416,7 +416,7 @@ FIXED_PLATE = (5.0, 2.5)   # XCFP's and XCFN's plate node: across the axis, unde
 UNDER_STRAP = 2.5          # plate-node met2 under the strap, under the trunks, and where they end
 OVER_TRUNKS = 3.5
 TRUNK_EDGE = 8.8
-# The digital trunks that pass the bank rise to narrow met4 over it, against their coupling to the
+# The signal trunks that pass the bank rise to narrow met4 over it, against their coupling to the
 # plate nodes, and EN stops under it: a VSS strip takes its place there, so SP and SN still load alike.
 NARROWED = ("EN_BUF", "VRB", "BAND0", "BAND1", "BAND2")
 BANK_SPAN = []
