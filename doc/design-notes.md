@@ -313,9 +313,10 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   Each plate node lost about 1.3 fF with the met4 crossings, which raises the top band slightly.
   On the final extracted core (swing at ff_hot, `signoff sim`) XMRP's gate stands 1.9801 V from its
   source, EN 0.15 mV under VSS 1.1 ns after it falls at code 0, and dev_max_v is 1.9801 V, still over
-  the 1.98 V row. The rest comes from outside the core: with div_inv and tspc_div16 on an EN pin of
-  their own (a copy of that deck to 80 ns) the core's EN stays above 0 V (lowest 0.011 mV), while with
-  the buffer on its own pin it still falls to 0.16 mV under.
+  the 1.98 V row. The rest comes from outside the core, through div_inv's EN-gated XMPU and XMNF, whose
+  drains (X1 and NF) carry the divider's input swing: with div_inv alone on an EN pin of its own (a
+  copy of that deck to 80 ns) the core's EN stays above 0 V (lowest 0.011 mV), while with the buffer on
+  its own pin it still falls to 0.16 mV under.
 
 ### Branch resistance at 2.5 GHz
 
