@@ -90,7 +90,7 @@ shell iverilog -g2012 -o top_cal.vvp $ROOT/rtl/athermaltune_cal.sv $ROOT/benches
 echo "ntarget $&ntarget vdd $&vdd tforce $&tforce tcode $&tcode" > top_params.txt
 save v(x1.tankp) v(x1.tankn) i(vdd) v(en) v(done) v(frc) v(b2) v(b1) v(b0)
 * 1.91 us covers tforce + 8 tcode
-tran 10p 1.91u 0 5p
+tran 10p 1.91u 0 10p
 let vtank = v(x1.tankp) - v(x1.tankn)
 let idd = i(vdd)
 wrdata top.txt vtank idd v(en) v(done) v(frc) v(b2) v(b1) v(b0)
