@@ -45,6 +45,16 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   balanced the sides within 0.3 % in the same runs; it departs from the specification's tail coupled to
   one tank node, so it is not taken.
 
+- **The plan sat about 5 % high** (review U9): band_low 2.025 GHz at ss devices with res and cap low,
+  1.62 V, -40 C, while band 0 lay wholly above 2.5 GHz. Fix: a fixed MIM of 10.9 x 10.9 um from each tank
+  node to VSS (XCFP, XCFN), the bank unit from 10.5 to 10.3 um so that the step stays below the
+  varactor's range where the swing shrinks it, and the tail with its copy from 40 to 41 copies to pay
+  back the lowest band's swing at ss_cold (bands and startup on the extracted core with the new devices
+  added, `signoff sim`): band_low 1.960 GHz at that crossing, overlap 38.7 % at ff, 1.98 V, -40 C (35.0 %
+  before), at least 0.466 V peak a side at ss_cold (code 7, VTUNE 1.5 V). Tried: 44 copies, which put the
+  varactors' gate to channel at 2.025 V at ff, 1.98 V, -40 C, and 42, which put the pair's peak at 1.98 V
+  there.
+
 ## Self-biased inverter and divider
 
 - **First inverter too weak at ss_cold**: with pfet_01v8 2/0.15 over nfet_01v8_lvt 1/0.15, X1 swung only
@@ -173,6 +183,24 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   ff_hot (swing, schematic). At ff_hot the last 0.2 mV is XMRP's gate to source: its source is VDD (1.98 V)
   and its gate is the EN pin, which undershoots by 0.16 mV at EN falling through the bench's 50 ohm.
   Every other probed device stays at or under 1.96 V.
+
+- **Bias charge at enable** (review U6, U15; 600 ns scratch runs of the core): the tail gates fall 1.09 to
+  1.21 V from VDD into VBP, which rose 76 to 83 mV, and the tank's common mode rises 0.45 to 0.47 V and
+  reaches VB through the bank's 14 capacitors, which rose 125 to 136 mV and relaxed over about 300 ns, so
+  a band drifted while the search counted (1.65 MHz at tt, target 41, top). Fix: an inverter from EN
+  drives EN_CMP, which falls by VDD at the same edge and takes an equal charge back through 0.82 pF to
+  VBP (XCQP) and 0.83 pF to VB (XCQB). VBP is then within 1 mV from 40 ns after enable; VB keeps +7.6 mV
+  at ss_cold and -19 mV at ff_hot, since the returned charge follows VDD, and dips 46 to 54 mV for about
+  20 ns because EN_CMP falls before the common mode rises, long before the first window. Tried: the
+  capacitor on VRB instead of VBP, which returns only VBP x C since VRB falls with the tail gates (VBP
+  still rose 45 mV at tt), and an inverter at L 0.5, too slow.
+- **VBP's reservoir to VDD** (review U11, U14): above the diode's corner the tail's gate now moves with
+  the supply as its source does. Start-up, both EN edges and VB = VBP / 2 were run with it (startup at
+  tt, ss_cold and ff_hot, swing at ff_hot and at the crossings).
+- **Varactor gate to channel at ff, 1.98 V, -40 C** (swing, crossings configuration): 2.019 V at EN
+  falling, VTUNE 1.5 V, on the old core and the new (2.022 V before). Tried: the gates' bias raised to
+  0.11 x EN_BUF (XRGP, XRGN at l 8.5), which brought it under 1.98 V but cut the overlap there to 30.2 %.
+  Withdrawn; the figure stays in signoff/pending.
 
 ## The drawn core
 
