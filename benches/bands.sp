@@ -1,6 +1,6 @@
 bands: the macro without its logic; one transient at VTUNE 0.3 V and one at 1.5 V, each stepping BAND 0 to 7 and back to 0
 .include ip/athermaltune.spice
-.param tzero=60n tcode=45n tback=120n
+.param tzero=60n tcode=45n tback=80n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -13,8 +13,8 @@ Rtune vts vt 2k
 Ctune vt 0 20p
 
 * EN AND BAND
-* Code 0 holds 60 ns for start-up, codes 1 to 7 hold 45 ns each, then code 0 returns for 120 ns: the
-* 7-to-0 step switches every bank unit off at once, and VBP takes about 100 ns to settle from it.
+* Code 0 holds 60 ns for start-up, codes 1 to 7 hold 45 ns each, then code 0 returns for 80 ns: the
+* 7-to-0 step switches every bank unit off at once (settle_7to0_ns).
 Ven ens 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 Ren ens en 50
 Vb0 b0s 0 pwl(0 0 {tzero} 0 {tzero+100p} {vdd} {tzero+1*tcode} {vdd} {tzero+1*tcode+100p} 0
@@ -44,10 +44,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
-tran 2p 495n 0 2p
+tran 2.5p 455n 0 2.5p
 wrdata bands_vt0p3.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
 alter vtune dc = 1.5
-tran 2p 495n 0 2p
+tran 2.5p 455n 0 2.5p
 wrdata bands_vt1p5.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
 .endc
 .end

@@ -28,10 +28,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
-tran 5p 110n 0 5p
+tran 10p 110n 0 10p
 wrdata overlap_vt0p3.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
 alter vtune dc = 1.5
-tran 5p 110n 0 5p
+tran 10p 110n 0 10p
 wrdata overlap_vt1p5.txt v(x1.tankp) v(x1.tankn) v(b0) v(b1) v(b2)
 .endc
 .end

@@ -56,12 +56,12 @@ tran 2p 1.5n 0 2p
 let itail = -i(vddc)
 wrdata startup_rest.txt v(en) v(tankp) v(tankn) itail
 alter venh dc = 0
-tran 2p 120n 0 2p
+tran 5p 120n 0 5p
 let itail = -i(vddc)
 wrdata startup_code0.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) v(vb) itail
 alterparam code7=1
 reset
-tran 2p 120n 0 2p
+tran 5p 120n 0 5p
 let itail = -i(vddc)
 wrdata startup_code7.txt v(en) v(vdd) v(b2) v(tankp) v(tankn) v(vbp) v(vb) itail
 .endc
