@@ -146,10 +146,27 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
   5 ps, all four runs sharing the machine with 18 ngspice processes). bands: band edges within 0.3 MHz
   and overlap 47.254 against 47.244 %, but settle_ns read 28.36 ns at 2.5 ps (28.36 ns in CI at 2 ps)
   and 44.99 ns at 5 ps, where a step no longer stayed within 1 MHz. A 5 ps step moves a frequency by
-  about 0.03 %, which is the 1 MHz of the settling figure, so bands keeps 2 ps. overlap_mm: 47.055 to
-  47.375 % at 2.5 ps and 47.061 to 47.382 % at 5 ps, each sample's run 17 % shorter at 5 ps under that
-  load (the seeded noise source's 10 ps points cap the gain). overlap_mm could take 5 ps, and keeps 2 ps
-  until a CI run with the change is recorded.
+  about 0.03 %, which is the 1 MHz of the settling figure, so bands takes 2.5 ps. overlap_mm: 47.055 to
+  47.375 % at 2.5 ps and 47.061 to 47.382 % at 5 ps.
+- **CI over its CPU budget** (review U12, U17): a rehearsal of .ci/run on a clean clone of the merged
+  design took 11,422 s of CPU (user and system) with bands cut short by its 20-minute limit on a loaded
+  machine, against 9,000 s. The largest were top (2,515 s), bands (about 1,000 s a corner), the model
+  bench (1,928 s) and overlap_mm with its fault's rerun (1,331 s). Steps were lengthened where a run at
+  both steps gave the same figures (`signoff sim` on the same core):
+  - top at 10 ps against 5 ps (tt, target 41): cal_error_bands 0 and cal_time_us 1.3471 in both, idd_ma
+    4.3117 against 4.3128, drift_mhz 0.088 in both, the forced codes 2 to 4 MHz lower (0.1 %) against
+    50 MHz counts; 228 s of CPU against 372 s.
+  - startup at 5 ps against 2 ps (ss_cold): t90_ns 38.24 against 37.98, the same rest current and
+    excursions; 94 s against 140 s.
+  - overlap_mm at 10 ps against 5 ps (tt, 8 samples): 49.354 to 49.743 % against 49.336 to 49.724 %;
+    659 s against 731 s, since the noise source's 10 ps grid already sets most time points.
+  - bands at 2.5 ps (above), and 80 ns instead of 120 ns after the 7-to-0 step, which settles within
+    14 to 34 ns.
+  - Not taken: the model's core and edge runs at 10 ps (582 s against 594 s at tt, the same figures) and
+    pushing at 10 ps (138 s against 151 s): too little gained. pushing and pnoise run at 5 ps (pushing
+    64.949 against 64.8 MHz/V at 2 ps, pnoise -123.005 against -123.0 dBc/Hz, tt, the old core).
+  - The bank fault's model entry runs model_bands, the band table alone (about 65 s a corner against
+    about 590 s for the whole model bench), and vco_core.toml simulates the merged netlist.
 
 ## Disabled state and device voltages
 
