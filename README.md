@@ -14,9 +14,10 @@ the core is drawn by one klayout.db script (layout/vco_core.py).
        +---v-----v-----v--+   +---v-------------------------------------+
        | vco_bias         |   | vco_core (drawn)                        |
        | IBIAS mirror:    |VBP| self-switched PMOS tail (Cc on TANKN,   |
-       | VBP, VBN         +--->   Rb from VRB: VBP, or VDD with EN low), |
-       +------------------+   | LVT pair, varactors (gates AC-coupled), |
-                              | 3-bit bank biased at VB = VBP / 2       |
+       | VBP (reservoir   +--->   Rb from VRB: VBP, or VDD with EN low), |
+       | on VDD), VBN     |   | LVT pair, varactors (gates AC-coupled), |
+       +------------------+   | 3-bit bank biased at VB = VBP / 2,      |
+                              | fixed MIMs, EN_CMP charge return        |
                               +--TANKP-------------------TANKN------^---+
                                    |   tank_inductor     |          | BAND[2:0]
                                    |   5 nH, Q 10        |          |
@@ -30,7 +31,11 @@ the core is drawn by one klayout.db script (layout/vco_core.py).
 EN switches the tail, not the pair: with EN low, Rb's far end goes to VDD, the tail is off and the NMOS
 pair holds the tank near 0.4 V, a few hundred mV under its running common mode, so neither EN edge throws
 the AC-coupled gates far. The bank's switches sit on one bias, VB, in both states, so the tank's swing
-stays within a device's 1.98 V on either side of the gate.
+stays within a device's 1.98 V on either side of the gate. At enable the tail gates fall from VDD into
+VBP and the tank's common mode rises into VB through the bank's capacitors; EN_CMP, an inverter on EN,
+falls by VDD at the same edge and takes that charge back through 0.82 pF to VBP and 0.83 pF to VB, so
+neither bias drifts while the search counts. VBP's reservoir returns to VDD, so above the diode's corner
+the tail's gate moves with the supply as its source does.
 
 ## Results
 
