@@ -1,8 +1,8 @@
 athermaltune: design review
 ===========================
 
-Three review rounds read the plan (R, S), the design as first built (C) and the first circuit's own CI
-runs (T). Each failing case is listed once, with the fix or the reason for none and the test or run that
+Four review rounds read the plan (R, S), the design as first built (C), the first circuit's own CI
+runs (T) and the first drawn design over the ranges (U). Each failing case is listed once, with the fix or the reason for none and the test or run that
 covers it. "CI" is ``signoff run`` on signoff/athermaltune.toml as .ci/run runs it, at tt, ss_cold and
 ff_hot on the extracted core; the README gives the figures of that run.
 
@@ -131,3 +131,113 @@ ff_hot on the extracted core; the README gives the figures of that run.
      - The node is VBP (20 ns time constant), loaded by the bank's bias inverters. The inverters are
        gone: the units sit on VB in both states, so a band step moves no bias charge.
      - bands prints settle_7to0_ns (100 ns at tt before, about 20 to 35 ns after)
+   * - U1
+     - Bank and varactor-coupling MIMs reached through about 11 ohm of met2 a side: a quarter less
+       tank resistance in the lowest band.
+     - high
+     - Plates reached on their inner edge on met3 the plate's full height, short met4 fingers from
+       the straps: 1.71 ohm a bank unit's side, 0.60 ohm of wiring a varactor side, 1.33 ohm for the
+       fixed MIMs.
+     - hand calculation in doc/design-notes.md (The drawn core); swing at ss_cold in CI
+   * - U2
+     - The tail's current crosses single via2 and 0.5 um spines beyond the kit's density at 90 C.
+     - high
+     - Via arrays and spines sized for 5.6 mA of tail current (2.8 mA a side).
+     - the current table in doc/design-notes.md (The drawn core)
+   * - U3
+     - The bank switch's strips put 3.3 fF more on TANKP than on TANKN a unit.
+     - medium
+     - Five 6 um fingers, mirror-symmetric; trunks run the bank's full height on both sides.
+     - extracted TANKP and TANKN within 0.25 fF (design notes); tank_balance printed by swing in CI
+   * - U4
+     - Ports under the reservoirs, some on met5 alone: the macro cannot be assembled.
+     - medium
+     - Every port leaves on met4 to the cell's side edge; TANKP and TANKN on the pads' met4 at the
+       top edge.
+     - LVS of the drawn core in CI (signoff/vco_core.toml); the macro's assembly (next issue)
+   * - U5
+     - The model's ripple agreement held by construction, from a fitted deviation; a sign error in
+       both supply terms passed every test.
+     - medium
+     - The transistors' spur from a spectrum of the tank; the model checked at 5 and 50 MHz, where
+       it was not fitted; a known-answer test of the ripple mode.
+     - make ripple-record (doc/ripple_record.md, two misses of the 3 dB aim listed in
+       signoff/pending); tests/test_model.py
+   * - U6
+     - VB relaxes over 250 to 360 ns after enable, so the model's static terms and the search's
+       windows see a drifting bank.
+     - medium
+     - The enable charge returned through EN_CMP (U15); the model's static runs start with EN high
+       from the operating point.
+     - top prints drift_mhz, the project's row band_drift (at most 10 MHz) in CI; the model bench
+       prints static_vb_drift_mv
+   * - U7
+     - The logic bench reads parameter sets that nothing compares with the circuit.
+     - medium
+     - model_bands compares its band table with the committed set at its corner.
+     - the project's row model_params (at most 0.5 %) in CI
+   * - U8
+     - Source labels claim more than was simulated.
+     - low
+     - Labels say what ran: schematic blocks with the extracted wiring for the model's block runs,
+       the ripple code as picked at each corner.
+     - README and doc/datasheet.md
+   * - U9
+     - The frequency plan sits about 5 % high: band_low 2.025 GHz at a crossing while band 0 lies
+       above 2.5 GHz.
+     - high
+     - Fixed MIMs on both tank nodes, bank unit 10.3 um, tail 41 copies.
+     - band_low and band_high in CI; make crossings (doc/crossings.md)
+   * - U10
+     - div_inv's first NMOS sees 2.087 V at ff, 1.98 V, -40 C as EN falls.
+     - high
+     - Footer narrowed to 1 um with a 0.2 pF bypass on its node, so the node never dips under VSS
+       and rests tens of mV above it.
+     - device_voltage in CI and make crossings; the EN-pin undershoot that remains on XMRP is in
+       signoff/pending
+   * - U11
+     - On transistors the 20 MHz spur is -28.9 dBc at ss_cold; the model, FM only, reads met.
+     - high
+     - VBP's reservoir returned to VDD; the model carries AM beside FM.
+     - the project's row ripple_spur_transistors (at most -32 dBc) and spur_diff_db in CI
+   * - U12
+     - CI takes about 12,000 s of CPU, which 2 cores cannot finish inside 2 hours.
+     - high
+     - Merged netlist in vco_core.toml, the bank fault's model entry on model_bands, longer steps
+       where both steps agree (design notes).
+     - ``time`` of .ci/run and the README's CPU table; the remainder over 9,000 s is in
+       signoff/pending
+   * - U13
+     - The core's script carries a small generator library and dead code.
+     - low
+     - The straps' dead via4 keep-out dropped; the core's script is still one file (about 1,000 lines
+       with the new devices). A small shared file of layers and primitives comes with the next blocks.
+     - the drawn blocks' scripts (next issue)
+   * - U14
+     - The spur blamed on VBP's reservoir on VSS, against a bound from the static pushing.
+     - medium
+     - Reservoir on VDD; static pushing at the corner's own supply printed at the ripple code.
+     - ripple_spur_transistors and static_pushing_mhz_per_v in CI
+   * - U15
+     - A settling target on VBP and VB themselves fails against the enable charge.
+     - medium
+     - The target is the band's drift over the search; EN_CMP returns the charge at its source;
+       startup prints VBP's and VB's largest change either way.
+     - band_drift in CI; startup prints vbp_excursion_mv and vb_excursion_mv
+   * - U16
+     - A wiring rule of branch Q >= 10 passes a dead lowest band.
+     - high
+     - Branch Q >= 100 at 2.5 GHz from the wiring; the varactor gates contacted at both ends (2.10
+       ohm a side with the gate poly, over the 1.5 ohm aim, in signoff/pending).
+     - hand calculation in doc/design-notes.md
+   * - U17
+     - An 8,000 s CPU budget is below what the locked rows need.
+     - medium
+     - 9,000 s, with a CPU table per bench.
+     - README's CPU table from the CI run
+   * - U18
+     - divloop cannot break the loop in a flat extraction of div_inv; the ideal inductor would fail
+       the macro's LVS.
+     - low
+     - div_inv drawn as two leaf cells; the inductor moves to the benches.
+     - the whole macro drawn (next issue), listed in signoff/pending
