@@ -13,6 +13,7 @@ END = "<!-- end of characteristics -->"
 # CHARACTERISTICS
 # name, unit, where the figure is (row NAME in values.csv, or BENCH:FIGURE in a command bench's log),
 # how a corner's several values combine, source
+MODEL = "model"
 ITEMS = [
     ("lowest frequency, VTUNE 1.5 V, band 7", "GHz", "band_low", min, "extracted core"),
     ("highest frequency, VTUNE 0.3 V, band 0", "GHz", "band_high", max, "extracted core"),
@@ -22,16 +23,19 @@ ITEMS = [
     ("start-up, EN to the first full DIV16 period", "ns", "divider_startup", max, "extracted core"),
     ("calibration, EN to DONE", "us", "calibration_time", max, "extracted core, logic in d_cosim"),
     ("calibration error, targets 41 and 49", "bands", "function", max, "extracted core, logic in d_cosim"),
+    ("band drift from the search's window to 2 us", "MHz", "band_drift", max, "extracted core, logic in d_cosim"),
     ("supply current after calibration", "mA", "supply_current", max, "extracted core"),
     ("buffer output, differential, into 100 fF a side", "mVpp", "buffer_swing", min, "extracted core"),
     ("supply pushing, 1.71 to 1.89 V, bands 0, 4, 7", "MHz/V", "pushing", max, "extracted core"),
-    ("supply pushing at 20 MHz, band 3", "MHz/V", "model:pushing_20mhz_mhz_per_v", max, "extracted core"),
-    ("spur of 10 mV at 20 MHz on VDD, transistors", "dBc", "model:transistor_spur_dbc", max,
+    ("static pushing at the corner's supply, ripple code", "MHz/V", "model:static_pushing_mhz_per_v", max,
      "extracted core"),
-    ("spur of 10 mV at 20 MHz on VDD, model", "dBc", "ripple_spur", max, "model"),
+    ("supply pushing at 20 MHz, ripple code", "MHz/V", "model:pushing_20mhz_mhz_per_v", max, "extracted core"),
+    ("spur of 10 mV at 20 MHz on VDD, transistors", "dBc", "ripple_spur_transistors", max,
+     "extracted core, spectrum of the tank"),
+    ("spur of 10 mV at 20 MHz on VDD, model", "dBc", "ripple_spur", max, MODEL),
     ("phase noise at 1 MHz from 2.4 GHz (Leeson estimate)", "dBc/Hz", "phase_noise", max, "extracted core"),
-    ("model against transistors, 16 band edges", "%", "model_agreement", max, "model, extracted core"),
-    ("least overlap of adjacent bands in the model's table", "%", "model_overlap", min, "model"),
+    ("model against transistors, 16 band edges", "%", "model_agreement", max, MODEL),
+    ("least overlap of adjacent bands in the model's table", "%", "model_overlap", min, MODEL),
     ("largest voltage across a device, both EN edges", "V", "device_voltage", max, "extracted core"),
     ("phase margin of the self-biased inverter", "deg", "inverter_loop_margin", min, "schematic"),
 ]

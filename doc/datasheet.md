@@ -12,7 +12,7 @@ PMOS tail is self-switched: the tail's gate is AC-coupled to TANKN and biased th
 tail cycles between strong and weak inversion every period, after "A Wide Tuning Range Self-Switched
 Biasing VCO in 0.18 um CMOS Technology" (section 2). Inversion-mode pfet_01v8 varactors, their gates
 AC-coupled to the tank and biased near 0.12 V, tune within a band. A 3-bit binary bank of MIM units with
-nfet_01v8 switches sets the band. A source-follower buffer drives OUTP and OUTN, and a self-biased
+nfet_01v8 switches sets the band, and a fixed MIM on each tank node sets the plan's bottom. A source-follower buffer drives OUTP and OUTN, and a self-biased
 inverter on TANKP feeds a four-stage TSPC divide-by-16.
 
 ```
@@ -21,9 +21,10 @@ inverter on TANKP feeds a four-stage TSPC divide-by-16.
        +---v-----v-----v--+   +---v-------------------------------------+
        | vco_bias         |   | vco_core (drawn)                        |
        | IBIAS mirror:    |VBP| self-switched PMOS tail (Cc on TANKN,   |
-       | VBP, VBN         +--->   Rb from VRB: VBP, or VDD with EN low), |
-       +------------------+   | LVT pair, varactors (gates AC-coupled), |
-                              | 3-bit bank biased at VB = VBP / 2       |
+       | VBP (reservoir   +--->   Rb from VRB: VBP, or VDD with EN low), |
+       | on VDD), VBN     |   | LVT pair, varactors (gates AC-coupled), |
+       +------------------+   | 3-bit bank biased at VB = VBP / 2,      |
+                              | fixed MIMs, EN_CMP charge return        |
                               +--TANKP-------------------TANKN------^---+
                                    |   tank_inductor     |          | BAND[2:0]
                                    |   5 nH, Q 10        |          |
@@ -37,7 +38,10 @@ inverter on TANKP feeds a four-stage TSPC divide-by-16.
 EN switches the tail. With EN low, the tail's bias returns to VDD, the tail is off and the NMOS pair
 holds the tank near 0.4 V, so neither EN edge throws the AC-coupled gates far. The bank's switches sit on
 one bias, VB = VBP / 2, in both states, and with EN low only the bias mirror and the VB string draw
-current (about 0.15 mA).
+current (about 0.15 mA). At enable an inverter on EN (EN_CMP) takes back, through 0.82 pF to VBP and
+0.83 pF to VB, the charge that the tail gates and the tank's common mode put on them, so a band holds its
+frequency while the search counts. VBP's reservoir returns to VDD, which keeps the supply's ripple off
+the tail's Vsg.
 
 ## Ports
 
@@ -94,10 +98,13 @@ The logic (rtl/athermaltune_cal.sv, sky130hd standard cells):
 
 "extracted core" is the drawn core as Magic extracts it (capacitance only), inside the schematics of the
 other blocks. "model" is the real-number model (model/athermaltune_model.sv) with its parameters from
-the model bench at the same corner. Corners: tt is typical at 1.8 V and 27 C; ss_cold is slow devices
-with high MIM and resistors at 1.62 V and -40 C; ff_hot is fast devices with low MIM and resistors at
-1.98 V and 85 C. Each corner's figures are at its own supply, except pushing, which is taken between
-1.71 and 1.89 V at every corner.
+the model bench at the same corner: the bank's and the varactor's capacitance from their schematic
+blocks with the extracted core's wiring added, C0 and the supply and amplitude terms from transients of
+the extracted core. The ripple code is the code nearest 2.4 GHz at VTUNE 0.9 V, which the model bench
+picks at each corner (see Supply ripple). Corners: tt is typical at 1.8 V and 27 C; ss_cold is slow
+devices with high MIM and resistors at 1.62 V and -40 C; ff_hot is fast devices with low MIM and
+resistors at 1.98 V and 85 C. Each corner's figures are at its own supply, except pushing, which is taken
+between 1.71 and 1.89 V at every corner.
 
 The largest voltage across a device reads 1.982 V at ff_hot, over the 1.98 V that every device must keep
 to. The worst there is div_inv's first NMOS, drain to source, as EN falls, and an EN-gated PMOS's gate to
@@ -190,12 +197,16 @@ layout/plot.py (`make layout-png`).
 
 ## Layout
 
-The drawn core is the pair, the tail with its coupling and bias parts, the varactors and the bank, drawn by
-layout/vco_core.py (klayout.db) in 141 x 282 um. It is DRC clean in KLayout and Magic and matches its
-schematic in LVS (signoff/vco_core.toml, SIGNOFF PASS in the CI run). TANKP and TANKN leave on
-mirror-symmetric 8 um met4/met5 straps to the inductor's pads. The pair is drawn ABBA with dummies, the tail
-and its copy interleaved in one n-well, the varactors common-centroid, and the bank as one column (bit
-order 2 1 2 0 D 2 1 2, the dummy on VSS). Every bench of the macro simulates this core as Magic extracts
-it (capacitance only) with its parallel transistors merged.
+The drawn core is the pair, the tail with its coupling and bias parts, the varactors, the bank and the
+fixed MIMs, drawn by layout/vco_core.py (klayout.db) in 141 x 288 um. It is DRC clean in KLayout and Magic
+and matches its schematic in LVS (signoff/vco_core.toml). TANKP and TANKN run on mirror-symmetric 6.5 um
+met4/met5 straps to the inductor's pads at the top edge, and every port leaves on met4 at the cell's
+side. The pair is drawn ABBA with dummies, the tail and its copy interleaved in one n-well, and the bank
+as one column (from the top 2 1 2 0 F 2 1 2, F the fixed MIMs), each unit's MIMs reached on their inner
+edge and its switch of five fingers mirror-symmetric. The varactors lie in two rows, one a side, the
+second the first turned through 180 degrees, each gate contacted at both ends by a poly bar: they are no
+longer common-centroid, which the gate contacts traded for about 6 ohm less series resistance a side.
+doc/design-notes.md gives the branches' resistance and the DC current table. Every bench of the macro
+simulates this core as Magic extracts it (capacitance only) with its parallel transistors merged.
 
 ![layout of the core](vco_core_layout.png)
