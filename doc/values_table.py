@@ -7,11 +7,15 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("signoff/athermaltune.limits.toml", "signoff/athermaltune.toml")
 # signoff labels a run "schematic" when any block in it is; every bench but divloop holds the drawn core
 WITHOUT_CORE = {"divloop"}
+MODEL = "model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core"
 SOURCES = {
-    "model": "model, fitted to the extracted core",
+    "model": MODEL,
+    "model_bands": MODEL,
     "logic": "RTL with the model (Icarus)",
     "flow": "routed logic (OpenROAD)",
 }
+# rows of a model bench that the transistors make
+ROW_SOURCES = {"ripple_spur_transistors": "extracted core, schematic rest"}
 # command benches that run once, with no process corner
 NO_CORNERS = {"logic", "flow"}
 
@@ -62,7 +66,9 @@ def main(argv):
             cells.append(f"{worst:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
         netlist = ", ".join(sorted(netlists.get(row["name"], []))) or "none"
-        if bench in SOURCES:
+        if row["name"] in ROW_SOURCES:
+            netlist = ROW_SOURCES[row["name"]]
+        elif bench in SOURCES:
             netlist = SOURCES[bench]
         elif netlist == "schematic" and bench not in WITHOUT_CORE:
             netlist = "extracted core, schematic rest"
