@@ -15,7 +15,7 @@ TARGETS = tuple(range(36, 59))
 STEP_PS = 10.0
 REFERENCE_HZ = 50e6
 MODEL_NAMES = {"l_h", "c0_f", "vdd_ref_v", "cbit0_f", "cbit1_f", "cbit2_f", "cs_f_per_v", "cr_f_per_v",
-               "slow_corner_hz", "amplitude_v", "common_v", "cv"}
+               "slow_corner_hz", "amplitude_v", "common_v", "am_static_per_v", "am_ripple_per_v", "cv"}
 
 
 def run_bench(params, work, step_ps):

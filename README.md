@@ -140,8 +140,10 @@ build/gds/vco_core.gds, `make layout-png` redraws doc/vco_core_layout.png, and `
 crossings of the specification's ranges outside CI and writes doc/crossings.md. Two records too long for
 CI use the model at the three corners' parameter sets in tests/cases/: `make tuning-record` writes every
 band's tuning curve in 0.01 V steps (doc/tuning_curves.md), and `make calibration-record` the band that
-the search picks for every target from 36 to 58 (doc/calibration.md). `make datasheet-plots RUN=...`
-redraws the datasheet's plots from a `signoff run`'s records.
+the search picks for every target from 36 to 58 (doc/calibration.md). `make ripple-record` runs the
+model bench's supply runs at 5 and 50 MHz of ripple, where the model was not fitted, and writes
+doc/ripple_record.md. `make datasheet-plots RUN=...` redraws the datasheet's plots from a `signoff run`'s
+records, and `python3 doc/cpu_table.py` samples a run's CPU time by run folder (see Results).
 
 ## Ports of the macro (ip/athermaltune.spice)
 
@@ -174,12 +176,14 @@ above the target: 66 periods, 1.32 us. It does not search while force_band is hi
 - layout/: the core's klayout.db script and the script that draws its picture
 - crossings/: the crossings configuration (outside signoff/, so CI does not run it) and its table script
 - doc/: the datasheet (doc/datasheet.md) with its plots and their scripts, design notes, the review
-  table, and the records (crossings, tuning curves, calibration)
-- model/: the real-number model of the macro (athermaltune_model.sv) and its tuning-curve record script
+  table, the records (crossings, tuning curves, calibration, ripple) and the CPU table's sampler
+- model/: the real-number model of the macro (athermaltune_model.sv), its tuning-curve record script and
+  the ripple record's configuration and table script
 - flow/: the stock OpenROAD flow of the logic on sky130hd (config.mk, constraint.sdc, run.py)
 - rtl/: the calibration logic
 - benches/: the ngspice decks and their measurement scripts, the model bench (model.py with its decks and
-  Icarus bench) and the logic bench (logic.py, logic_tb.sv)
+  Icarus bench; `--bands` is the model_bands bench, the band table alone) and the logic bench (logic.py,
+  logic_tb.sv)
 - signoff/: the two configurations (athermaltune, vco_core), the locked limits' copies and the pending list
 - tests/: pytest tests of the measurements, the model, the logic and the flow's report reading;
   tests/cases/ (inputs the project writes, and the model's parameter sets from the model bench);
