@@ -463,13 +463,14 @@ The tail's current is taken as 5.6 mA, 2.8 mA a side (the final core's rest curr
 - **A spectrum of five periods of 20 MHz misread a tone by up to 12 dB**: with Blackman-Harris and two
   bins either side, a known FM tone reads within 0.01 dB from six periods. The ripple record is 300 ns
   after settling.
-- **The model misses the transistors at 5 and 50 MHz by up to 4.8 dB** (make ripple-record,
-  doc/ripple_record.md). Cause: one pole fitted at 20 MHz. At tt Cr is about -Cs, so the model's pushing
-  is flat at 53 MHz/V, where the transistors' peaks at 72.7 MHz/V near 5 MHz and falls to 32.7 MHz/V at
-  50 MHz. A second pole fitted at a second frequency would leave only one frequency unfitted, so the
-  model keeps one pole and the record states the misses. The transistors' spur peaks near 5 MHz
-  (-15.6 dBc at ss_cold, -22.1 at tt, -29.9 at ff_hot on the old circuit), far above the 20 MHz figure
-  that the specification names.
+- **The model missed the transistors at 5 and 50 MHz by up to 4.8 dB** (make ripple-record on the core
+  before this issue's circuit changes). Cause: one pole fitted at 20 MHz. At tt Cr was about -Cs, so the
+  model's pushing was flat at 53 MHz/V, where the transistors' peaked at 72.7 MHz/V near 5 MHz and fell to
+  32.7 MHz/V at 50 MHz. A second pole fitted at a second frequency would leave only one frequency
+  unfitted, so the model keeps one pole. On the final circuit (VBP's reservoir on VDD, the enable charge
+  returned) the same record agrees within 1.1 dB at 5 and 50 MHz at every corner (doc/ripple_record.md).
+  The transistors' spur peaks near 5 MHz (-18.5 dBc at ss_cold, -24.7 at tt, -33.7 at ff_hot), far above
+  the 20 MHz figure that the specification names.
 
 ## Logic bench
 

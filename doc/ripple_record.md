@@ -11,12 +11,12 @@ the same code and VTUNE. We aim for agreement within 3 dB.
 
 | corner | ripple (MHz) | transistors (dBc) | model (dBc) | difference (dB) | within 3 dB |
 |---|---|---|---|---|---|
-| tt | 5 | -22.13 | -24.95 | 2.83 | yes |
-| tt | 50 | -45.56 | -40.73 | 4.82 | no |
-| tt | 20 | -35.78 | -36.48 | 0.70 | yes |
-| ss_cold | 5 | -15.61 | -18.20 | 2.59 | yes |
-| ss_cold | 50 | -37.74 | -36.35 | 1.39 | yes |
-| ss_cold | 20 | -28.99 | -29.48 | 0.49 | yes |
-| ff_hot | 5 | -29.90 | -33.58 | 3.68 | no |
-| ff_hot | 50 | -42.00 | -39.54 | 2.46 | yes |
-| ff_hot | 20 | -37.61 | -37.35 | 0.26 | yes |
+| tt | 5 | -24.70 | -25.50 | 0.79 | yes |
+| tt | 50 | -46.14 | -45.87 | 0.27 | yes |
+| tt | 20 | -38.78 | -38.97 | 0.20 | yes |
+| ss_cold | 5 | -18.51 | -18.83 | 0.32 | yes |
+| ss_cold | 50 | -39.84 | -40.75 | 0.91 | yes |
+| ss_cold | 20 | -32.42 | -32.51 | 0.09 | yes |
+| ff_hot | 5 | -33.73 | -34.83 | 1.09 | yes |
+| ff_hot | 50 | -43.09 | -43.11 | 0.02 | yes |
+| ff_hot | 20 | -39.79 | -40.13 | 0.34 | yes |
