@@ -34,11 +34,11 @@ set wr_vecnames
 save v(vdd) v(en) v(x1.tankp) v(x1.tankn) v(d16)
 alterparam code=0
 reset
-tran 2p 110n
+tran 5p 110n
 wrdata divstart_code0.txt v(vdd) v(en) v(x1.tankp) v(x1.tankn) v(d16)
 alterparam code=7
 reset
-tran 2p 110n
+tran 5p 110n
 wrdata divstart_code7.txt v(vdd) v(en) v(x1.tankp) v(x1.tankn) v(d16)
 .endc
 .end

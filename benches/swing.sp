@@ -78,12 +78,12 @@ let itail = -i(vddc)
 wrdata swing_rest.txt v(en) v(tankp) v(tankn) itail
 alter venh dc = 0
 * VTUNE 0.3 V
-tran 2p 200n 0 2p
+tran 2.5p 200n 0 2.5p
 let itail = -i(vddc)
 wrdata swing_vt03.txt v(op) v(on) v(en) v(vdd) v(vddc) v(vt) v(b2) v(b0) v(vbp) v(tankp) v(tankn) v(ps) v(tg) v(tgd) v(vrb) v(var_gp) v(var_gn) v(u20_sp) v(u20_sn) v(u00_sp) v(u00_sn) v(buf_gp) v(buf_gn) v(buf_vdf) v(div_in) v(div_x1) v(div_nf) itail
 * VTUNE 1.5 V
 alter vtune dc=1.5
-tran 2p 200n 0 2p
+tran 2.5p 200n 0 2.5p
 let itail = -i(vddc)
 wrdata swing_vt15.txt v(op) v(on) v(en) v(vdd) v(vddc) v(vt) v(b2) v(b0) v(vbp) v(tankp) v(tankn) v(ps) v(tg) v(tgd) v(vrb) v(var_gp) v(var_gn) v(u20_sp) v(u20_sn) v(u00_sp) v(u00_sn) v(buf_gp) v(buf_gn) v(buf_vdf) v(div_in) v(div_x1) v(div_nf) itail
 .endc

@@ -162,6 +162,10 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
     659 s against 731 s, since the noise source's 10 ps grid already sets most time points.
   - bands at 2.5 ps (above), and 80 ns instead of 120 ns after the 7-to-0 step, which settles within
     14 to 34 ns.
+  - The first CI run with these steps took 9,418 s of CPU, so two more were taken from runs at both
+    steps: swing at 2.5 ps against 2 ps (vpp_mv 1308 and 1524.5, dev_max_v 1.9343 and 1.9801 V at tt and
+    ff_hot, equal to the last digit but one; 188 s against 251 s a corner) and divstart at 5 ps against
+    2 ps (t_ns 46.762 against 46.757 at ss_cold; 73 s against 126 s).
   - Not taken: the model's core and edge runs at 10 ps (582 s against 594 s at tt, the same figures) and
     pushing at 10 ps (138 s against 151 s): too little gained. pushing and pnoise run at 5 ps (pushing
     64.949 against 64.8 MHz/V at 2 ps, pnoise -123.005 against -123.0 dBc/Hz, tt, the old core).
