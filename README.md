@@ -41,78 +41,73 @@ the tail's gate moves with the supply as its source does.
 
 Every bench of signoff/athermaltune.toml simulates the drawn core as extracted (capacitance only, from
 Magic's netlist with its parallel transistors merged) inside the other blocks' schematics, except divloop,
-which holds div_inv alone. The model's figures come from the real-number model (model/) with its
-parameters fitted by the model bench to the extracted core at the same corner; the logic's from Icarus
-and the stock OpenROAD flow. The figures are from `signoff run signoff/athermaltune.toml` as `.ci/run`
-ran it on a clean clone of commit c286246 on 2026-12-25 (its spec/values.csv made this table through
-doc/values_table.py). Each is the worst of its corner over its `at` points (targets 41 and 49) or
+which holds div_inv alone. The model's figures come from the real-number model (model/): its bank and
+varactor terms from schematic blocks with the extracted core's wiring added, C0 and its supply and
+amplitude terms from transients of the extracted core at the same corner. The logic's figures come from
+Icarus and the stock OpenROAD flow. The figures are from `signoff run signoff/athermaltune.toml` as
+`.ci/run` ran it on a clean clone of commit @COMMIT@ on 2026-12-25 (its spec/values.csv made this table
+through doc/values_table.py). Each is the worst of its corner over its `at` points (targets 41 and 49) or
 mismatch samples (8, at tt). "not run": the row holds at tt alone; "no corner": the bench runs once,
 with no process corner. doc/datasheet.md gives the characteristics with minimum, typical and maximum.
 
-| row | limit | tt | ss_cold | ff_hot | source | bench |
-|---|---|---|---|---|---|---|
-| band_low | <= 2 GHz | 1.902 | 1.854 | 1.964 | extracted core, schematic rest | bands |
-| band_high | >= 2.5 GHz | 3.016 | 3.082 | 2.986 | extracted core, schematic rest | bands |
-| band_overlap | >= 30 % | 47.25 | 40.48 | 52.21 | extracted core, schematic rest | bands |
-| band_overlap_mismatch | >= 30 % | 47.06 | not run | not run | extracted core, schematic rest | overlap_mm |
-| function_typ | <= 1  | 1 | not run | not run | extracted core, schematic rest | top |
-| function | <= 1  | 1 | 1 | 1 | extracted core, schematic rest | top |
-| calibration_time | <= 1.5 us | 1.347 | 1.347 | 1.347 | extracted core, schematic rest | top |
-| supply_current | <= 9 mA | 4.334 | not run | not run | extracted core, schematic rest | top |
-| startup_time | <= 50 ns | 17.56 | 36.19 | 13.25 | extracted core, schematic rest | startup |
-| divider_startup | <= 100 ns | 23.57 | 41.27 | 20.08 | extracted core, schematic rest | divstart |
-| inverter_loop_margin | >= 45 deg | 76.8 | 61.96 | 85.42 | schematic | divloop |
-| buffer_swing | >= 400 mV | 1191 | 852.4 | 1402 | extracted core, schematic rest | swing |
-| pushing | <= 250 MHz/V | 64.8 | 128 | 16.24 | extracted core, schematic rest | pushing |
-| model_agreement | <= 2 % | 1.46 | 1.203 | 1.353 | model, fitted to the extracted core | model |
-| logic_bench | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
-| logic_reset | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
-| flow_setup_slack | >= 0 ns | 0.9891 | no corner | no corner | routed logic (OpenROAD) | flow |
-| flow_hold_slack | >= 0 ns | 0.1513 | no corner | no corner | routed logic (OpenROAD) | flow |
-| flow_violations | <= 0  | 0 | no corner | no corner | routed logic (OpenROAD) | flow |
-| phase_noise (stretch) | <= -115 dBc/Hz | -123 | -123.5 | -123 | extracted core, schematic rest | pnoise |
-| ripple_spur (stretch) | <= -30 dBc | -37.21 | -30.27 | -38.71 | model, fitted to the extracted core | model |
-| device_voltage | <= 1.98 V | 1.946 | 1.91 | 1.982 | extracted core, schematic rest | swing |
-| model_overlap | >= 30 % | 46.92 | 40.73 | 51.39 | model, fitted to the extracted core | model |
+@TABLE@
 
-device_voltage is the project's own row: the largest voltage between two terminals of any probed device,
-across both EN edges, codes 0 and 7 and both VTUNE ends (swing). At ff_hot it reads 1.982 V and stays in
-signoff/pending: the worst there is div_inv's first NMOS, drain to source, as EN falls (its footer node
-dips below VSS while X1 is pulled to VDD), and an EN-gated PMOS's gate to source is the 1.98 V supply
-itself plus 0.2 mV of the EN pin's undershoot.
+band_drift, device_voltage, ripple_spur_transistors, model_overlap and model_params are the project's own
+rows. device_voltage, the largest voltage between two terminals of any probed device across both EN
+edges, codes 0 and 7 and both VTUNE ends (swing), reads 1.9801 V at ff_hot and stays in signoff/pending:
+XMRP, the VRB pull-up, has its gate on the EN pin and its source on VDD (1.98 V), and the EN pin dips
+0.15 mV under VSS through the bench's 50 ohm while div_inv's X1 rings down after EN falls. div_inv's own
+overstress at EN falling (1.982 V before, 2.087 V at a crossing) is mended.
 
-The model meets its agreement row with 1.46 / 1.20 / 1.35 % (worst of the 16 band edges, at tt /
-ss_cold / ff_hot), and its own band table keeps 40.7 % of overlap at worst (model_overlap, the project's
-row). Its ripple spur is -37.2 / -30.3 / -38.7 dBc, beside -37.3 / -30.3 / -38.6 dBc from the extracted
-core's own 20 MHz transient; doc/datasheet.md says where the stretch row would miss. The logic bench
-runs every target from 36 to 58 at the three corners' parameter sets and at +-15 % of every capacitance
-(3057 checks), and the flow routes the logic on sky130hd with 0.99 ns of setup and 0.15 ns of hold slack
-at worst over its slow and fast corners.
+Margins over the ranges (this run and `make crossings`, doc/crossings.md, both on the extracted core):
+
+- Frequency plan: band_low is at most 1.900 GHz at the three corners and 1.956 GHz at the five
+  crossings, band_high at least 2.690 and 2.599 GHz, and the least overlap 42.5 and 38.7 %, against the
+  aims of 1.98 GHz, 2.55 GHz and 35 %. The buffer's swing is at least 950 mVpp at the corners and 909 mVpp
+  at the crossings. The least peak a side over the bands is 0.466 V at ss_cold (code 7, VTUNE 1.5 V;
+  the records of a `signoff sim` run of bands with the final devices added to the earlier extracted
+  core).
+- Bias settling: a trial's band moves at most 0.08 / 0.39 / 0.08 MHz (tt / ss_cold / ff_hot) from its
+  window in the search to the same code forced after DONE (top, band_drift). The startup bench prints the
+  largest change after enable: VBP 13.8 / 24.0 / 14.7 mV and VB 53.1 / 44.8 / 44.1 mV, VB's an early dip of
+  about 20 ns that ends long before the first window (VBP rose 77 to 86 mV and VB 123 to 136 mV before).
+- Supply ripple: 10 mV of 20 MHz on VDD gives -38.8 / -32.4 / -39.8 dBc on transistors (the worse
+  sideband of a spectrum of the tank, model bench, at the ripple codes 1 / 1 / 2 that the bench picked),
+  against the row's -32 dBc; the model's spur agrees within 0.20 / 0.09 / 0.34 dB. The static pushing at
+  the corner's own supply at the ripple code is 51.5 / 114.4 / 12.7 MHz/V (1.8, 1.62 and 1.98 V), and
+  the pushing at 20 MHz 38.4 / 80.1 / 32.8 MHz/V. At 5 and 50 MHz, where it was not fitted, the model
+  agrees with the transistors within 1.1 dB at every corner (`make ripple-record`, doc/ripple_record.md).
+- Device voltages at the crossings: met at three; the varactors' gate to channel reaches 2.016 V at ff,
+  1.98 V, -40 C and 1.99 V at ff with res and cap high, 1.98 V, 85 C (pending).
+
+The model meets its agreement row with 0.98 / 0.78 / 0.95 % (worst of the 16 band edges), its own band
+table keeps 42.4 % of overlap at worst (model_bands), and that table lies within 5e-6 % of the one that
+the committed parameter sets in tests/cases give (model_params), which the logic bench reads. The logic
+bench runs every target from 36 to 58 at those sets and at +-15 % of every capacitance (3057 checks), and
+the flow routes the logic on sky130hd with 0.99 ns of setup and 0.15 ns of hold slack at worst over its
+slow and fast corners.
 
 The drawn core (signoff/vco_core.toml, the same CI run): DRC clean in KLayout and Magic, LVS match, 141 x
-282 um, and core_startup_time on Magic's own netlist of 17.0 / 38.9 / 13.0 ns at tt / ss_cold / ff_hot
-(SIGNOFF PASS). Planted faults, each caught in that run: the layout fault (the pair's cross-connection
-without its via) fails LVS; the bank fault (bit 1 of one unit, in schematic and layout) fails
-band_overlap_mismatch and, as a second entry, model_overlap; the Rb fault (Rb returned to VDD) fails its
-own start-up check; and the inverted compare in the logic fails logic_bench.
+288 um, and core_startup_time on the merged extracted netlist of @CORE@ ns at tt / ss_cold / ff_hot
+(SIGNOFF PASS). Its wiring is drawn for the tank's and the tail's currents: each bank unit's branch has
+1.71 ohm of wiring a side and each varactor side 0.60 ohm (branch Q of at least 100 at 2.5 GHz), every
+DC branch is within the kit's density at 90 C for 5.6 mA of tail current, and extracted TANKP and TANKN
+differ by 0.25 fF (doc/design-notes.md, The drawn core). With the varactors' gate poly a varactor side
+reaches 2.10 ohm (pending). Planted faults, each caught in that run: the layout fault (the pair's
+cross-connection without its via) fails LVS; the bank fault (bit 1 of one unit, in schematic and layout)
+fails band_overlap_mismatch and, as a second entry, model_overlap on model_bands; the Rb fault (Rb
+returned to VDD) fails its own start-up check; and the inverted compare in the logic fails logic_bench.
 
-Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of 28 / 45 / 45 ns
-at tt / ss_cold / ff_hot, where 45 ns is the whole hold of the step from code 2 to 3 at VTUNE 0.3 V, which
-had not stayed within 1 MHz by its end; every other step settles within 34 ns, and the 7-to-0 step
-(settle_7to0_ns) within 28 / 34 / 19 ns, the tail's running and rest currents (swing: 2.61 and 2.48 mA at tt, 1.66
-and 0.89 mA at ss_cold, 3.34 and 3.99 mA at ff_hot), TANKN over TANKP amplitude (swing, tank_balance:
-0.960 / 1.038 / 0.961), and VBP's change at enable (startup: a rise of under 1 mV). The varactor's
-large-signal range by eq. 6 is 192 fF differential at tt (varactor bench, `signoff sim`, schematic). The
-phase-noise figure is a Leeson estimate from .noise (pnoise), not a periodic noise analysis. The crossings
-of the ranges are in doc/crossings.md (`make crossings`, extracted core).
+Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of @SETTLE@ ns at
+tt / ss_cold / ff_hot, the tail's running and rest currents (swing: @TAIL@), and TANKN over TANKP
+amplitude (swing, tank_balance: @BALANCE@). The phase-noise figure is a Leeson estimate from .noise
+(pnoise), not a periodic noise analysis.
 
-CI's wall time, from a second clean-clone run of .ci/run (commit 430f702, the design of the table, with
-equal figures): 2254 s on 8 cores, over the 30-minute aim. pytest took 87 s, and the two configurations
-ran side by side: athermaltune in 2163 s (the spec check 1499 s, the planted faults 663 s) and vco_core
-in 794 s. The first run, with the configurations one after the other, took 2282 s (athermaltune 1705 s,
-vco_core 414 s), so the machine's 8 cores are the limit, not the order. The longest runs are bands
-(about 850 s a corner), top (450 to 540 s a run) and the model bench (350 s a corner), and the bank
-fault's second entry reruns the model bench at every corner.
+CI's CPU time (user plus system, as `time` printed it for `.ci/run` on that clone) was @CPU@ s against
+the 9,000 s budget, in @WALL@ s of wall time on 8 cores. doc/cpu_table.py sampled every process of the
+run by its folder; the table below sums them (pytest, the GDS and the extraction are under "other"):
+
+@CPUTABLE@
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that list.
 Design failures met on the way are in doc/design-notes.md; the review findings with the test or run for
@@ -161,8 +156,8 @@ Calibration contract: the search compares frequencies at whatever VTUNE holds, s
 and VTUNE is held at 0.9 V, settled, from before EN rises until DONE; the loop closes after DONE. The
 search ends on the lowest band whose count over the window reaches the target, that is the lowest band at
 or above f_target = target x 50 MHz within one count. That is the band nearest f_target or its
-neighbour: at ff_hot, target 49 (2.45 GHz), it picks code 2 at 2.531 GHz where code 3 at 2.410 GHz is
-nearer (top bench, CI run), which the specification's one band of error allows.
+neighbour, which the specification's one band of error allows; in the CI run above every target at
+every corner ended on the nearest code.
 
 The logic (rtl/athermaltune_cal.sv): clk_ref, rst_n, en, div_clk (DIV16), target[6:0] (f_target x 20 ns),
 force_band and band_in[2:0] (a manual band), band[2:0], done. After en rises it synchronises (2

@@ -55,7 +55,7 @@ The macro (ip/athermaltune.spice):
 | VTUNE | analog in | 0.3 to 1.5 V; frequency falls as VTUNE rises |
 | BAND2..0 | 1.8 V CMOS in | bank code; 0 is the highest band, 7 the lowest |
 | OUTP, OUTN | analog out | buffer outputs, for 100 fF each |
-| DIV16 | 1.8 V CMOS out | VCO / 16, 116 to 193 MHz over the bands, VTUNE and corners |
+| DIV16 | 1.8 V CMOS out | VCO / 16, 109 to 176 MHz over the bands, VTUNE, corners and crossings |
 
 The logic (rtl/athermaltune_cal.sv, sky130hd standard cells):
 
@@ -106,16 +106,17 @@ devices with high MIM and resistors at 1.62 V and -40 C; ff_hot is fast devices 
 resistors at 1.98 V and 85 C. Each corner's figures are at its own supply, except pushing, which is taken
 between 1.71 and 1.89 V at every corner.
 
-The largest voltage across a device reads 1.982 V at ff_hot, over the 1.98 V that every device must keep
-to. The worst there is div_inv's first NMOS, drain to source, as EN falls, and an EN-gated PMOS's gate to
-source is the 1.98 V supply itself plus the EN pin's undershoot. It stays open in signoff/pending after
-three recorded attempts (doc/design-notes.md).
+The largest voltage across a device reads 1.9801 V at ff_hot, over the 1.98 V that every device must
+keep to: XMRP, which pulls VRB to VDD while EN is low, has its gate on the EN pin and its source on VDD,
+and the pin dips 0.15 mV under VSS through the bench's 50 ohm while the divider's inverter rings down
+after EN falls. At the crossings of the ranges the varactors' gate to channel reaches 2.016 V at ff,
+1.98 V, -40 C as EN falls with VTUNE at 1.5 V. Both stay open in signoff/pending.
 
 The logic routed by the kit's stock OpenROAD flow on sky130hd: worst setup slack 0.989 ns (slow
 corner, ss 100 C 1.60 V Liberty; the count into clk_ref has 1.26 ns under its 5 ns bound) and 3.889 ns
 (fast, ff -40 C 1.95 V), worst hold slack 0.320 ns (slow) and 0.151 ns (fast), with a 5 % derate,
 clk_ref at 20 ns and div_clk at 5.5 ns, and no routing or antenna violation (flow bench, CI run of
-commit c286246; 109 s on 2 threads).
+commit @COMMIT@).
 
 ## Calibration
 
@@ -131,48 +132,49 @@ during the search, so a band chosen at 0.9 V is the right one for a loop that th
 - The search ends on the lowest band whose count reaches the target. A window's count is the floor or
   the ceiling of f x 20 ns, by phase, so the chosen band lies above f_target - 50 MHz (f_target = target
   x 50 MHz) and the next band down lies below f_target. That is the band nearest f_target or its
-  neighbour, never further while every band step exceeds about 35 MHz. In the top bench at ff_hot,
-  target 49 (2.45 GHz), it picks code 2 at 2.531 GHz where code 3 at 2.410 GHz is nearer (CI run of
-  commit c286246).
+  neighbour, never further while every band step exceeds about 35 MHz. In the top bench of the CI run of
+  commit @COMMIT@ every target at every corner ended on the nearest code.
 - A target outside the reachable range ends on code 0 or 7, with done.
-- The counter counts DIV16 only inside a trial's window. Code 0 is never a trial code, so the fastest
-  band that it counts is code 1 at VTUNE 0.9 V (2.73 GHz in the model at ss_cold, 171 MHz at DIV16),
-  inside the 182 MHz at which the flow times div_clk. DIV16 passes 182 MHz only in band 0 (up to
-  193 MHz near VTUNE 0.3 V), which the counter never counts.
+- The counter counts DIV16 only inside a trial's window. With the plan moved down, DIV16 stays under
+  the 182 MHz at which the flow times div_clk in every band: band 0 reaches 2.703 GHz at most at the
+  corners (169 MHz) and 2.817 GHz at the crossings (176 MHz), near VTUNE 0.3 V.
 - While force_band is high, band follows band_in and no search runs. A search starts when force_band falls
   with en high and no result stored. Falling en aborts a search, holds the band and clears done.
 
 The logic bench runs the search against the model for every target from 36 to 58 at each corner's
 parameter set and at sets with every capacitance moved by +15 % and -15 %. In the CI run of commit
-c286246 it counted no failure and no unknown output in 3057 checks, and no result more than one band from
+@COMMIT@ it counted no failure and no unknown output in 3057 checks, and no result more than one band from
 the nearest code. doc/calibration.md records the chosen band of every target at each corner's set
 (`make calibration-record`), and doc/tuning_curves.md the model's tuning curves in 0.01 V steps (`make
 tuning-record`).
 
 ## Supply ripple
 
-Logic on the same 1.8 V supply puts ripple on VDD, and the ripple frequency-modulates the carrier. The
-deviation is the pushing at the ripple's frequency times the ripple, and each first sideband sits at
-20 log10(K x 10 mV / (2 x 20 MHz)) dBc for 10 mV at 20 MHz, which is -30 dBc at K = 126 MHz/V. The
-pushing at 20 MHz is not the static pushing, because VBP, VB and the varactors' bias settle with their
-own time constants. The model therefore holds a static supply term (Cs, on the supply through a
-first-order low-pass) and a ripple term (Cr, on the rest), and the model bench fits both on the
-extracted core at each corner (code 0 for the static term, code 3 with 10 mV of 20 MHz for the ripple
-term).
+Logic on the same 1.8 V supply puts ripple on VDD, which modulates both the carrier's frequency and its
+amplitude. The frequency deviation is the pushing at the ripple's frequency times the ripple, and each
+first FM sideband sits at 20 log10(K x 10 mV / (2 x 20 MHz)) dBc for 10 mV at 20 MHz, -30 dBc at
+K = 126 MHz/V; the AM sidebands add on one side. The pushing at 20 MHz is not the static pushing, because
+VBP, VB and the varactors' bias settle with their own time constants. The model therefore holds a static
+supply term (on the supply through a first-order low-pass) and a ripple term (on the rest), for the
+frequency and for the amplitude alike. The model bench fits them on the extracted core at each corner,
+at the ripple code, the code nearest 2.4 GHz at VTUNE 0.9 V that it picks there: the static terms from
+two runs 0.03 V either side of the corner's own supply, the ripple terms from a run with 10 mV of 20 MHz.
+The transistors' spur is the worse sideband of a Blackman-Harris spectrum of the tank, and the model's of
+its output.
 
-| corner | static pushing, code 0 | pushing at 20 MHz, code 3 | spur, transistors | spur, model |
-|---|---|---|---|---|
-| tt | 67.2 MHz/V | 54.6 MHz/V | -37.3 dBc | -37.2 dBc |
-| ss_cold | 132.1 MHz/V | 122.5 MHz/V | -30.3 dBc | -30.3 dBc |
-| ff_hot | 9.6 MHz/V | 47.1 MHz/V | -38.6 dBc | -38.7 dBc |
+| corner | ripple code | static pushing | pushing at 20 MHz | spur, transistors | spur, model |
+|---|---|---|---|---|---|
+| tt | 1 | 51.5 MHz/V | 38.4 MHz/V | -38.8 dBc | -39.0 dBc |
+| ss_cold | 1 | 114.4 MHz/V | 80.1 MHz/V | -32.4 dBc | -32.5 dBc |
+| ff_hot | 2 | 12.7 MHz/V | 32.8 MHz/V | -39.8 dBc | -40.1 dBc |
 
-The table is from the model bench in the CI run of commit c286246. The ripple_spur stretch row
-(-30 dBc, on the model) is met at the three corners, but with only 0.27 dB to spare at ss_cold. It misses
-wherever the pushing at 20 MHz exceeds about 126 MHz/V, and the two crossings at 1.62 V with slow devices
-have a static pushing of 137 and 146 MHz/V (doc/crossings.md), where the spur was not run. At ss_cold the
-tail runs near triode, so its current and the tank's amplitude follow the supply. A spur well under
--30 dBc there would take a quieter supply for the core (a regulator with 20 dB of rejection at 20 MHz
-gives about -50 dBc) or more headroom for the tail.
+The table is from the model bench in the CI run of commit @COMMIT@. The project's row on the transistors'
+spur (-32 dBc) is met at every corner, with 0.4 dB to spare at ss_cold, where the tail runs near triode
+and its current follows the supply (-29.0 dBc there before VBP's reservoir moved to VDD). At 5 MHz the
+transistors' spur is far larger (-18.5 dBc at ss_cold, -24.7 at tt, -33.7 at ff_hot), and at 50 MHz
+smaller (-39.8 to -46.1 dBc); the model follows both within 1.1 dB (doc/ripple_record.md). A supply for
+the core quieter than the logic's (a regulator with 20 dB of rejection at 5 MHz) would take the 5 MHz
+spur under -38 dBc.
 
 ## Plots
 
@@ -191,7 +193,7 @@ The model's output spectrum with 10 mV of 20 MHz on VDD, at the code and VTUNE n
 ![spectrum](datasheet_spectrum.png)
 
 The plots are drawn by doc/plots.py (`make datasheet-plots RUN=...`) from the records of the CI run of
-commit c286246: the model bench's model_tuning.txt, model_points.txt and model_spectrum.txt at tt and
+commit @COMMIT@: the model bench's model_tuning.txt, model_points.txt and model_spectrum.txt at tt and
 ss_cold, and the startup bench's records at each corner. The layout's picture is drawn by
 layout/plot.py (`make layout-png`).
 

@@ -260,8 +260,10 @@ simulations; each names its bench and corner (runs of `signoff sim`, or `signoff
 - **VB still moves after enable** (model bench, code-0 core runs on the extracted core): the bank's bias
   returns to its rest level with a time constant of 250 to 360 ns after EN rises, so C0 is taken at 80 to
   100 ns while VB is still settling, and the first windows of a calibration see a bank that is still
-  drifting. The model meets its row with this, and the drift was not followed further. It may be the
-  same cause as the slow 2-to-3 step above.
+  drifting. Mended in the next round: the enable charge is returned through EN_CMP (Disabled state and
+  device voltages), and the model's static runs start with EN high from the operating point (Model).
+  In the CI run with those changes settle_ns was 10.2 / 5.2 / 12.6 ns at tt / ss_cold / ff_hot, though
+  three crossings still read the whole 45 ns hold (doc/crossings.md).
 
 - **Tank branches through 11 ohm of met2** (review U1, first drawn core): the bank units' and the
   varactor coupling MIMs' bottom plates had their lips on the outer edge, reached through 0.5 x 42.5 um
