@@ -45,12 +45,39 @@ which holds div_inv alone. The model's figures come from the real-number model (
 varactor terms from schematic blocks with the extracted core's wiring added, C0 and its supply and
 amplitude terms from transients of the extracted core at the same corner. The logic's figures come from
 Icarus and the stock OpenROAD flow. The figures are from `signoff run signoff/athermaltune.toml` as
-`.ci/run` ran it on a clean clone of commit @COMMIT@ on 2026-12-25 (its spec/values.csv made this table
+`.ci/run` ran it on a clean clone of commit 0782b73 on 2026-12-25 (its spec/values.csv made this table
 through doc/values_table.py). Each is the worst of its corner over its `at` points (targets 41 and 49) or
 mismatch samples (8, at tt). "not run": the row holds at tt alone; "no corner": the bench runs once,
 with no process corner. doc/datasheet.md gives the characteristics with minimum, typical and maximum.
 
-@TABLE@
+| row | limit | tt | ss_cold | ff_hot | source | bench |
+|---|---|---|---|---|---|---|
+| band_low | <= 2 GHz | 1.836 | 1.784 | 1.9 | extracted core, schematic rest | bands |
+| band_high | >= 2.5 GHz | 2.69 | 2.703 | 2.699 | extracted core, schematic rest | bands |
+| band_overlap | >= 30 % | 49.23 | 42.53 | 54.18 | extracted core, schematic rest | bands |
+| band_overlap_mismatch | >= 30 % | 49.35 | not run | not run | extracted core, schematic rest | overlap_mm |
+| function_typ | <= 1  | 0 | not run | not run | extracted core, schematic rest | top |
+| function | <= 1  | 0 | 0 | 0 | extracted core, schematic rest | top |
+| calibration_time | <= 1.5 us | 1.347 | 1.347 | 1.347 | extracted core, schematic rest | top |
+| supply_current | <= 9 mA | 4.312 | not run | not run | extracted core, schematic rest | top |
+| startup_time | <= 50 ns | 17.73 | 38.24 | 14.22 | extracted core, schematic rest | startup |
+| divider_startup | <= 100 ns | 26.04 | 46.76 | 22.26 | extracted core, schematic rest | divstart |
+| inverter_loop_margin | >= 45 deg | 73.45 | 61.05 | 82.97 | schematic | divloop |
+| buffer_swing | >= 400 mV | 1308 | 950.5 | 1524 | extracted core, schematic rest | swing |
+| pushing | <= 250 MHz/V | 53.64 | 99.87 | 13.44 | extracted core, schematic rest | pushing |
+| model_agreement | <= 2 % | 0.9835 | 0.7825 | 0.946 | model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core | model |
+| logic_bench | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
+| logic_reset | <= 0  | 0 | no corner | no corner | RTL with the model (Icarus) | logic |
+| flow_setup_slack | >= 0 ns | 0.9891 | no corner | no corner | routed logic (OpenROAD) | flow |
+| flow_hold_slack | >= 0 ns | 0.1513 | no corner | no corner | routed logic (OpenROAD) | flow |
+| flow_violations | <= 0  | 0 | no corner | no corner | routed logic (OpenROAD) | flow |
+| phase_noise (stretch) | <= -115 dBc/Hz | -123.5 | -124.2 | -123.4 | extracted core, schematic rest | pnoise |
+| ripple_spur (stretch) | <= -30 dBc | -38.97 | -32.51 | -40.13 | model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core | model |
+| band_drift | <= 10 MHz | 0.0808 | 0.3867 | 0.0837 | extracted core, schematic rest | top |
+| device_voltage | <= 1.98 V | 1.934 | 1.894 | 1.98 | extracted core, schematic rest | swing |
+| ripple_spur_transistors | <= -32 dBc | -38.78 | -32.42 | -39.79 | extracted core, schematic rest | model |
+| model_overlap | >= 30 % | 48.53 | 42.44 | 53.02 | model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core | model_bands |
+| model_params | <= 0.5 % | 2.918e-06 | 2.36e-06 | 4.129e-06 | model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core | model_bands |
 
 band_drift, device_voltage, ripple_spur_transistors, model_overlap and model_params are the project's own
 rows. device_voltage, the largest voltage between two terminals of any probed device across both EN
@@ -88,7 +115,7 @@ the flow routes the logic on sky130hd with 0.99 ns of setup and 0.15 ns of hold 
 slow and fast corners.
 
 The drawn core (signoff/vco_core.toml, the same CI run): DRC clean in KLayout and Magic, LVS match, 141 x
-288 um, and core_startup_time on the merged extracted netlist of @CORE@ ns at tt / ss_cold / ff_hot
+288 um, and core_startup_time on the merged extracted netlist of 17.7 / 38.2 / 14.2 ns at tt / ss_cold / ff_hot
 (SIGNOFF PASS). Its wiring is drawn for the tank's and the tail's currents: each bank unit's branch has
 1.71 ohm of wiring a side and each varactor side 0.60 ohm (branch Q of at least 100 at 2.5 GHz), every
 DC branch is within the kit's density at 90 C for 5.6 mA of tail current, and extracted TANKP and TANKN
@@ -98,16 +125,45 @@ cross-connection without its via) fails LVS; the bank fault (bit 1 of one unit, 
 fails band_overlap_mismatch and, as a second entry, model_overlap on model_bands; the Rb fault (Rb
 returned to VDD) fails its own start-up check; and the inverted compare in the logic fails logic_bench.
 
-Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of @SETTLE@ ns at
-tt / ss_cold / ff_hot, the tail's running and rest currents (swing: @TAIL@), and TANKN over TANKP
-amplitude (swing, tank_balance: @BALANCE@). The phase-noise figure is a Leeson estimate from .noise
+Also printed by that run (not rows): band-step settling within 1 MHz (bands, settle_ns) of 10.2 / 5.2 / 12.6 ns at
+tt / ss_cold / ff_hot, the tail's running and rest currents (swing: 2.69 and 2.50 mA at tt, 1.76 and 0.90 mA at ss_cold, 3.45 and 4.03 mA at ff_hot), and TANKN over TANKP
+amplitude (swing, tank_balance: 0.979 / 0.985 / 0.977). The phase-noise figure is a Leeson estimate from .noise
 (pnoise), not a periodic noise analysis.
 
-CI's CPU time (user plus system, as `time` printed it for `.ci/run` on that clone) was @CPU@ s against
-the 9,000 s budget, in @WALL@ s of wall time on 8 cores. doc/cpu_table.py sampled every process of the
-run by its folder; the table below sums them (pytest, the GDS and the extraction are under "other"):
+CI's CPU time (user plus system, as `time` printed it for `.ci/run` on that clone) was 8,262 s (8,173
+user, 89 system) against the 9,000 s budget, in 1283 s of wall time on 8 cores. `python3 doc/cpu_table.py
+sample` read every process of the run once a second by its working folder, and `doc/cpu_table.py table`
+sums them below: pytest, the GDS and the extraction are under "other", the Rb fault's own check and the
+faults' builds under "fault copies", and processes shorter than a second are missed (7,932 s sampled in
+all). An earlier clean-clone run of commit 703ae9c, with swing at 2 ps and divstart at 2 ps and the
+machine also running the crossings and the ripple record, took 9,418 s.
 
-@CPUTABLE@
+| configuration | check | bench or fault | CPU s |
+|---|---|---|---|
+| athermaltune | cells |  | 1 |
+| athermaltune | faults | bank_bit1_model_overlap | 168 |
+| athermaltune | faults | bank_bit1_one_unit | 498 |
+| athermaltune | faults | logic_inverted_compare | 125 |
+| athermaltune | spec | bands | 1332 |
+| athermaltune | spec | divloop | 0 |
+| athermaltune | spec | divstart | 217 |
+| athermaltune | spec | logic | 124 |
+| athermaltune | spec | model | 1639 |
+| athermaltune | spec | model_bands | 170 |
+| athermaltune | spec | overlap_mm | 535 |
+| athermaltune | spec | pnoise | 105 |
+| athermaltune | spec | pushing | 414 |
+| athermaltune | spec | startup | 241 |
+| athermaltune | spec | swing | 572 |
+| athermaltune | spec | top | 1312 |
+| fault copies |  |  | 119 |
+| other |  |  | 105 |
+| vco_core | cells |  | 0 |
+| vco_core | drc |  | 8 |
+| vco_core | faults | layout_pair_contact | 1 |
+| vco_core | spec | startup | 244 |
+| vco_core.extract.vco_core | cells |  | 1 |
+| all sampled | | | 7932 |
 
 Rows not met or not built yet stand in signoff/pending with their figure and reason; CI prints that list.
 Design failures met on the way are in doc/design-notes.md; the review findings with the test or run for
