@@ -19,7 +19,8 @@ ITEMS = [
     ("highest frequency, VTUNE 0.3 V, band 0", "GHz", "band_high", max, "extracted core"),
     ("least overlap of adjacent bands", "%", "band_overlap", min, "extracted core"),
     ("overlap of bands 3 and 4, 8 mismatch samples", "%", "band_overlap_mismatch", min, "extracted core"),
-    ("start-up, EN to 90 % of the tank's amplitude", "ns", "startup_time", max, "extracted core"),
+    ("start-up, EN to 90 % of the tank's amplitude, codes 0 and 7, VTUNE 0.9 V", "ns", "startup_time", max,
+     "extracted core"),
     ("start-up, EN to the first full DIV16 period", "ns", "divider_startup", max, "extracted core"),
     ("calibration, EN to DONE", "us", "calibration_time", max, "extracted core, logic in d_cosim"),
     ("calibration error, targets 41 and 49", "bands", "function", max, "extracted core, logic in d_cosim"),
@@ -36,7 +37,8 @@ ITEMS = [
     ("phase noise at 1 MHz from 2.4 GHz (Leeson estimate)", "dBc/Hz", "phase_noise", max, "extracted core"),
     ("model against transistors, 16 band edges", "%", "model_agreement", max, MODEL),
     ("least overlap of adjacent bands in the model's table", "%", "model_overlap", min, MODEL),
-    ("largest voltage across a device, both EN edges", "V", "device_voltage", max, "extracted core"),
+    ("largest voltage across a probed device (core, buffer's followers, div_inv's first inverter), both EN edges",
+     "V", "device_voltage", max, "extracted core"),
     ("phase margin of the self-biased inverter", "deg", "inverter_loop_margin", min, "schematic"),
 ]
 

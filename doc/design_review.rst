@@ -101,8 +101,10 @@ ff_hot on the extracted core; the README gives the figures of that run.
      - high
      - EN turns the tail off through Rb's far end (VRB) instead of a footer, so the tank rests near 0.4 V;
        varactor gates biased near 0.12 V; bank on VB. Three recorded attempts (doc/design-notes.md).
-     - device_voltage row in CI: met at tt and ss_cold; at ff_hot it stays in signoff/pending, where an
-       EN-gated PMOS sees the 1.98 V supply itself and the bench's EN undershoots by 0.16 mV
+     - device_voltage row in CI, which probes the core, the buffer's followers and div_inv's first
+       inverter: at ff_hot it stays in signoff/pending, where an EN-gated PMOS sees the 1.98 V supply
+       itself and the bench's EN undershoots by 0.16 mV; the TSPC divider's devices, not probed, exceed
+       1.98 V drain to source at tt and ff_hot
    * - S4
      - The plan biased an off bank switch at VDD; the circuit already used VBP.
      - low
@@ -241,3 +243,9 @@ ff_hot on the extracted core; the README gives the figures of that run.
      - low
      - div_inv drawn as two leaf cells; the inductor moves to the benches.
      - the whole macro drawn (next issue), listed in signoff/pending
+   * - U19
+     - Documents claimed every device within 1.98 V, a chosen band always reaching f_target, IBIAS
+       0.7 V under VDD and a start-up figure for any VTUNE.
+     - low
+     - Documents say what the benches probe and run.
+     - README, doc/datasheet.md, signoff/pending

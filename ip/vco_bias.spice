@@ -1,6 +1,6 @@
 * With EN low this mirror's current (0.14 mA and the VB string's 7 to 14 uA) is all the macro draws.
 .subckt vco_bias VDD VSS IBIAS VBP VBN
-* IBIAS diode: L 1 for matching with MP1; W 4 keeps Vsg near 0.7 V at 20 uA
+* IBIAS diode: L 1 for matching with MP1; its Vsg at 20 uA sets the IBIAS pin's drop under VDD
 XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MP1 copies IBIAS 1:1 into the NMOS diode MN0
 XMP1 VBN IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -80,11 +80,15 @@ with no process corner. doc/datasheet.md gives the characteristics with minimum,
 | model_params | <= 0.5 % | 2.918e-06 | 2.36e-06 | 4.129e-06 | model; block runs of schematic blocks with the extracted wiring, core runs of the extracted core | model_bands |
 
 band_drift, device_voltage, ripple_spur_transistors, model_overlap and model_params are the project's own
-rows. device_voltage, the largest voltage between two terminals of any probed device across both EN
-edges, codes 0 and 7 and both VTUNE ends (swing), reads 1.9801 V at ff_hot and stays in signoff/pending:
-XMRP, the VRB pull-up, has its gate on the EN pin and its source on VDD (1.98 V), and the EN pin dips
-0.15 mV under VSS through the bench's 50 ohm while div_inv's X1 rings down after EN falls. div_inv's own
-overstress at EN falling (1.982 V before, 2.087 V at a crossing) is mended.
+rows. device_voltage is the largest voltage between two terminals of a probed device (the core, the
+buffer's followers and div_inv's first inverter) across both EN edges, codes 0 and 7 and both VTUNE
+ends (swing). The TSPC divider's devices are not probed by it, and their drain to source exceeds 1.98 V
+at tt and ff_hot. The row reads 1.9801 V at ff_hot and stays in signoff/pending: XMRP, the VRB pull-up,
+has its gate on the EN pin and its source on VDD (1.98 V), and the EN pin dips 0.15 mV under VSS through
+the bench's 50 ohm while div_inv's X1 rings down after EN falls. div_inv's own overstress at EN falling
+(1.982 V before, 2.087 V at a crossing) is mended.
+
+startup_time is taken at codes 0 and 7 with VTUNE at 0.9 V; the bench runs no other VTUNE.
 
 Margins over the ranges (this run and `make crossings`, doc/crossings.md, both on the extracted core):
 
@@ -104,8 +108,8 @@ Margins over the ranges (this run and `make crossings`, doc/crossings.md, both o
   the corner's own supply at the ripple code is 51.5 / 114.4 / 12.7 MHz/V (1.8, 1.62 and 1.98 V), and
   the pushing at 20 MHz 38.4 / 80.1 / 32.8 MHz/V. At 5 and 50 MHz, where it was not fitted, the model
   agrees with the transistors within 1.1 dB at every corner (`make ripple-record`, doc/ripple_record.md).
-- Device voltages at the crossings: met at three; the varactors' gate to channel reaches 2.016 V at ff,
-  1.98 V, -40 C and 1.99 V at ff with res and cap high, 1.98 V, 85 C (pending).
+- Probed devices' voltages at the crossings: met at three; the varactors' gate to channel reaches 2.016
+  V at ff, 1.98 V, -40 C and 1.99 V at ff with res and cap high, 1.98 V, 85 C (pending).
 
 The model meets its agreement row with 0.98 / 0.78 / 0.95 % (worst of the 16 band edges), its own band
 table keeps 42.4 % of overlap at worst (model_bands), and that table lies within 5e-6 % of the one that
@@ -202,7 +206,7 @@ records, and `python3 doc/cpu_table.py` samples a run's CPU time by run folder (
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | EN | 1.8 V CMOS in | 1 enables core, buffer and divider; 0 leaves the bias mirror's current and the VB string's (about 0.15 mA) |
-| IBIAS | current in | 20 uA drawn out of the pin by the chip's reference; the pin sits near VDD - 0.7 V |
+| IBIAS | current in | 20 uA drawn out of the pin by the chip's reference; the pin sits under VDD by the Vsg at 20 uA of a diode-connected LVT PMOS (XMP0, W 4, L 1) |
 | VTUNE | analog in | 0.3 to 1.5 V; frequency falls as VTUNE rises |
 | BAND2..0 | 1.8 V CMOS in | bank code; 0 is the highest band, 7 the lowest |
 | OUTP, OUTN | analog out | buffer outputs, 100 fF load each |
@@ -212,8 +216,12 @@ Calibration contract: the search compares frequencies at whatever VTUNE holds, s
 and VTUNE is held at 0.9 V, settled, from before EN rises until DONE; the loop closes after DONE. The
 search ends on the lowest band whose count over the window reaches the target, that is the lowest band at
 or above f_target = target x 50 MHz within one count. That is the band nearest f_target or its
-neighbour, which the specification's one band of error allows; in the CI run above every target at
-every corner ended on the nearest code.
+neighbour, which the specification's one band of error allows; in the CI run above both targets (41 and
+49) ended on the nearest code at every corner. Because a window counts the floor or the ceiling of f x
+20 ns, the chosen band can lie up to 50 MHz under f_target at VTUNE 0.9 V, and such a band need not reach
+f_target anywhere in VTUNE 0.3 to 1.5 V. The band is chosen for the temperature and supply at
+calibration. After a large change of temperature it need not reach f_target, so the search is run again
+(EN low, then high).
 
 The logic (rtl/athermaltune_cal.sv): clk_ref, rst_n, en, div_clk (DIV16), target[6:0] (f_target x 20 ns),
 force_band and band_in[2:0] (a manual band), band[2:0], done. After en rises it synchronises (2

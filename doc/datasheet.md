@@ -51,7 +51,7 @@ The macro (ip/athermaltune.spice):
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | EN | 1.8 V CMOS in | 1 enables core, buffer and divider |
-| IBIAS | current in | 20 uA drawn out of the pin by the chip's reference; the pin sits near VDD - 0.7 V |
+| IBIAS | current in | 20 uA drawn out of the pin by the chip's reference; the pin sits under VDD by the Vsg at 20 uA of a diode-connected LVT PMOS (XMP0, W 4, L 1) |
 | VTUNE | analog in | 0.3 to 1.5 V; frequency falls as VTUNE rises |
 | BAND2..0 | 1.8 V CMOS in | bank code; 0 is the highest band, 7 the lowest |
 | OUTP, OUTN | analog out | buffer outputs, for 100 fF each |
@@ -79,7 +79,7 @@ The logic (rtl/athermaltune_cal.sv, sky130hd standard cells):
 | highest frequency, VTUNE 0.3 V, band 0 | 2.69 | 2.69 | 2.703 | GHz | extracted core |
 | least overlap of adjacent bands | 42.53 | 49.23 | 54.18 | % | extracted core |
 | overlap of bands 3 and 4, 8 mismatch samples |  | 49.35 |  | % | extracted core |
-| start-up, EN to 90 % of the tank's amplitude | 14.22 | 17.73 | 38.24 | ns | extracted core |
+| start-up, EN to 90 % of the tank's amplitude, codes 0 and 7, VTUNE 0.9 V | 14.22 | 17.73 | 38.24 | ns | extracted core |
 | start-up, EN to the first full DIV16 period | 22.26 | 26.04 | 46.76 | ns | extracted core |
 | calibration, EN to DONE | 1.347 | 1.347 | 1.347 | us | extracted core, logic in d_cosim |
 | calibration error, targets 41 and 49 | 0 | 0 | 0 | bands | extracted core, logic in d_cosim |
@@ -94,7 +94,7 @@ The logic (rtl/athermaltune_cal.sv, sky130hd standard cells):
 | phase noise at 1 MHz from 2.4 GHz (Leeson estimate) | -124.2 | -123.5 | -123.4 | dBc/Hz | extracted core |
 | model against transistors, 16 band edges | 0.7825 | 0.9835 | 0.9835 | % | model |
 | least overlap of adjacent bands in the model's table | 42.44 | 48.53 | 53.02 | % | model |
-| largest voltage across a device, both EN edges | 1.894 | 1.934 | 1.98 | V | extracted core |
+| largest voltage across a probed device (core, buffer's followers, div_inv's first inverter), both EN edges | 1.894 | 1.934 | 1.98 | V | extracted core |
 | phase margin of the self-biased inverter | 61.05 | 73.45 | 82.97 | deg | schematic |
 <!-- end of characteristics -->
 
@@ -108,11 +108,13 @@ devices with high MIM and resistors at 1.62 V and -40 C; ff_hot is fast devices 
 resistors at 1.98 V and 85 C. Each corner's figures are at its own supply, except pushing, which is taken
 between 1.71 and 1.89 V at every corner.
 
-The largest voltage across a device reads 1.9801 V at ff_hot, over the 1.98 V that every device must
-keep to: XMRP, which pulls VRB to VDD while EN is low, has its gate on the EN pin and its source on VDD,
-and the pin dips 0.15 mV under VSS through the bench's 50 ohm while the divider's inverter rings down
-after EN falls. At the crossings of the ranges the varactors' gate to channel reaches 2.016 V at ff,
-1.98 V, -40 C as EN falls with VTUNE at 1.5 V. Both stay open in signoff/pending.
+The largest voltage across a probed device covers the core, the buffer's followers and div_inv's first
+inverter. The TSPC divider's devices are not probed, and their drain to source exceeds 1.98 V at tt and
+ff_hot. The probed figure reads 1.9801 V at ff_hot, over the project's 1.98 V: XMRP, which pulls VRB to
+VDD while EN is low, has its gate on the EN pin and its source on VDD, and the pin dips 0.15 mV under VSS
+through the bench's 50 ohm while the divider's inverter rings down after EN falls. At the crossings of
+the ranges the varactors' gate to channel reaches 2.016 V at ff, 1.98 V, -40 C as EN falls with VTUNE at
+1.5 V. Both stay open in signoff/pending.
 
 The logic routed by the kit's stock OpenROAD flow on sky130hd: worst setup slack 0.989 ns (slow
 corner, ss 100 C 1.60 V Liberty; the count into clk_ref has 1.26 ns under its 5 ns bound) and 3.889 ns
@@ -122,9 +124,9 @@ commit 0782b73).
 
 ## Calibration
 
-The search runs once after EN rises, with the PLL's loop open and VTUNE held at 0.9 V, settled, from
+The search runs after each rise of EN, with the PLL's loop open and VTUNE held at 0.9 V, settled, from
 before EN rises until DONE; the loop closes after DONE. It compares frequencies only at the VTUNE held
-during the search, so a band chosen at 0.9 V is the right one for a loop that then settles near 0.9 V.
+during the search.
 
 - After en rises, the logic synchronises it (2 periods of clk_ref) and waits 4 periods for the core and
   divider to start.
@@ -135,13 +137,24 @@ during the search, so a band chosen at 0.9 V is the right one for a loop that th
   the ceiling of f x 20 ns, by phase, so the chosen band lies above f_target - 50 MHz (f_target = target
   x 50 MHz) and the next band down lies below f_target. That is the band nearest f_target or its
   neighbour, never further while every band step exceeds about 35 MHz. In the top bench of the CI run of
-  commit 0782b73 every target at every corner ended on the nearest code.
+  commit 0782b73 both targets (41 and 49) ended on the nearest code at every corner.
 - A target outside the reachable range ends on code 0 or 7, with done.
 - The counter counts DIV16 only inside a trial's window. With the plan moved down, DIV16 stays under
   the 182 MHz at which the flow times div_clk in every band: band 0 reaches 2.703 GHz at most at the
   corners (169 MHz) and 2.817 GHz at the crossings (176 MHz), near VTUNE 0.3 V.
 - While force_band is high, band follows band_in and no search runs. A search starts when force_band falls
   with en high and no result stored. Falling en aborts a search, holds the band and clears done.
+
+Because the chosen band can lie up to 50 MHz under f_target at VTUNE 0.9 V, it need not reach f_target
+anywhere in VTUNE 0.3 to 1.5 V, and a loop around it then cannot lock. This fails for target 40 at
+ss_cold, where code 6 runs just under 2.0 GHz at 0.9 V and stays under it at 0.3 V, and the search ends
+on code 6 at some phases of the reference. At ff, 1.98 V, -40 C with low MIM and resistors, target 41 can
+end likewise on code 7.
+
+The band is chosen for the temperature and supply at calibration. After a large change of temperature
+the held band need not reach f_target within VTUNE 0.3 to 1.5 V (target 40 on slow devices at 1.62 V,
+calibrated at -40 C and warmed to 85 C, falls out of its reach), so the search is run again (EN low, then
+high).
 
 The logic bench runs the search against the model for every target from 36 to 58 at each corner's
 parameter set and at sets with every capacitance moved by +15 % and -15 %. In the CI run of commit
@@ -185,7 +198,7 @@ each band's two edges:
 
 ![tuning curves](datasheet_tuning.png)
 
-Start-up of the tank at EN, codes 0 and 7, at the three corners (the peak differential amplitude in
+Start-up of the tank at EN, codes 0 and 7 at VTUNE 0.9 V, at the three corners (the peak differential amplitude in
 0.5 ns bins):
 
 ![start-up](datasheet_startup.png)
