@@ -15,8 +15,8 @@ C ?= tt
 	calibration-record ripple-record datasheet-plots
 
 # TOP
-# The two targets run side by side, each in its own folder.
-top:
+# The two targets run side by side, each in its own folder, on the extracted core.
+top: extracted
 	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=41 --out build/signoff/top41 & low=$$!; \
 	signoff sim signoff/athermaltune.toml top --corner tt --at ntarget=49 --out build/signoff/top49 & high=$$!; \
 	status=0; wait $$low || status=1; wait $$high || status=1; exit $$status
@@ -57,7 +57,7 @@ extracted: gds
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py
 
-bench:
+bench: extracted
 	signoff sim signoff/athermaltune.toml $(B) --corner $(C)
 
 clean:
