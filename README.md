@@ -141,7 +141,7 @@ sums them below: pytest, the GDS and the extraction are under "other", the Rb fa
 faults' builds under "fault copies", and processes shorter than a second are missed (7,932 s sampled in
 all). An earlier clean-clone run of commit 703ae9c, with swing at 2 ps and divstart at 2 ps and the
 machine also running the crossings and the ripple record, took 9,418 s. A clean-clone run of commit
-1353fc8, with the same benches, took 11,893 s (1,827 s of wall time) on a slower machine of 8 cores,
+3e8682d, with the same benches, took 11,953 s (1,866 s of wall time) on a slower machine of 8 cores,
 which is over the budget (signoff/pending).
 
 | configuration | check | bench or fault | CPU s |
